@@ -1,0 +1,33 @@
+PYTHON ?= python3
+RTL := rtl/zoom_controller.sv rtl/zoom_controller_cosim.sv
+COSIM := build/rtl/zoom_controller_cosim.vvp
+CONFIG := signoff/zoom_adc.toml
+
+.PHONY: all rtl converter test signoff time-converter clean
+
+all: rtl
+
+rtl: $(COSIM)
+
+$(COSIM): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s zoom_controller_cosim $(RTL)
+
+converter: rtl
+	signoff sim $(CONFIG) converter --corner tt
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+# deck time at the slow corner, recorded with the load it ran under
+time-converter: rtl
+	mkdir -p runs
+	{ echo "converter deck, slow corner, $$(nproc) cores, load before the run: $$(cut -d' ' -f1-3 /proc/loadavg)"; \
+	  /usr/bin/time -f "wall %e s, user %U s" signoff sim $(CONFIG) converter --corner slow --out build/time-converter 2>&1 | tail -4; \
+	  echo "load after the run: $$(cut -d' ' -f1-3 /proc/loadavg)"; } | tee runs/converter_time.txt

@@ -1,0 +1,149 @@
+* supplies and references ramp up from zero charge, because the clocked arrays have no operating point
+.param ramp = 100n
+Vvdda vdda 0 pwl(0 0 {ramp} {vdd})
+Vvddd vddd 0 pwl(0 0 {ramp} {vddd})
+
+* full-scale input from its zero crossing at the sampling instant of cycle 2
+Vinp sine_p input_cm sin(0 {0.4*polarity} 10k 1u)
+Vinn sine_n input_cm sin(0 {-0.4*polarity} 10k 1u)
+Vinput_cm input_cm 0 pwl(0 0 {ramp} 0.6)
+Rinp sine_p inp 500
+Rinn sine_n inn 500
+
+* references
+Vrefp refp_source 0 pwl(0 0 {ramp} 1.02)
+Rrefp refp_source vrefp 50
+Vrefn refn_source 0 pwl(0 0 {ramp} 0.18)
+Rrefn refn_source vrefn 50
+Vvcm vcm_source 0 pwl(0 0 {ramp} 0.6)
+Rvcm vcm_source vcm 50
+Vvcmx vcmx_source 0 pwl(0 0 {ramp} 0.3)
+Rvcmx vcmx_source vcmx 50
+
+* bias current with the output resistance of a real source
+Ibias 0 ibias pwl(0 0 {ramp} 5u)
+Rbias ibias 0 100meg
+
+* clocks, reset, zoom and trim pins
+Vclk16 clk16_source 0 pulse(0 {vddd} 0 200p 200p 31.05n 62.5n)
+Rclk16 clk16_source clk16 50
+Vclk2 clk2_source 0 pulse(0 {vddd} 0 200p 200p 249.8n 500n)
+Rclk2 clk2_source clk2 50
+Vrst rst_source 0 pwl(0 0 300n 0 300.2n {vddd})
+Rrst rst_source rst_n 50
+Vm1 m1 0 0
+Vm0 m0 0 {vddd}
+Vtrim3 trim3 0 {vddd}
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+
+Xdut vdda 0 vddd 0 inp inn vrefp vrefn vcm vcmx ibias clk16 clk2 rst_n m1 m0
++ trim3 trim2 trim1 trim0 level5 level4 level3 level2 level1 level0 bit k4 k3 k2 k1 k0 valid ovr zoom_adc
+
+* next-stage loads on the outputs
+Cload_level5 level5 0 20f
+Cload_level4 level4 0 20f
+Cload_level3 level3 0 20f
+Cload_level2 level2 0 20f
+Cload_level1 level1 0 20f
+Cload_level0 level0 0 20f
+Cload_bit bit 0 20f
+Cload_k4 k4 0 20f
+Cload_k3 k3 0 20f
+Cload_k2 k2 0 20f
+Cload_k1 k1 0 20f
+Cload_k0 k0 0 20f
+Cload_valid valid 0 20f
+Cload_ovr ovr 0 20f
+
+.option klu reltol=1e-3
+
+.control
+* the XSPICE default of trtol = 1 makes the run seven times longer for no accuracy the figures need
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(inn) v(vdda) i(vvdda) v(k4) v(k3) v(k2) v(k1) v(k0) v(valid) v(bit)
++ v(level5) v(level4) v(level3) v(level2) v(level1) v(level0)
++ v(xdut.ptop) v(xdut.hold)
++ v(xdut.xmod.y1p) v(xdut.xmod.y1n) v(xdut.xmod.y2p) v(xdut.xmod.y2n)
++ v(xdut.xsar.gate_p) v(xdut.xsar.gate_n) v(xdut.xsar.sample_p) v(xdut.xsar.sample_n)
++ v(xdut.xsar.xdac.rpp) v(xdut.xsar.xdac.rnp) v(xdut.xsar.xdac.rpn) v(xdut.xsar.xdac.rnn)
++ v(xdut.xmod.xint1.gate_p) v(xdut.xmod.xint1.gate_n)
++ v(xdut.xmod.xint1.sample_p) v(xdut.xmod.xint1.sample_n)
++ v(xdut.xmod.xint1.xarray_p.rail_p) v(xdut.xmod.xint1.xarray_p.rail_n)
++ v(xdut.xmod.xint1.xarray_n.rail_p) v(xdut.xmod.xint1.xarray_n.rail_n)
+tran 0.5n 51.2u 0 5n uic
+
+let half = mean(v(vdda)) / 2
+
+* analog power, logic excluded
+let analog_power = -i(vvdda) * v(vdda)
+meas tran power_mean avg analog_power from=1u to=51u
+let analog_power_uw = power_mean * 1e6
+echo "analog_power_uw = $&analog_power_uw"
+
+* first integrator swing
+let y1 = v(xdut.xmod.y1p) - v(xdut.xmod.y1n)
+let y1_abs = abs(y1)
+meas tran y1_peak max y1_abs from=1u to=51u
+let int1_peak_mv = y1_peak * 1e3
+echo "int1_peak_mv = $&int1_peak_mv"
+
+* bootstrapped gate stress, worst of gate to input, sampled node and rails
+let stress_sar_p = max(abs(v(xdut.xsar.gate_p) - v(inp)), abs(v(xdut.xsar.gate_p) - v(xdut.xsar.xdac.rpp)))
+let stress_sar_p2 = max(abs(v(xdut.xsar.gate_p) - v(xdut.xsar.xdac.rnp)), abs(v(xdut.xsar.gate_p) - v(xdut.xsar.sample_p)))
+let stress_sar_n = max(abs(v(xdut.xsar.gate_n) - v(inn)), abs(v(xdut.xsar.gate_n) - v(xdut.xsar.xdac.rpn)))
+let stress_sar_n2 = max(abs(v(xdut.xsar.gate_n) - v(xdut.xsar.xdac.rnn)), abs(v(xdut.xsar.gate_n) - v(xdut.xsar.sample_n)))
+let stress_zoom_p = max(abs(v(xdut.xmod.xint1.gate_p) - v(inp)), abs(v(xdut.xmod.xint1.gate_p) - v(xdut.xmod.xint1.xarray_p.rail_p)))
+let stress_zoom_p2 = max(abs(v(xdut.xmod.xint1.gate_p) - v(xdut.xmod.xint1.xarray_p.rail_n)), abs(v(xdut.xmod.xint1.gate_p) - v(xdut.xmod.xint1.sample_p)))
+let stress_zoom_n = max(abs(v(xdut.xmod.xint1.gate_n) - v(inn)), abs(v(xdut.xmod.xint1.gate_n) - v(xdut.xmod.xint1.xarray_n.rail_p)))
+let stress_zoom_n2 = max(abs(v(xdut.xmod.xint1.gate_n) - v(xdut.xmod.xint1.xarray_n.rail_n)), abs(v(xdut.xmod.xint1.gate_n) - v(xdut.xmod.xint1.sample_n)))
+let boot_stress = vecmax(stress_sar_p)
+foreach name stress_sar_p2 stress_sar_n stress_sar_n2 stress_zoom_p stress_zoom_p2 stress_zoom_n stress_zoom_n2
+  let candidate = vecmax($name)
+  if candidate > boot_stress
+    let boot_stress = candidate
+  end
+end
+echo "boot_stress_v = $&boot_stress"
+
+* sampling to trial margin, every cycle and both SAR gates
+let margin = 1
+let missing = 0
+let cycle = 1
+while cycle <= 100
+  let gate_p_off = -1
+  let gate_n_off = -1
+  let hold_on = -1
+  meas tran gate_p_off when v(xdut.xsar.gate_p)=0.2 fall=$&cycle
+  meas tran gate_n_off when v(xdut.xsar.gate_n)=0.2 fall=$&cycle
+  meas tran hold_on when v(xdut.hold)=$&half rise=1 td=$&gate_p_off
+  if gate_p_off < 0 | gate_n_off < 0 | hold_on < 0
+    let missing = missing + 1
+  end
+  let gap = hold_on - max(gate_p_off, gate_n_off)
+  if abs(gap) > 100n
+    let missing = missing + 1
+  end
+  if gap < margin
+    let margin = gap
+  end
+  let cycle = cycle + 1
+end
+let sample_margin_ns = margin * 1e9
+if missing = 0
+  echo "sample_margin_ns = $&sample_margin_ns"
+else
+  echo "sample margin: $&missing cycles without a gate or hold edge"
+end
+
+* coarse code record for the post
+let vin = v(inp) - v(inn)
+let kval = 16 * (v(k4) gt half) + 8 * (v(k3) gt half) + 4 * (v(k2) gt half) + 2 * (v(k1) gt half) + (v(k0) gt half)
+let ptop = v(xdut.ptop)
+let valid = v(valid)
+linearize vin ptop kval valid
+wrdata converter.dat vin ptop kval valid
+.endc

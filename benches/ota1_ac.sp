@@ -1,0 +1,168 @@
+ota1 dc gain with its cmfb and the first integrator's loads
+
+* a shunt of 1 Tohm on every node lets the ac operating points converge with
+* the 1 Gohm holds, and is a thousand times weaker than the holds
+.options rshunt=1e12
+
+* supplies, references and bias
+vdda VDDA 0 {vdd}
+vcm_source vcm_source 0 0.6
+rcm vcm_source VCM 50
+vcmx_source vcmx_source 0 0.3
+rcmx vcmx_source VCMX 50
+ibias VDDA ibias 5u
+rbias VDDA ibias 100meg
+xbias ibias VDDA 0 vbp vbpc vbnc vbn ib_cmp ib_q bias
+
+* comparator and quantiser bias diodes
+XM1 ib_cmp ib_cmp VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM2 ib_q ib_q VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* phases, hold from s0 to s5 and integ from s5 mid to s7 mid
+* the run starts in hold so that no capacitor plate floats at the operating point
+vhold_source hold_source 0 dc {vdd} pulse({vdd} 0 341n 1n 1n 160n 500n)
+rhold hold_source hold 100
+vhold_b_source hold_b_source 0 dc 0 pulse(0 {vdd} 341n 1n 1n 160n 500n)
+rhold_b hold_b_source hold_b 100
+vinteg_source integ_source 0 dc 0 pulse(0 {vdd} 345n 1n 1n 120n 500n)
+rinteg integ_source integ 100
+vinteg_b_source integ_b_source 0 dc {vdd} pulse({vdd} 0 345n 1n 1n 120n 500n)
+rinteg_b integ_b_source integ_b 100
+vrst rst_source 0 0
+rrst rst_source rst 100
+vrst_b rst_b_source 0 {vdd}
+rrst_b rst_b_source rst_b 100
+* top-plate reset in track
+vptop_source ptop_source 0 dc 0 pulse(0 {vdd} 470n 1n 1n 28n 500n)
+rptop ptop_source ptop 100
+
+* sampling arrays, lumped, bottom plates on the reference common mode
+XC1 top_p bottom_p cap_cmim w=36.45u l=36.45u
+XC2 top_n bottom_n cap_cmim w=36.45u l=36.45u
+rbottom_p vcm_source bottom_p 50
+rbottom_n vcm_source bottom_n 50
+XM3 top_p integ inn 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM4 top_n integ inp 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM5 top_p ptop VCMX 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM6 top_n ptop VCMX 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* first integrator amplifier and its loads
+xdut inp inn y1p y1n VCM vbp vbpc vbnc vbn integ integ_b hold hold_b VDDA 0 ota1
+.include $ROOT/spice/integrator2.spice
+xint2 y1p y1n y2p y2n VCM VCMX vbp vbpc vbnc vbn hold hold_b integ integ_b rst rst_b VDDA 0 integrator2
+XC3 VCM y1p cap_cmim w=14.1u l=14.1u
+XC4 VCM y1n cap_cmim w=14.1u l=14.1u
+XC5 VCM y2p cap_cmim w=19.9u l=19.9u
+XC6 VCM y2n cap_cmim w=19.9u l=19.9u
+
+* wire loads
+c1 inp 0 30f
+c2 inn 0 30f
+c3 y1p 0 20f
+c4 y1n 0 20f
+
+* dc holds on nodes that only capacitors and gates touch
+rhold1 inp hold_vg 1g
+rhold2 inn hold_vg 1g
+rhold3 top_p hold_top 1g
+rhold4 top_n hold_top 1g
+rhold5 xdut.cmfb hold_cmfb 1g
+rhold6 xint2.sum_p hold_vg2 1g
+rhold7 xint2.sum_n hold_vg2 1g
+rhold8 xint2.xota.cmfb hold_cmfb2 1g
+vhold_vg hold_vg 0 0.3
+vhold_top hold_top 0 0.3
+vhold_cmfb hold_cmfb 0 0.25
+vhold_vg2 hold_vg2 0 0.3
+vhold_cmfb2 hold_cmfb2 0 0.25
+
+* injection ports, open until the ac runs
+vport_gp port_gp 0 0.3
+vport_gn port_gn 0 0.3
+vport_op port_op 0 0.6
+vport_on port_on 0 0.6
+vport_c port_c 0 0.25
+rport_gp port_gp inp 1e12
+rport_gn port_gn inn 1e12
+rport_op port_op y1p 1e12
+rport_on port_on y1n 1e12
+rport_c port_c xdut.cmfb 1e12
+
+.control
+save v(vdda) v(y1p) v(y1n) v(inp) v(top_p) v(xdut.cmfb) v(y2p) v(y2n) v(xint2.sum_p) v(xint2.xota.cmfb) i(vport_gp) i(vport_gn) i(vport_op) i(vport_on) i(vport_c)
+
+* clocked transient, twenty cycles, long enough for the cmfb to recover from
+* the operating point, where the outputs sit at a rail
+tran 1n 10u
+let vdd_level = v(vdda)[0]
+set vdd_level = "$&vdd_level"
+
+* output common mode at the end of the last two holds
+let ocm = (v(y1p) + v(y1n))/2
+meas tran cm_cycle19 avg ocm from=9.28u to=9.33u
+meas tran cm_cycle20 avg ocm from=9.78u to=9.83u
+let cm_step_mv = 1000*abs(cm_cycle20 - cm_cycle19)
+let cm_error_mv = 1000*abs(cm_cycle20 - 0.6)
+echo "cm_step_mv = $&cm_step_mv"
+echo "cm_error_mv = $&cm_error_mv"
+
+* settled levels in integ
+meas tran i_vg avg v(inp) from=9.92u to=9.96u
+meas tran i_top avg v(top_p) from=9.92u to=9.96u
+meas tran i_out avg v(y1p) from=9.92u to=9.96u
+meas tran i_cmfb avg v(xdut.cmfb) from=9.92u to=9.96u
+meas tran i_vg2 avg v(xint2.sum_p) from=9.92u to=9.96u
+meas tran i_cmfb2 avg v(xint2.xota.cmfb) from=9.92u to=9.96u
+set i_vg = "$&i_vg"
+set i_top = "$&i_top"
+set i_out = "$&i_out"
+set i_cmfb = "$&i_cmfb"
+set i_vg2 = "$&i_vg2"
+set i_cmfb2 = "$&i_cmfb2"
+
+* integ state with the settled levels
+alter vhold_source dc = 0
+alter @vhold_source[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter vhold_b_source dc = $vdd_level
+alter @vhold_b_source[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1u 2u ]
+alter vinteg_source dc = $vdd_level
+alter @vinteg_source[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1u 2u ]
+alter vinteg_b_source dc = 0
+alter @vinteg_b_source[pulse] = [ 0 0 0 1n 1n 1u 2u ]
+alter vhold_vg dc = $i_vg
+alter vhold_top dc = $i_top
+alter vhold_cmfb dc = $i_cmfb
+alter vhold_vg2 dc = $i_vg2
+alter vhold_cmfb2 dc = $i_cmfb2
+alter vport_gp dc = $i_vg
+alter vport_gn dc = $i_vg
+alter vport_op dc = $i_out
+alter vport_on dc = $i_out
+
+* differential two-port at low frequency, gain is the short-circuit
+* transconductance over the output admittance; read at 10 Hz, a decade and
+* more below the output pole near 1 kHz, and the ports shunt the holds
+alter rport_gp r = 1m
+alter rport_gn r = 1m
+alter rport_op r = 1m
+alter rport_on r = 1m
+alter @vport_gp[acmag] = 0.5
+alter @vport_gn[acmag] = -0.5
+ac dec 10 1 10k
+set drive_g = $curplot
+alter @vport_gp[acmag] = 0
+alter @vport_gn[acmag] = 0
+alter @vport_op[acmag] = 0.5
+alter @vport_on[acmag] = -0.5
+ac dec 10 1 10k
+set drive_o = $curplot
+let y21 = ({$drive_g}.vport_on#branch - {$drive_g}.vport_op#branch)/2
+let y22 = ({$drive_o}.vport_on#branch - {$drive_o}.vport_op#branch)/2
+let gain_db = db(y21/y22)
+meas ac gain_10hz_db find gain_db at=10
+meas ac gain_100hz_db find gain_db at=100
+meas ac gain_1khz_db find gain_db at=1k
+let dc_gain_db = gain_10hz_db
+echo "dc_gain_db = $&dc_gain_db"
+.endc
+.end

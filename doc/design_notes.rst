@@ -1,0 +1,142 @@
+Design notes
+============
+
+Each entry is a design failure met while building the first cut, with its cause and its fix. All
+runs are schematic runs of ngspice 45 through ``signoff sim`` at the corner named.
+
+Converter and controller
+------------------------
+
+**Controller outputs lost above bit 31.** The first wrapper had one 56-bit output vector, and the
+converter deck stopped at the first transient step. The Icarus shim of d_cosim reads only the first
+32-bit word of a port and computes its bit mask with a 32-bit shift, so a change above bit 23 of a
+wider port never clears and the shim loops. The wrapper now has one input vector and two output
+vectors (24 control bits and the 32-bit thermometer word).
+
+**A slot lost in the controller.** In a 12 us run at tt the cycle starting at 4 us strobed its code
+one slot early, and the sample taken there came out 1.37 LSB from its code centre. The input bridges
+had two thresholds (0.4 and 0.6 of VDDD), and a clock edge with an analog time point between them
+reached Icarus as 0 to x to 1, which Verilog counts as two rising edges. The bridges now have a
+single threshold at half of VDDD.
+
+**No operating point for the whole converter.** With every clocked array floating between open
+switches, gmin and source stepping and the transient operating point all failed at tt. The
+converter deck now ramps supplies, references and bias from zero in 100 ns and starts the transient
+with ``uic``, as a power-up does. Reset is released at 300 ns and the input starts at 1 us.
+
+**Converter run time.** A 4 us run took 8 minutes, which would put the 100-cycle deck near
+100 minutes. XSPICE lowers trtol to 1 whenever a code model is present, and the 0.5 ns print step
+also capped the time step. The deck now sets ``xtrtol=7`` (the analog default), a 5 ns maximum step,
+KLU and reltol = 1e-3, which brought 4 us to 2.4 minutes at tt (run converter_short).
+
+**Start-up figure.** The output common mode of the first integrator, read 20 us after the ramp at
+the end of TRACK, is 4.9 mV at tt. Over the cycle that follows, the charge transfer kicks it to
+49.6 mV for a few nanoseconds before the common-mode loop pulls it back. The row reads the settled
+instant that the architecture names (20 us after the ramp); the kick is printed beside it as
+cm_kick_mv.
+
+OTAs and bias
+-------------
+
+**Plain folded cascode short of gain.** sg13_lv NMOS reaches only a gm/gds of 20 to 35 at 0.2 to
+0.4 V, even at 2 to 8 um length, so the NMOS side held the gain near 55 dB. ota1 now has gain-boosted
+NMOS cascodes and reaches 75 dB. The folding nodes then sit at the booster's gate-source voltage, so
+the low end of the output range is about 0.5 V a side at slow.
+
+**Operating point with all phases low.** The CMFB refresh capacitors and Cs2 floated between open
+switches. The OTA benches start in HOLD, where every plate is tied.
+
+**Output common mode 40 to 50 mV off.** Gate tunnelling of the CMFB-controlled sinks (about 5 nA)
+flowed through the 50 fF refresh capacitor's equivalent 10 Mohm. The refresh capacitor now equals
+the 200 fF sense capacitor and the controlled device carries a fifth of the sink current.
+
+**Common mode 19 mV off after shortening the controlled sink.** At 1 um it no longer matched the 2 um
+vbn diode. It has the diode's length and current density again.
+
+**Sinks 7 % above the PMOS sources.** vbn's PMOS mirror sat at 0.93 V source-drain against 0.22 V in
+the amplifiers. That mirror is now cascoded by vbpc.
+
+**Phase levels of the loop bench set to 0 V.** The supply value was read before any plot existed, so
+every phase ``alter`` wrote 0 V and both CMFB gates were half on. The level is read from the
+transient's plot.
+
+**Margins taken in the wrong phase.** AC operating points with the virtual grounds held only by
+1 Gohm failed and fell back to a transient operating point in HOLD, giving 143 degrees at slow.
+The decks set ``rshunt=1e12``, three decades weaker than the holds, and alter the pulse sources
+together with their DC values.
+
+**Loop cut.** Cint1 lies inside the OTA cell between inn and outp, so no node outside the cell
+carries the loop alone and an injection cut cannot be placed. ota1_loop and ota2_loop drive the
+virtual grounds and outputs (or the CMFB node and outputs) from port sources, take the 2 x 2
+admittance matrix, and form the return ratio of its non-reciprocal part,
+T = -Y12 (Y21 - Y12) / (Y11 Y22 - Y12^2), whose 1 + T has the closed-loop poles. The plain product
+-Y12 Y21 / (Y11 Y22) includes the feedforward zero through Cint near 11 MHz and reads about 50
+degrees; the monotonic 83 ns settling of a 20 mV step supports the return-ratio figure.
+
+**Gain against a transient.** ota1_ac gives 75.31 dB at tt (10 Hz). A transient of the same network
+with a 40 mV differential step on the array bottom plates gives a 19.54 mV output change against a
+3.38 uV change of the virtual-ground error, 75.2 dB.
+
+SAR
+---
+
+**Trim sources starved at 1.08 V.** NMOS steering switches with the gate at VDDA could not pass the
+trim current at -40 C, and the offset moved by 4 to 5 mV between the trim conditions and the slow
+corner. PMOS steering switches with the gate at ground keep the source drains near 0.6 V.
+
+**Preamplifier tail out of saturation at slow.** A 2 um / 1 um bias mirror let the gain fall from 6.9
+to 4 at 1.08 V. The mirror and tail are now 4 um / 0.5 um; the gain stays between 5.5 and 7.
+
+**Offset at the trim's zero code.** Trim sources drawn as single devices of different widths gave
+more current per width in the narrow ones, leaving about 1 mV at code 8. Each source is now built of
+1 um fingers with one steering finger a unit, and the residual is below the 0.1 mV resolution of the
+bisection.
+
+**Decisions that moved with the time step.** The operating point left the output latch balanced.
+The trim bench presets the previous decision low with ``.ic`` and keeps reltol at 1e-4.
+
+**Unresolved decisions at slow.** A decision a few microvolts from the trip point had not resolved
+3.5 ns after the clock edge. Such a decision is repeated over the SAR's whole 31 ns evaluation.
+
+**ngspice reset restores the deck's temperature.** The first corner runs of the trim bench were
+silently measured at 27 C. The bench sets the temperature after each reset and checks the analysis
+temperature and supply in the log.
+
+**Bootstrap start-up at slow.** A PMOS tied to the top plate overpowered the start-up pull-down
+behind its new cascode, so the gate never boosted. The pull-down is now 1.5 um and the PMOS
+0.3 um / 0.3 um.
+
+**Bootstrap oxide stress up to 1.63 V.** The top switch's control node rode above VDDA at turn-off,
+charge sharing pulled the bottom plate 0.4 V below ground at the start of TRACK, and a first fix for
+that lifted the top plate ahead of the gate. The control node's pull-down now sits behind a cascode
+at VDDA, and the bottom-plate pull-down is released about 0.3 ns late, so the worst figure on the
+SAR bench is 1.28 V at tt and 1.39 V at fast.
+
+Clocks, arrays and quantiser
+----------------------------
+
+**zoom_dac charge read by a current integral.** A ``meas integ`` of the virtual-ground current moved
+from +0.1 % to -1 % with the step limit, because the switching spikes were integrated from sparse
+points. The bench feeds the current into a 1 pF charge meter, and the error is now -0.003 % at tt.
+
+**Rails 0.35 V apart after equalising at slow.** A steering PMOS near mid-rail has only about 0.5 V
+of gate drive at -40 C. The equaliser is now 4u/8u and the steering PMOS 1u, leaving 0.25 V at slow,
+0.08 V at tt and 0.01 V at fast. The rest is a limit of single-device steering.
+
+**TRACK shortened by a late trk.** trk was a delayed copy of ptop and rose 1 ns late. It is now the
+NOR of the early ptop node and a delayed ptop, so only its fall is delayed; TRACK loses 5.3 ns at tt
+and 7.0 ns at slow.
+
+**clock_phases operating point at slow.** The Newton solve and both stepping methods fail, and the
+failure comes and goes with small sizing changes. Its own bench uses ``.option noopiter``. The
+converter and start-up decks have no operating point at all (see above).
+
+**Quantiser operating point and time step.** With integ low at t = 0 the summing plates float, and an
+integ edge stopped the run with a time step too small. The quantiser bench holds integ high for the
+first 20 ns and uses a 1 ns maximum step.
+
+**Quantiser latch balanced at w = 0.** From a symmetric start at fast the latch stayed balanced until
+the next clock and its set-reset latch drew 140 uA. The converter meets the case only at start-up.
+
+**Quantiser reset level at slow.** A 100 kohm rhigh put the top plates at 0.37 V, leaving 0.16 V
+across the preamplifier tail. A 28 um resistor gives 0.28 V at slow and 0.25 V of tail headroom.

@@ -1,0 +1,44 @@
+.subckt bootstrap_switch in out gate clk clk_b VDDA VSSA
+
+* main switch
+XMmain in gate out VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* boot capacitor
+* sized for about 100 fF of gate load (32 unit switches, the devices below and wiring), so the gate reaches about vin + 0.8 VDDA
+XCboot top bottom cap_cmim w=16u l=16u
+
+* recharge while off
+* gate low turns the PMOS on; its well rides on the boosted node
+XMcharge top gate VDDA top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* bottom plate to ground, wide so the top plate falls with the gate at turn-off
+XMbottom bottom release VSSA VSSA sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* its gate falls late through a long pull-down, so the bottom plate stays grounded while the gate charges
+* released together with the gate, the bottom plate was pulled 0.4 V below ground or lifted the top plate ahead of the gate
+XMreleasep release clk VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMreleasen release clk VSSA VSSA sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* bootstrap during track
+* input device carries the gate charge onto the bottom plate
+XMinput in gate bottom VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* top plate onto the gate, wide for a fast rise into the array load
+XMtop top pass gate top sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* control of the top switch
+* its gate follows the bottom plate in track, so no oxide sees more than VDDA
+* small, because it only moves the top switch's gate
+XMpassfollow pass gate bottom VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* weak and long, because the start-up pull-down below must overcome it at the slow corner
+XMpassoff top gate pass top sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* the start-up pull-down sits behind a cascode at VDDA, because the node rides up with the top plate at turn-off
+XMpasscasc pass VDDA passlow VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMpasson passlow clk bottom VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* turns the top switch off at the end of track; the node stays at or below VDDA, so its oxide is safe
+XMpassup pass clk VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* gate discharge
+* the cascode at VDDA keeps the boosted gate off the clocked device's drain
+* sized for about 0.2 ns; a faster fall leaves the top plate behind and overstresses the recharge device
+XMoffcasc gate VDDA off VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMoff off clk_b VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+.ends bootstrap_switch

@@ -1,0 +1,147 @@
+.subckt sar_cdac inp inn gate_p gate_n top_p top_n b4 b3 b2 b1 b0 b4_b b3_b b2_b b1_b b0_b VREFP VREFN hold hold_b eq eq_b ptop VCMX VDDA VSSA
+
+* positive side
+* units
+* 10 fF keeps kT/C near 0.16 mV and unit mismatch near 0.4 %, both far below the 0.1 LSB share
+XCp4_0 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp4_1 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp4_2 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp4_3 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp4_4 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp4_5 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp4_6 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp4_7 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp4_8 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp4_9 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp4_10 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp4_11 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp4_12 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp4_13 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp4_14 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp4_15 top_p botp4 cap_cmim w=2.6u l=2.6u
+XCp3_0 top_p botp3 cap_cmim w=2.6u l=2.6u
+XCp3_1 top_p botp3 cap_cmim w=2.6u l=2.6u
+XCp3_2 top_p botp3 cap_cmim w=2.6u l=2.6u
+XCp3_3 top_p botp3 cap_cmim w=2.6u l=2.6u
+XCp3_4 top_p botp3 cap_cmim w=2.6u l=2.6u
+XCp3_5 top_p botp3 cap_cmim w=2.6u l=2.6u
+XCp3_6 top_p botp3 cap_cmim w=2.6u l=2.6u
+XCp3_7 top_p botp3 cap_cmim w=2.6u l=2.6u
+XCp2_0 top_p botp2 cap_cmim w=2.6u l=2.6u
+XCp2_1 top_p botp2 cap_cmim w=2.6u l=2.6u
+XCp2_2 top_p botp2 cap_cmim w=2.6u l=2.6u
+XCp2_3 top_p botp2 cap_cmim w=2.6u l=2.6u
+XCp1_0 top_p botp1 cap_cmim w=2.6u l=2.6u
+XCp1_1 top_p botp1 cap_cmim w=2.6u l=2.6u
+XCp0_0 top_p botp0 cap_cmim w=2.6u l=2.6u
+XCpdummy top_p botpd cap_cmim w=2.6u l=2.6u
+
+* bottom-plate sampling switches
+* 0.3 um a unit, merged by group; the time constant into 10 fF is well under 1 ns of the 31 ns track
+XMsp4 inp gate_p botp4 VSSA sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+XMsp3 inp gate_p botp3 VSSA sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMsp2 inp gate_p botp2 VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMsp1 inp gate_p botp1 VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMsp0 inp gate_p botp0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMspd inp gate_p botpd VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* steering inverters
+* scaled with the group so every group settles in about 1 ns at the slow corner
+XMnp4 botp4 b4_b rnp VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpp4 botp4 b4_b rpp VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMnp3 botp3 b3_b rnp VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMpp3 botp3 b3_b rpp VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMnp2 botp2 b2_b rnp VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpp2 botp2 b2_b rpp VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMnp1 botp1 b1_b rnp VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpp1 botp1 b1_b rpp VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMnp0 botp0 b0_b rnp VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpp0 botp0 b0_b rpp VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* dummy held on VREFN
+XMnpd botpd VDDA rnp VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMppd botpd VDDA rpp VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* rails
+* references only while hold is high; the equaliser has 125 ns, so it stays small
+XMrpp rpp hold_b VREFP VDDA sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMrnp rnp hold VREFN VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMeqnp rpp eq rnp VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMeqpp rpp eq_b rnp VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* top-plate reset
+* small, because its charge at release lands on the top plate
+XMtp top_p ptop VCMX VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* negative side
+* units
+* 10 fF keeps kT/C near 0.16 mV and unit mismatch near 0.4 %, both far below the 0.1 LSB share
+XCn4_0 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn4_1 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn4_2 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn4_3 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn4_4 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn4_5 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn4_6 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn4_7 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn4_8 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn4_9 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn4_10 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn4_11 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn4_12 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn4_13 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn4_14 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn4_15 top_n botn4 cap_cmim w=2.6u l=2.6u
+XCn3_0 top_n botn3 cap_cmim w=2.6u l=2.6u
+XCn3_1 top_n botn3 cap_cmim w=2.6u l=2.6u
+XCn3_2 top_n botn3 cap_cmim w=2.6u l=2.6u
+XCn3_3 top_n botn3 cap_cmim w=2.6u l=2.6u
+XCn3_4 top_n botn3 cap_cmim w=2.6u l=2.6u
+XCn3_5 top_n botn3 cap_cmim w=2.6u l=2.6u
+XCn3_6 top_n botn3 cap_cmim w=2.6u l=2.6u
+XCn3_7 top_n botn3 cap_cmim w=2.6u l=2.6u
+XCn2_0 top_n botn2 cap_cmim w=2.6u l=2.6u
+XCn2_1 top_n botn2 cap_cmim w=2.6u l=2.6u
+XCn2_2 top_n botn2 cap_cmim w=2.6u l=2.6u
+XCn2_3 top_n botn2 cap_cmim w=2.6u l=2.6u
+XCn1_0 top_n botn1 cap_cmim w=2.6u l=2.6u
+XCn1_1 top_n botn1 cap_cmim w=2.6u l=2.6u
+XCn0_0 top_n botn0 cap_cmim w=2.6u l=2.6u
+XCndummy top_n botnd cap_cmim w=2.6u l=2.6u
+
+* bottom-plate sampling switches
+* 0.3 um a unit, merged by group; the time constant into 10 fF is well under 1 ns of the 31 ns track
+XMsn4 inn gate_n botn4 VSSA sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u
+XMsn3 inn gate_n botn3 VSSA sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMsn2 inn gate_n botn2 VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMsn1 inn gate_n botn1 VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMsn0 inn gate_n botn0 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMsnd inn gate_n botnd VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* steering inverters
+* scaled with the group so every group settles in about 1 ns at the slow corner
+XMnn4 botn4 b4 rnn VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpn4 botn4 b4 rpn VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMnn3 botn3 b3 rnn VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMpn3 botn3 b3 rpn VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMnn2 botn2 b2 rnn VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpn2 botn2 b2 rpn VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMnn1 botn1 b1 rnn VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpn1 botn1 b1 rpn VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMnn0 botn0 b0 rnn VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpn0 botn0 b0 rpn VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* dummy held on VREFP
+XMnnd botnd VSSA rnn VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpnd botnd VSSA rpn VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* rails
+* references only while hold is high; the equaliser has 125 ns, so it stays small
+XMrpn rpn hold_b VREFP VDDA sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMrnn rnn hold VREFN VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMeqnn rpn eq rnn VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMeqpn rpn eq_b rnn VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* top-plate reset
+* small, because its charge at release lands on the top plate
+XMtn top_n ptop VCMX VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+.ends sar_cdac

@@ -1,0 +1,114 @@
+import numpy as np
+import pytest
+
+from zoomadc import converter
+from zoomadc.converter import LSB, MeasurementError
+
+PERIOD = 500e-9
+SUPPLY = 1.2
+
+
+def synthetic_run(codes, vin_of_time, cycles, step=1e-9, ptop_offset=2e-9):
+    """A run sampled on a regular grid, with ptop falling at each cycle start and VALID at s5."""
+    time = np.arange(0, (cycles + 1) * PERIOD, step)
+    phase = np.mod(time, PERIOD)
+    ptop = np.where((phase >= 468.75e-9) | (phase < ptop_offset), SUPPLY, 0.0)
+    valid = np.where((phase >= 313e-9) & (phase < 375e-9), SUPPLY, 0.0)
+    kval = np.zeros_like(time)
+    for cycle, code in enumerate(codes):
+        window = (time >= cycle * PERIOD + 313e-9) & (time < (cycle + 1) * PERIOD + 313e-9)
+        kval[window] = code
+    return {"time": time, "vin": vin_of_time(time), "ptop": ptop, "kval": kval, "valid": valid}
+
+
+def ideal_code(vin):
+    return int(np.clip(np.floor(vin / LSB) + 16, 0, 31))
+
+
+def sine(time):
+    return 0.8 * np.sin(2 * np.pi * 10e3 * time)
+
+
+def test_ideal_codes_stay_within_half_an_lsb():
+    cycles = 40
+    instants = np.arange(cycles) * PERIOD + 2e-9
+    codes = [ideal_code(v) for v in sine(instants)]
+    table = synthetic_run(codes, sine, cycles)
+    report = converter.coarse_report(table, SUPPLY, 0.0, cycles)
+    assert report["samples"] == cycles
+    assert 0.3 < report["coarse_error_lsb"] <= 0.5
+
+
+def test_one_code_off_gives_known_error():
+    cycles = 10
+    level = 3.2 * LSB
+    codes = [ideal_code(level)] * cycles
+    codes[6] += 1
+    table = synthetic_run(codes, lambda t: np.full_like(t, level), cycles)
+    report = converter.coarse_report(table, SUPPLY, 0.0, cycles)
+    # 3.2 LSB sits in code 19, centre 3.5 LSB: 0.3 LSB, and 1.3 LSB from code 20
+    assert report["coarse_error_lsb"] == pytest.approx(1.3, abs=1e-6)
+    assert report["worst_sample"] == 6
+
+
+def test_error_scales_with_lsb_and_sign():
+    errors = converter.coarse_errors([0.0, 2 * LSB], [16, 16])
+    assert errors == pytest.approx([0.5, 1.5])
+    assert converter.coarse_errors([-0.5 * LSB], [15]) == pytest.approx([0.0])
+    assert converter.coarse_errors([0.5 * LSB], [15]) == pytest.approx([1.0])
+
+
+def test_sampling_instant_is_the_falling_edge_of_ptop():
+    cycles = 6
+    ramp = lambda t: 0.2 * t / (cycles * PERIOD)
+    table = synthetic_run([16] * cycles, ramp, cycles)
+    instants, _ = converter.codes_for_samples(table, SUPPLY, 0.0, cycles * PERIOD)
+    expected = np.arange(cycles) * PERIOD + 2e-9
+    assert instants == pytest.approx(expected, abs=0.6e-9)
+    rising = converter.crossings(table["time"], table["ptop"], SUPPLY / 2, rising=True)
+    assert not np.allclose(rising[:cycles], expected, atol=5e-9)
+
+
+def test_worst_is_found_in_either_order():
+    for order in ([0.2, 0.9], [0.9, 0.2]):
+        codes = [16, 16]
+        values = [(0.5 + order[0]) * LSB, (0.5 + order[1]) * LSB]
+        assert converter.coarse_errors(values, codes).max() == pytest.approx(0.9)
+
+
+def test_missing_strobe_fails():
+    cycles = 4
+    table = synthetic_run([16] * cycles, lambda t: np.zeros_like(t), cycles)
+    table["valid"][:] = 0.0
+    with pytest.raises(MeasurementError):
+        converter.coarse_report(table, SUPPLY, 0.0, cycles)
+
+
+def test_wrong_sample_count_fails():
+    cycles = 4
+    table = synthetic_run([16] * cycles, lambda t: np.zeros_like(t), cycles)
+    with pytest.raises(MeasurementError):
+        converter.coarse_report(table, SUPPLY, 0.0, cycles + 3)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        converter.read_table(tmp_path / "absent.dat")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasurementError):
+        converter.read_table("tests/cases/converter_garbled.dat")
+
+
+def test_file_round_trip(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("time vin ptop kval valid\n0 0.1 1.2 3 0\n1e-9 0.2 0 3 1.2\n")
+    table = converter.read_table(path)
+    assert table["vin"] == pytest.approx([0.1, 0.2])
+    assert table["kval"][1] == 3
+
+
+def test_main_fails_without_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert converter.main([]) == 1
