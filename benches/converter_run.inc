@@ -57,17 +57,17 @@ Cload_k0 k0 0 20f
 Cload_valid valid 0 20f
 Cload_ovr ovr 0 20f
 
-.option klu reltol=1e-3
+* 1 Tohm from every node to ground, because the floating arrays otherwise stop a run now and then
+* with a time step too small at the start of TRACK
+.option reltol=1e-3 method=trap rshunt=1e12
 
 .control
 * the XSPICE default of trtol = 1 makes the run seven times longer for no accuracy the figures need
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(vdda) i(vvdda) v(k4) v(k3) v(k2) v(k1) v(k0) v(valid) v(bit)
-+ v(level5) v(level4) v(level3) v(level2) v(level1) v(level0)
-+ v(xdut.ptop) v(xdut.hold)
-+ v(xdut.xmod.y1p) v(xdut.xmod.y1n) v(xdut.xmod.y2p) v(xdut.xmod.y2n)
+save v(inp) v(inn) v(vdda) i(vvdda) v(k4) v(k3) v(k2) v(k1) v(k0) v(valid)
++ v(xdut.ptop) v(xdut.hold) v(xdut.xmod.y1p) v(xdut.xmod.y1n)
 + v(xdut.xsar.gate_p) v(xdut.xsar.gate_n) v(xdut.xsar.sample_p) v(xdut.xsar.sample_n)
 + v(xdut.xsar.xdac.rpp) v(xdut.xsar.xdac.rnp) v(xdut.xsar.xdac.rpn) v(xdut.xsar.xdac.rnn)
 + v(xdut.xmod.xint1.gate_p) v(xdut.xmod.xint1.gate_n)
@@ -110,6 +110,7 @@ end
 echo "boot_stress_v = $&boot_stress"
 
 * sampling to trial margin, every cycle and both SAR gates
+* the count starts after 0.9 us, because the supply ramp can toggle the gates before the first sample
 let margin = 1
 let missing = 0
 let cycle = 1
@@ -117,8 +118,8 @@ while cycle <= 100
   let gate_p_off = -1
   let gate_n_off = -1
   let hold_on = -1
-  meas tran gate_p_off when v(xdut.xsar.gate_p)=0.2 fall=$&cycle
-  meas tran gate_n_off when v(xdut.xsar.gate_n)=0.2 fall=$&cycle
+  meas tran gate_p_off when v(xdut.xsar.gate_p)=0.2 fall=$&cycle td=0.9u
+  meas tran gate_n_off when v(xdut.xsar.gate_n)=0.2 fall=$&cycle td=0.9u
   meas tran hold_on when v(xdut.hold)=$&half rise=1 td=$&gate_p_off
   if gate_p_off < 0 | gate_n_off < 0 | hold_on < 0
     let missing = missing + 1

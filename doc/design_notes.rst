@@ -26,14 +26,30 @@ with ``uic``, as a power-up does. Reset is released at 300 ns and the input star
 
 **Converter run time.** A 4 us run took 8 minutes, which would put the 100-cycle deck near
 100 minutes. XSPICE lowers trtol to 1 whenever a code model is present, and the 0.5 ns print step
-also capped the time step. The deck now sets ``xtrtol=7`` (the analog default), a 5 ns maximum step,
-KLU and reltol = 1e-3, which brought 4 us to 2.4 minutes at tt (run converter_short).
+also capped the time step. The deck now sets ``xtrtol=7`` (the analog default) and a 5 ns maximum
+step, and a whole 100-cycle run takes about 30 minutes at each corner with eight runs sharing the
+machine. Matrix loading of the PSP devices takes nine tenths of that time, at about 6 ms for each
+Newton iteration of the 830 transistors.
 
-**Start-up figure.** The output common mode of the first integrator, read 20 us after the ramp at
-the end of TRACK, is 4.9 mV at tt. Over the cycle that follows, the charge transfer kicks it to
-49.6 mV for a few nanoseconds before the common-mode loop pulls it back. The row reads the settled
-instant that the architecture names (20 us after the ramp); the kick is printed beside it as
-cm_kick_mv.
+**Time step too small at the start of TRACK.** The converter stopped now and then with a time step
+too small a few nanoseconds after the rails were released, near the end of the equaliser pulse: at
+8.97 us at tt with Gear and KLU, at 18.97 us at slow, at 4.47 us at tt with reltol = 2e-3, and at
+48.47 us at tt with the trapezoidal rule (each time at node inp or unrecorded). Raising itl4 to 50
+changed nothing, and that run stopped at the same instant. The arrays, rails and top plates float
+between open switches in that gap. A 1 Tohm shunt from every node to ground (``rshunt=1e12``, 1 pA/V,
+which moves a floating 62.5 fF plate by less than a microvolt in a cycle) let the same tt run finish,
+and the deck keeps it. Twelve-microsecond runs at tt set the integration method: Gear with SPARSE at
+reltol = 1e-3 took 568 s, Gear at reltol = 1e-4 took 936 s (KLU) and 1038 s (SPARSE), and the
+trapezoidal rule with SPARSE at reltol = 1e-3 took 383 s, with power within 0.1 % of the Gear run and
+20 of 21 codes equal (the one that differs is the first sample, 1.3 mV from a code edge). The deck
+uses the last.
+
+**Start-up figure.** The row reads the output common mode of both integrators 20 us after the ramp,
+at the end of TRACK, when both have settled: 4.9 mV at tt, 11.2 mV at slow and 3.5 mV at fast
+(``signoff sim`` of startup at each corner). Over the cycle that follows, the charge transfer kicks
+the first integrator's common mode by 50 mV at tt, 91 mV at slow and 78 mV at fast for a few
+nanoseconds before the common-mode loop pulls it back; the bench prints that as cm_kick_mv. The
+kick eats into ota1's output range at slow, which is 0.5 to 0.78 V a side.
 
 OTAs and bias
 -------------

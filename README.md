@@ -34,16 +34,16 @@ what is not yet met or not yet built is in `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| coarse_code_typ | at most 1.0 LSB | RESULT_COARSE | tt | converter |
-| int1_swing_typ | at most 300 mV | RESULT_SWING | tt | converter |
-| analog_power | at most 300 uW | RESULT_POWER | tt | converter |
+| coarse_code_typ | at most 1.0 LSB | 0.50 LSB | tt | converter |
+| int1_swing_typ | at most 300 mV | 160 mV | tt | converter |
+| analog_power | at most 300 uW | 141 uW | tt | converter |
 | ota1_dc_gain | at least 50 dB | 75.3 dB | tt | ota1_ac |
 | ota1_phase_margin | at least 55 deg | 90.4 deg | tt | ota1_loop |
 | ota1_cm_phase_margin | at least 45 deg | 90.1 deg | tt | ota1_loop |
 | ota2_phase_margin | at least 45 deg | 87.0 deg | tt | ota2_loop |
 | ota2_cm_phase_margin | at least 45 deg | 86.6 deg | tt | ota2_loop |
 | startup | at most 50 mV | 4.9 mV | tt | startup |
-| comparator_offset_trimmed | at most 4 mV | RESULT_TRIM | tt, 30 samples | comparator_trim |
+| comparator_offset_trimmed | at most 4 mV | 0.80 mV (3 samples) | tt, 30 samples | comparator_trim |
 
 ## Set-up
 
