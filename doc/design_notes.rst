@@ -28,7 +28,9 @@ with ``uic``, as a power-up does. Reset is released at 300 ns and the input star
 100 minutes. XSPICE lowers trtol to 1 whenever a code model is present, and the 0.5 ns print step
 also capped the time step. The deck now sets ``xtrtol=7`` (the analog default) and a 5 ns maximum
 step, and a whole 100-cycle run takes about 30 minutes at each corner with eight runs sharing the
-machine. Matrix loading of the PSP devices takes nine tenths of that time, at about 6 ms for each
+machine (28 to 30 minutes for the tt, slow and fast runs made together). The 10-minute aim at slow
+is missed by a factor of three. ``make time-converter`` records the slow run in
+runs/converter_time.txt; its last run stopped at 22.78 us after 757 s (see below). Matrix loading of the PSP devices takes nine tenths of that time, at about 6 ms for each
 Newton iteration of the 830 transistors.
 
 **Time step too small at the start of TRACK.** The converter stopped now and then with a time step
@@ -38,7 +40,14 @@ too small a few nanoseconds after the rails were released, near the end of the e
 changed nothing, and that run stopped at the same instant. The arrays, rails and top plates float
 between open switches in that gap. A 1 Tohm shunt from every node to ground (``rshunt=1e12``, 1 pA/V,
 which moves a floating 62.5 fF plate by less than a microvolt in a cycle) let the same tt run finish,
-and the deck keeps it. Twelve-microsecond runs at tt set the integration method: Gear with SPARSE at
+and the deck keeps it. It does not cure the failure. With the shunt the slow run stopped at 22.78 us,
+1 ns after the last comparator clock of a cycle, and the fast run at 16.97 us (11.97 us with the input
+inverted) at node inp about 3.5 ns after the TRACK request, while the same deck without the shunt had run to
+the end at slow and fast. The runs repeat exactly, so each stop is known in advance, and the rows
+without a figure there are listed as open. One candidate cause, not yet tested: the bootstrap switch
+holds its bottom plate to ground for about 0.3 ns after its gate starts to rise, so the input device
+conducts from the input to ground through the 500 ohm source, and node inp sees a steep, nearly
+unloaded kick each cycle. Twelve-microsecond runs at tt set the integration method: Gear with SPARSE at
 reltol = 1e-3 took 568 s, Gear at reltol = 1e-4 took 936 s (KLU) and 1038 s (SPARSE), and the
 trapezoidal rule with SPARSE at reltol = 1e-3 took 383 s, with power within 0.1 % of the Gear run and
 20 of 21 codes equal (the one that differs is the first sample, 1.3 mV from a code edge). The deck

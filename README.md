@@ -28,22 +28,29 @@ zoom_controller (SystemVerilog, d_cosim) --> logic_buffer --> clock_phases, arra
 
 ## Results
 
-Figures from `signoff sim signoff/zoom_adc.toml BENCH --corner CORNER`, schematic (no block is
-drawn yet), ngspice 45 with the kit's PSP models. The run that made each figure is named beside it;
-what is not yet met or not yet built is in `signoff/pending`.
+Figures from `signoff run signoff/zoom_adc.toml` in a fresh clone (the CI run), on the schematic:
+no block is drawn yet. Rows not met at a corner, and parts not yet built, are in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| coarse_code_typ | at most 1.0 LSB | 0.50 LSB | tt | converter |
-| int1_swing_typ | at most 300 mV | 160 mV | tt | converter |
-| analog_power | at most 300 uW | 141 uW | tt | converter |
-| ota1_dc_gain | at least 50 dB | 75.3 dB | tt | ota1_ac |
-| ota1_phase_margin | at least 55 deg | 90.4 deg | tt | ota1_loop |
-| ota1_cm_phase_margin | at least 45 deg | 90.1 deg | tt | ota1_loop |
-| ota2_phase_margin | at least 45 deg | 87.0 deg | tt | ota2_loop |
-| ota2_cm_phase_margin | at least 45 deg | 86.6 deg | tt | ota2_loop |
-| startup | at most 50 mV | 4.9 mV | tt | startup |
-| comparator_offset_trimmed | at most 4 mV | 0.80 mV (3 samples) | tt, 30 samples | comparator_trim |
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| coarse_code_typ, coarse_code | at most 1.0 LSB | 0.50 LSB | no figure | no figure | converter |
+| int1_swing_typ, int1_swing | at most 300 mV | 160 mV | no figure | no figure | converter |
+| analog_power | at most 300 uW | 141 uW | | | converter |
+| coarse_code_negative (project) | at most 1.0 LSB | 0.49 LSB | 0.52 LSB | no figure | converter_negative |
+| int1_swing_negative (project) | at most 300 mV | 179 mV | 115 mV | no figure | converter_negative |
+| sample_margin (project) | at least 0 ns | 1.87 ns | no figure | no figure | converter |
+| boot_stress (project) | at most 1.5 V | 1.23 V | no figure | no figure | converter |
+| ota1_dc_gain | at least 50 dB | 75.3 dB | 74.4 dB | 74.2 dB | ota1_ac |
+| ota1_phase_margin | at least 55 deg | 90.4 deg | 90.7 deg | 86.7 deg | ota1_loop |
+| ota1_cm_phase_margin | at least 45 deg | 90.1 deg | 91.6 deg | 89.0 deg | ota1_loop |
+| ota2_phase_margin | at least 45 deg | 87.0 deg | 89.2 deg | 86.8 deg | ota2_loop |
+| ota2_cm_phase_margin | at least 45 deg | 86.6 deg | 84.8 deg | 86.8 deg | ota2_loop |
+| startup | at most 50 mV | 4.9 mV | 11.2 mV | 3.5 mV | startup |
+| comparator_offset_trimmed | at most 4 mV | 1.13 mV, worst of 30 samples | | | comparator_trim |
+
+"No figure" marks a run that ngspice stopped with a time step too small (see the design notes).
+The same deck without its node shunt ran to the end at slow (0.50 LSB, 133 mV) and fast (0.52 LSB,
+200 mV). The untrimmed comparator offset has a sigma of 2.29 mV over the same 30 samples.
 
 ## Set-up
 
