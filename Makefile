@@ -28,6 +28,7 @@ clean:
 # deck time at the slow corner, recorded with the load it ran under
 time-converter: rtl
 	mkdir -p runs
-	{ echo "converter deck, slow corner, $$(nproc) cores, load before the run: $$(cut -d' ' -f1-3 /proc/loadavg)"; \
+	{ echo "written by make time-converter"; \
+	  echo "converter deck, slow corner, $$(nproc) cores, load before the run: $$(cut -d' ' -f1-3 /proc/loadavg)"; \
 	  /usr/bin/time -f "wall %e s, user %U s" signoff sim $(CONFIG) converter --corner slow --out build/time-converter 2>&1 | tail -4; \
 	  echo "load after the run: $$(cut -d' ' -f1-3 /proc/loadavg)"; } | tee runs/converter_time.txt
