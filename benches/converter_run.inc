@@ -57,8 +57,8 @@ Cload_k0 k0 0 20f
 Cload_valid valid 0 20f
 Cload_ovr ovr 0 20f
 
-* 1 Tohm from every node to ground, because the floating arrays otherwise stop a run now and then
-* with a time step too small at the start of TRACK
+* 1 Tohm from every node to ground for the arrays that float between open switches; it carried the
+* tt run past a time step too small near the start of TRACK, though the slow and fast runs still stop
 .option reltol=1e-3 method=trap rshunt=1e12
 
 .control
