@@ -49,8 +49,8 @@ no block is drawn yet. Rows not met at a corner, and parts not yet built, are in
 | comparator_offset_trimmed | at most 4 mV | 1.13 mV, worst of 30 samples | | | comparator_trim |
 
 "No figure" marks a run that ngspice stopped with a time step too small (see the design notes).
-The same deck without its node shunt ran to the end at slow (0.50 LSB, 133 mV) and fast (0.52 LSB,
-200 mV). The untrimmed comparator offset has a sigma of 2.29 mV over the same 30 samples.
+A `signoff sim` run of the same deck before its node shunt was added ran to the end at slow
+(0.50 LSB, 133 mV) and fast (0.52 LSB, 200 mV). The untrimmed comparator offset has a sigma of 2.29 mV over the same 30 samples.
 
 ## Set-up
 
