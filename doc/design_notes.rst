@@ -43,7 +43,8 @@ which moves a floating 62.5 fF plate by less than a microvolt in a cycle) let th
 and the deck keeps it. It does not cure the failure. With the shunt the slow run stopped at 22.78 us,
 1 ns after the last comparator clock of a cycle, and the fast run at 16.97 us (11.97 us with the input
 inverted) at node inp about 3.5 ns after the TRACK request, while the same deck without the shunt had run to
-the end at slow and fast. The runs repeat exactly, so each stop is known in advance, and the rows
+the end at slow and fast. With the shunt, Gear, a 1 aF node capacitance (cshunt) and trapezoidal
+damping (xmu = 0.3) were each tried at slow, and each stopped earlier (at 3.47, 7.47 and 0.05 us). The runs repeat exactly, so each stop is known in advance, and the rows
 without a figure there are listed as open. One candidate cause, not yet tested: the bootstrap switch
 holds its bottom plate to ground for about 0.3 ns after its gate starts to rise, so the input device
 conducts from the input to ground through the 500 ohm source, and node inp sees a steep, nearly
