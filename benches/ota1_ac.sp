@@ -164,5 +164,39 @@ meas ac gain_100hz_db find gain_db at=100
 meas ac gain_1khz_db find gain_db at=1k
 let dc_gain_db = gain_10hz_db
 echo "dc_gain_db = $&dc_gain_db"
+
+* the same gain with the outputs held 300 mV apart, either way round, the
+* first integrator's swing limit; the inputs stay balanced, because the
+* input that would hold such an output is well under a millivolt
+set swing_gain_db = 1000
+foreach side 0.15 -0.15
+  let out_p = $i_out + ($side)
+  let out_n = $i_out - ($side)
+  set out_p = "$&out_p"
+  set out_n = "$&out_n"
+  alter vport_op dc = $out_p
+  alter vport_on dc = $out_n
+  alter @vport_op[acmag] = 0
+  alter @vport_on[acmag] = 0
+  alter @vport_gp[acmag] = 0.5
+  alter @vport_gn[acmag] = -0.5
+  ac dec 10 1 10k
+  set drive_g = $curplot
+  alter @vport_gp[acmag] = 0
+  alter @vport_gn[acmag] = 0
+  alter @vport_op[acmag] = 0.5
+  alter @vport_on[acmag] = -0.5
+  ac dec 10 1 10k
+  set drive_o = $curplot
+  let y21 = ({$drive_g}.vport_on#branch - {$drive_g}.vport_op#branch)/2
+  let y22 = ({$drive_o}.vport_on#branch - {$drive_o}.vport_op#branch)/2
+  let gain_db = db(y21/y22)
+  meas ac swing_gain_10hz find gain_db at=10
+    set side_gain_db = "$&swing_gain_10hz"
+  if $side_gain_db < $swing_gain_db
+    set swing_gain_db = $side_gain_db
+  end
+end
+echo "dc_gain_swing_db = $swing_gain_db"
 .endc
 .end

@@ -69,6 +69,20 @@ OTAs and bias
 NMOS cascodes and reaches 75 dB. The folding nodes then sit at the booster's gate-source voltage, so
 the low end of the output range is about 0.5 V a side at slow.
 
+**OTA1 short of range at the slow corner.** With the booster at 5 um / 1 um the folding nodes sat at
+0.33 V at slow, and the gain fell where the integrator needs it most: held 300 mV apart and 90 mV below
+the settled common mode (the kick at the start of INTEG at slow), the outputs gave 34 dB on a copy of
+the ota1_ac deck. The low side ran out because the booster output had to climb toward VDDA to keep a
+triode cascode carrying its current. The booster is now 10 um / 1 um, which lowers the folding nodes to
+0.29 V at slow, and the cascodes are twice as wide, so the same low output needs less boost. The same
+case then gives 70.0 dB. A wider booster (15 um to 40 um) reached 75 dB there, but lowered the folding
+nodes to 0.07 to 0.12 V at fast, where the sinks left saturation and the output common mode rose by 20
+to 100 mV. ota1_ac prints the gain with the outputs held 300 mV apart either way round
+(dc_gain_swing_db), held at 50 dB by the project row ota1_swing_gain: 74.5 dB at tt, 72.3 dB at slow
+and 71.0 dB at fast (``signoff sim`` of ota1_ac at each corner, schematic). The common-mode error of
+that bench is 2.0 mV at tt, 6.0 mV at slow and 12.4 mV at fast, and the startup row reads 1.4, 9.2 and
+12.7 mV.
+
 **Operating point with all phases low.** The CMFB refresh capacitors and Cs2 floated between open
 switches. The OTA benches start in HOLD, where every plate is tied.
 
