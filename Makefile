@@ -3,7 +3,7 @@ RTL := rtl/zoom_controller.sv rtl/zoom_controller_cosim.sv
 COSIM := build/rtl/zoom_controller_cosim.vvp
 CONFIG := signoff/zoom_adc.toml
 
-.PHONY: all rtl converter test signoff time-converter clean
+.PHONY: all rtl converter test signoff layout time-converter clean
 
 all: rtl
 
@@ -21,6 +21,15 @@ test: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# the klayout python module with the kit's pcells
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/ota1.gds
+
+build/layout/ota1.gds: layout/ota1.py spice/ota1.spice
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/ota1.py
 
 clean:
 	rm -rf build

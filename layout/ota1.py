@@ -1,0 +1,370 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "spice" / "ota1.spice"
+OUTPUT = Path(os.environ.get("OTA1_GDS", ROOT / "build" / "layout" / "ota1.gds"))
+
+# floorplan, top row first
+# a MOS group is (devices, units, pattern): each device is split into equal
+# units, placed side by side in the order the pattern gives (A, B, ... for the
+# devices in turn, d for a dummy shorted to the first device's bulk)
+# "ntap"/"ptap" place a tap on the row's well or the substrate
+ROWS = [
+    dict(well=None, items=[("caps", ["XC1", "XC2"])]),
+    dict(well=None, items=[("caps", ["XC3", "XC4", "XC5", "XC6"])]),
+    dict(well="VDDA", items=[
+        "ntap", (["XM3"], 2, "AA"), "ntap", (["XM4", "XM5"], 4, "ABBAABBA"), "ntap",
+        (["XM12", "XM13"], 1, "AB"), "ntap"]),
+    dict(well="VDDA", items=[
+        "ntap", (["XM6", "XM7"], 2, "ABBA"), "ntap",
+        (["XM19", "XM21", "XM23", "XM25"], 1, "ABCD"), "ntap"]),
+    dict(well="tail", items=["ntap", (["XM1", "XM2"], 4, "dABBAd"), "ntap"]),
+    dict(well="tail", items=["ntap", (["XM1", "XM2"], 4, "dBAABd"), "ntap"]),
+    dict(well=None, items=[
+        "ptap", (["XM8", "XM9"], 2, "ABBA"), "ptap", (["XM10", "XM11"], 1, "AB"), "ptap",
+        (["XM18", "XM20", "XM22", "XM24"], 1, "ABCD"), "ptap",
+        (["XM26", "XM27", "XM28", "XM29"], 1, "ABCD"), "ptap"]),
+    dict(well=None, items=[
+        "ptap", (["XM14", "XM15"], 6, "ABBAABBAABBA"), "ptap", (["XM16", "XM17"], 2, "ABBA"), "ptap"]),
+]
+
+# layers
+ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
+NWELL = (31, 0)
+VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+PIN, TEXT = 2, 25
+
+# wiring, in um
+WIRE = 0.3
+VIA = 0.19
+TRACK_PITCH = 0.6
+STUB_PITCH = 0.6
+SLOT_GAP = 0.6
+TAP_MARGIN = 1.0
+CHANNEL_MARGIN = 0.6
+ROW_GAP = 3.0
+COLUMN_PITCH = 0.8
+COLUMN_WIDTH = 0.4
+WELL_MARGIN = 0.6
+
+
+def value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def read_schematic(path):
+    lines, ports, devices = [], [], {}
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].rstrip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words[0][0] in "xX":
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes.pop()
+            devices[words[0]] = dict(name=words[0], nodes=nodes, model=model, params=params)
+    return ports, devices
+
+
+def grid(number, step=0.005):
+    return round(round(number / step) * step, 4)
+
+
+def um(number):
+    return f"{round(number, 4):g}u"
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("ota1")
+        self.variants = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        index = self.layout.layer(*layer)
+        self.top.shapes(index).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        pin = (layer[0], PIN)
+        self.box(pin, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+        self.top.shapes(self.layout.layer(layer[0], TEXT)).insert(db.DText(text, x, y))
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise SystemExit(f"SG13_dev has no PCell {name}")
+            self.variants[key] = cell
+        return self.variants[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+    def shapes(self, cell, layer):
+        boxes = set()
+        found = cell.begin_shapes_rec(self.layout.layer(*layer))
+        while not found.at_end():
+            box = found.shape().dbbox().transformed(found.dtrans())
+            boxes.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
+            found.next()
+        return sorted(boxes)
+
+
+class Pin:
+    def __init__(self, net, x, y, layer):
+        self.net, self.x, self.y, self.layer = net, x, y, layer
+
+
+class Mos:
+    """One unit of a transistor, with its gate bar above and two drain-source bands below."""
+
+    def __init__(self, drawing, model, w, l, ng, nets):
+        kind = "pmos" if "pmos" in model else "nmos"
+        self.cell = drawing.pcell(kind, {"model": model, "w": um(w), "l": um(l), "ng": str(ng)})
+        self.drawing, self.kind, self.nets = drawing, kind, nets
+        active = max(drawing.shapes(self.cell, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        self.active = active
+        height = active[3] - active[1]
+        self.strips = sorted({b for b in drawing.shapes(self.cell, METAL1) if abs((b[3] - b[1]) - height) < 1e-3})
+        self.fingers = sorted(drawing.shapes(self.cell, GATPOLY))
+        if len(self.strips) != ng + 1 or len(self.fingers) != ng:
+            raise SystemExit(f"{kind} w={w} l={l} ng={ng}: {len(self.strips)} strips and {len(self.fingers)} fingers")
+        self.terminals = ["g", "a", "b"]
+        self.width = grid(max(active[2] - active[0] + 0.4, len(self.terminals) * STUB_PITCH), 0.01)
+        self.below = 1.5
+        self.height = self.below + height + 0.6
+
+    def draw(self, x0, base):
+        d = self.drawing
+        ox = grid(x0 + (self.width - (self.active[2] - self.active[0])) / 2 - self.active[0])
+        oy = base + self.below - self.active[1]
+        d.place(self.cell, ox, oy)
+        bottom, top = oy + self.active[1], oy + self.active[3]
+
+        # gate bar
+        left = ox + self.fingers[0][0] - 0.1
+        right = ox + self.fingers[-1][2] + 0.1
+        d.box(GATPOLY, left, top + 0.18, right, top + 0.54)
+        for finger in self.fingers:
+            d.box(GATPOLY, ox + finger[0], top, ox + finger[2], top + 0.18)
+            d.square(CONT, ox + (finger[0] + finger[2]) / 2, top + 0.36, 0.16)
+        d.box(METAL1, left, top + 0.20, right, top + 0.52)
+        d.square(VIA1, (left + right) / 2, top + 0.36, VIA)
+        d.box(METAL2, x0, top + 0.21, x0 + self.width, top + 0.51)
+
+        # drain and source bands
+        levels = {"a": bottom - 0.6, "b": bottom - 1.2}
+        for index, strip in enumerate(self.strips):
+            level = levels["a" if index % 2 == 0 else "b"]
+            centre = ox + (strip[0] + strip[2]) / 2
+            d.box(METAL1, ox + strip[0], level, ox + strip[2], bottom)
+            d.square(METAL1, centre, level, WIRE)
+            d.square(VIA1, centre, level, VIA)
+        for level in levels.values():
+            d.box(METAL2, x0, level - WIRE / 2, x0 + self.width, level + WIRE / 2)
+
+        levels["g"] = top + 0.36
+        pins = []
+        spacing = self.width / len(self.terminals)
+        for index, terminal in enumerate(self.terminals):
+            x = grid(x0 + spacing * (index + 0.5))
+            d.square(VIA2, x, levels[terminal], VIA)
+            pins.append(Pin(self.nets[terminal], x, levels[terminal], METAL3))
+        return pins
+
+
+class Tap:
+    def __init__(self, drawing, kind, net):
+        self.cell = drawing.pcell(kind, {"w": "1u", "l": "1u"})
+        self.drawing, self.net = drawing, net
+        self.width = 1.0 + 2 * TAP_MARGIN
+        self.below = 0.5
+        self.height = 2.0
+
+    def draw(self, x0, base):
+        d = self.drawing
+        d.place(self.cell, x0 + TAP_MARGIN, base + self.below)
+        x, y = x0 + TAP_MARGIN + 0.5, base + self.below + 0.5
+        d.square(VIA1, x, y, VIA)
+        d.square(METAL2, x, y, 0.4)
+        d.square(VIA2, x, y, VIA)
+        return [Pin(self.net, x, y, METAL3)]
+
+
+class Cap:
+    """A MIM capacitor with its top-plate lead brought down to Metal5 below the plate."""
+
+    def __init__(self, drawing, w, l, top_net, bottom_net):
+        self.cell = drawing.pcell("cmim", {"w": um(w), "l": um(l)})
+        self.drawing, self.w, self.l = drawing, w, l
+        self.top_net, self.bottom_net = top_net, bottom_net
+        self.width = w + 1.2
+        self.below = 3.0
+        self.height = self.below + l + 0.6
+
+    def draw(self, x0, base):
+        d = self.drawing
+        mx, my = x0 + 0.6, base + self.below
+        d.place(self.cell, mx, my)
+        centre = grid(mx + self.w / 2)
+
+        # top plate lead, TopMetal1 down to a TopVia1 clear of the plate
+        d.box(TOPMETAL1, centre - 1.0, base, centre + 1.0, my + 1.0)
+        d.square(TOPVIA1, centre, base + 0.7, 0.42)
+        d.square(METAL5, centre, base + 0.7, 1.0)
+        pins = [Pin(self.top_net, centre, base + 0.7, METAL5)]
+
+        # bottom plate lead from the plate's lower edge
+        x = x0 + 1.0
+        pins.append(Pin(self.bottom_net, x, my - 0.6, METAL5))
+        return pins
+
+
+def build_items(drawing, row, devices, used):
+    items = []
+    for entry in row["items"]:
+        if entry in ("ntap", "ptap"):
+            net = row["well"] if entry == "ntap" else "VSSA"
+            items.append(Tap(drawing, entry + "1", net))
+            continue
+        if entry[0] == "caps":
+            for name in entry[1]:
+                device = devices[name]
+                used[name] = used.get(name, 0) + 1
+                top, bottom = device["nodes"][:2]
+                items.append(Cap(drawing, value(device["params"]["w"]) * 1e6, value(device["params"]["l"]) * 1e6, top, bottom))
+            continue
+        names, units, pattern = entry
+        for letter in pattern:
+            device = devices[names[0] if letter == "d" else names[ord(letter) - ord("A")]]
+            drain, gate, source, bulk = device["nodes"]
+            params = device["params"]
+            w, l, ng = value(params["w"]) * 1e6, value(params["l"]) * 1e6, int(params.get("ng", "1"))
+            if ng % units:
+                raise SystemExit(f"{device['name']}: ng={ng} does not split into {units} units")
+            w_unit, ng_unit = w / units, ng // units
+            finger = w_unit / ng_unit
+            if finger < 0.3 - 1e-9 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+                raise SystemExit(f"{device['name']}: finger width {finger:g} um is under 0.3 um or off the 10 nm grid")
+            expected = "VSSA" if "nmos" in device["model"] else row["well"]
+            if bulk != expected:
+                raise SystemExit(f"{device['name']}: bulk {bulk}, but the row's well is {expected}")
+            if letter == "d":
+                nets = dict(g=bulk, a=bulk, b=bulk)
+            else:
+                nets = dict(g=gate, a=source, b=drain)
+                used[device["name"]] = used.get(device["name"], 0) + 1.0 / units
+            items.append(Mos(drawing, device["model"], w_unit, l, ng_unit, nets))
+    return items
+
+
+def main():
+    ports, devices = read_schematic(SCHEMATIC)
+    drawing = Drawing()
+    used = {}
+
+    # rows and their pins
+    rows, y = [], 0.0
+    for row in ROWS:
+        items = build_items(drawing, row, devices, used)
+        base = y - max(item.height for item in items)
+        x, pins = 0.0, []
+        for item in items:
+            pins += item.draw(x, base)
+            x += item.width + SLOT_GAP
+        rows.append(dict(row=row, base=base, top=y, right=x, pins=pins))
+        nets = sorted({pin.net for pin in pins})
+        channel_top = base - CHANNEL_MARGIN
+        tracks = {net: channel_top - TRACK_PITCH * (index + 0.5) for index, net in enumerate(nets)}
+        rows[-1]["tracks"] = tracks
+        y = channel_top - TRACK_PITCH * len(nets) - ROW_GAP
+
+    missing = [name for name in devices if abs(used.get(name, 0) - 1) > 1e-6]
+    if missing:
+        raise SystemExit(f"devices not placed exactly once: {' '.join(missing)}")
+
+    # wells, one rectangle for each run of rows on the same well
+    groups = []
+    for row in rows:
+        well = row["row"]["well"]
+        if well and groups and groups[-1][0] == well and groups[-1][1][-1] is rows[rows.index(row) - 1]:
+            groups[-1][1].append(row)
+        elif well:
+            groups.append((well, [row]))
+    for well, members in groups:
+        drawing.box(NWELL, -WELL_MARGIN, members[-1]["base"] - WELL_MARGIN,
+                    max(m["right"] for m in members) - SLOT_GAP + WELL_MARGIN, members[0]["top"] + WELL_MARGIN)
+
+    # columns for nets that reach several channels
+    channels = {}
+    for row in rows:
+        for net in row["tracks"]:
+            channels.setdefault(net, []).append(row)
+    columns = {}
+    for net in sorted(channels):
+        if len(channels[net]) > 1:
+            columns[net] = -1.0 - COLUMN_PITCH * len(columns)
+
+    # stubs, tracks and columns
+    for row in rows:
+        for net, level in row["tracks"].items():
+            xs = [pin.x for pin in row["pins"] if pin.net == net]
+            if net in columns:
+                xs.append(columns[net])
+                drawing.square(VIA4, columns[net], level, VIA)
+            drawing.box(METAL4, min(xs) - WIRE / 2, level - WIRE / 2, max(xs) + WIRE / 2, level + WIRE / 2)
+        for pin in row["pins"]:
+            level = row["tracks"][pin.net]
+            drawing.box(pin.layer, pin.x - WIRE / 2, level - WIRE / 2, pin.x + WIRE / 2, pin.y + WIRE / 2)
+            drawing.square(VIA3 if pin.layer == METAL3 else VIA4, pin.x, level, VIA)
+    for net, x in columns.items():
+        levels = [row["tracks"][net] for row in channels[net]]
+        drawing.box(METAL5, x - COLUMN_WIDTH / 2, min(levels) - WIRE / 2, x + COLUMN_WIDTH / 2, max(levels) + WIRE / 2)
+
+    # labels on every net's first track, and a labelled stub for ports that no device touches
+    labelled = set()
+    for row in rows:
+        for net, level in row["tracks"].items():
+            if net not in labelled:
+                xs = [pin.x for pin in row["pins"] if pin.net == net]
+                drawing.label(METAL4, net, min(xs), level)
+                labelled.add(net)
+    spare = rows[-1]["tracks"] and min(rows[-1]["tracks"].values()) - 2.0
+    for port in ports:
+        if port not in labelled:
+            drawing.box(METAL4, 0.0, spare - WIRE / 2, 2.0, spare + WIRE / 2)
+            drawing.label(METAL4, port, 1.0, spare)
+            spare -= 1.0
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(OUTPUT))
+    box = drawing.top.dbbox()
+    print(f"ota1: {box.width():.1f} um x {box.height():.1f} um, written to {OUTPUT}")
+
+
+if __name__ == "__main__":
+    kit = Path(os.environ.get("KLAYOUT_PATH", Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"))
+    sys.path[:0] = [str(kit / "python"), str(kit / "python/pycell4klayout-api/source/python")]
+    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+    main()
