@@ -3,7 +3,7 @@ RTL := rtl/zoom_controller.sv rtl/zoom_controller_cosim.sv
 COSIM := build/rtl/zoom_controller_cosim.vvp
 CONFIG := signoff/zoom_adc.toml
 
-.PHONY: all rtl converter test signoff layout time-converter clean
+.PHONY: all rtl converter test signoff layout layout-png time-converter clean
 
 all: rtl
 
@@ -23,13 +23,16 @@ signoff: rtl
 	signoff run $(CONFIG)
 
 # the klayout python module with the kit's pcells
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: build/layout/ota1.gds
 
 build/layout/ota1.gds: layout/ota1.py spice/ota1.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/ota1.py
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot_ota1.py
 
 clean:
 	rm -rf build

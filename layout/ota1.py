@@ -16,19 +16,16 @@ OUTPUT = Path(os.environ.get("OTA1_GDS", ROOT / "build" / "layout" / "ota1.gds")
 # "ntap"/"ptap" place a tap on the row's well or the substrate
 ROWS = [
     dict(well=None, items=[("caps", ["XC1", "XC2"])]),
-    dict(well=None, items=[("caps", ["XC3", "XC4", "XC5", "XC6"])]),
     dict(well="VDDA", items=[
         "ntap", (["XM3"], 2, "AA"), "ntap", (["XM4", "XM5"], 4, "ABBAABBA"), "ntap",
-        (["XM12", "XM13"], 1, "AB"), "ntap"]),
-    dict(well="VDDA", items=[
-        "ntap", (["XM6", "XM7"], 2, "ABBA"), "ntap",
+        (["XM6", "XM7"], 2, "ABBA"), "ntap", (["XM12", "XM13"], 1, "AB"), "ntap",
         (["XM19", "XM21", "XM23", "XM25"], 1, "ABCD"), "ntap"]),
     dict(well="tail", items=["ntap", (["XM1", "XM2"], 4, "dABBAd"), "ntap"]),
     dict(well="tail", items=["ntap", (["XM1", "XM2"], 4, "dBAABd"), "ntap"]),
     dict(well=None, items=[
         "ptap", (["XM8", "XM9"], 2, "ABBA"), "ptap", (["XM10", "XM11"], 1, "AB"), "ptap",
         (["XM18", "XM20", "XM22", "XM24"], 1, "ABCD"), "ptap",
-        (["XM26", "XM27", "XM28", "XM29"], 1, "ABCD"), "ptap"]),
+        (["XM26", "XM27", "XM28", "XM29"], 1, "ABCD"), "ptap", ("caps", ["XC3", "XC4", "XC5", "XC6"])]),
     dict(well=None, items=[
         "ptap", (["XM14", "XM15"], 6, "ABBAABBAABBA"), "ptap", (["XM16", "XM17"], 2, "ABBA"), "ptap"]),
 ]
@@ -49,8 +46,8 @@ SLOT_GAP = 0.6
 TAP_MARGIN = 1.0
 CHANNEL_MARGIN = 0.6
 ROW_GAP = 3.0
-COLUMN_PITCH = 0.8
-COLUMN_WIDTH = 0.4
+COLUMN_PITCH = 0.6
+COLUMN_WIDTH = 0.3
 WELL_MARGIN = 0.6
 
 
