@@ -30,6 +30,13 @@ ROWS = [
         "ptap", (["XM14", "XM15"], 6, "ABBAABBAABBA"), "ptap", (["XM16", "XM17"], 2, "ABBA"), "ptap"]),
 ]
 
+# the two halves of the differential path, net by net in the same order
+# each channel takes one half's tracks first and the other's last, with the
+# shared nets between them, and draws a pair's two tracks to the same length
+HALVES = (["inn", "fold_p", "boost_p", "source_p", "outp", "refresh_output_p", "refresh_control_p"],
+          ["inp", "fold_n", "boost_n", "source_n", "outn", "refresh_output_n", "refresh_control_n"])
+PAIRS = list(zip(*HALVES))
+
 # layers
 ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
 NWELL = (31, 0)
@@ -238,6 +245,14 @@ class Cap:
         return pins
 
 
+def track_order(net):
+    if net in HALVES[0]:
+        return (0, HALVES[0].index(net), net)
+    if net in HALVES[1]:
+        return (2, -HALVES[1].index(net), net)
+    return (1, 0, net)
+
+
 def build_items(drawing, row, devices, used):
     items = []
     for entry in row["items"]:
@@ -291,7 +306,7 @@ def main():
             pins += item.draw(x, base)
             x += item.width + SLOT_GAP
         rows.append(dict(row=row, base=base, top=y, right=x, pins=pins))
-        nets = sorted({pin.net for pin in pins})
+        nets = sorted({pin.net for pin in pins}, key=track_order)
         channel_top = base - CHANNEL_MARGIN
         tracks = {net: channel_top - TRACK_PITCH * (index + 0.5) for index, net in enumerate(nets)}
         rows[-1]["tracks"] = tracks
@@ -325,12 +340,20 @@ def main():
 
     # stubs, tracks and columns
     for row in rows:
+        spans = {}
         for net, level in row["tracks"].items():
             xs = [pin.x for pin in row["pins"] if pin.net == net]
             if net in columns:
                 xs.append(columns[net])
                 drawing.square(VIA4, columns[net], level, VIA)
-            drawing.box(METAL4, min(xs) - WIRE / 2, level - WIRE / 2, max(xs) + WIRE / 2, level + WIRE / 2)
+            spans[net] = (min(xs), max(xs))
+        for pair in PAIRS:
+            if all(net in spans for net in pair):
+                left, right = min(spans[net][0] for net in pair), max(spans[net][1] for net in pair)
+                spans.update((net, (left, right)) for net in pair)
+        for net, level in row["tracks"].items():
+            left, right = spans[net]
+            drawing.box(METAL4, left - WIRE / 2, level - WIRE / 2, right + WIRE / 2, level + WIRE / 2)
         for pin in row["pins"]:
             level = row["tracks"][pin.net]
             drawing.box(pin.layer, pin.x - WIRE / 2, level - WIRE / 2, pin.x + WIRE / 2, pin.y + WIRE / 2)
