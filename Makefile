@@ -13,7 +13,7 @@ $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s zoom_controller_cosim $(RTL)
 
-converter: rtl
+converter: rtl layout
 	signoff sim $(CONFIG) converter --corner tt
 
 test: rtl
@@ -38,7 +38,7 @@ clean:
 	rm -rf build
 
 # deck time at the slow corner, recorded with the load it ran under
-time-converter: rtl
+time-converter: rtl layout
 	mkdir -p runs
 	{ echo "written by make time-converter"; \
 	  echo "converter deck, slow corner, $$(nproc) cores, load before the run: $$(cut -d' ' -f1-3 /proc/loadavg)"; \

@@ -166,3 +166,80 @@ the next clock and its set-reset latch drew 140 uA. The converter meets the case
 
 **Quantiser reset level at slow.** A 100 kohm rhigh put the top plates at 0.37 V, leaving 0.16 V
 across the preamplifier tail. A 28 um resistor gives 0.28 V at slow and 0.25 V of tail headroom.
+
+OTA1 layout
+-----------
+
+ota1 is drawn by ``layout/ota1.py`` from the kit's PCells (library SG13_dev), and ``make layout``
+writes it to ``build/layout/ota1.gds``. The script reads every size from ``spice/ota1.spice``. The
+floorplan table at its top gives only the rows, the order of each row's units and the taps, so a new
+size in the schematic is redrawn by ``make layout`` alone. The script stops when a schematic device
+is not placed exactly once, when a device does not split into the table's units, when a finger is
+under 0.3 um or off the 10 nm grid, and when a bulk is not the well or substrate of its row.
+``make layout-png`` renders ``doc/ota1_layout.png``.
+
+=====  =========  ==================================================================================
+Row    Well       Contents, with the order of the units
+=====  =========  ==================================================================================
+1      substrate  Cint1 (XC1, XC2), two 51.59 um squares side by side
+2      VDDA       tail source XM3 (2 units), sources XM4 and XM5 (ABBAABBA), cascodes XM6 and XM7
+                  (ABBA), booster loads XM12 and XM13, the PMOS halves of the CMFB switches
+3, 4   tail       input pair XM1 and XM2, a 2 x 4 common centroid of 16 um units in two fingers
+                  (dABBAd over dBAABd), the dummies d shorted to tail
+5      substrate  cascodes XM8 and XM9 (ABBA), boosters XM10 and XM11, the NMOS CMFB switches, the
+                  CMFB capacitors XC3 to XC6
+6      substrate  sinks XM14 and XM15 (ABBAABBAABBA), CMFB sinks XM16 and XM17 (ABBA)
+=====  =========  ==================================================================================
+
+Each transistor unit has a poly gate bar above its active area and two Metal2 bands below it, one
+for each side of its fingers. Each terminal goes down on a Metal3 stub to its net's Metal4 track in
+the channel under the row, and a net with tracks in several channels is joined by a Metal5 column
+at the left edge. A MIM top plate is led out on TopMetal1 to a TopVia1 below the plate, and its
+bottom plate on Metal5. In each channel the tracks of the inn half of the differential path (inn,
+fold_p, boost_p, source_p, outp and the p-side refresh nets) come first and those of the inp half
+last, with the shared nets between them, and the two tracks of a pair are drawn to the same length.
+Every net is labelled on its first Metal4 track. vbnc reaches no device, because the NMOS cascodes
+are gain-boosted, and is a labelled Metal4 stub.
+
+The figures below are from ``signoff run signoff/ota1.toml`` on the extracted netlist
+(parasitics "c"), at each locked corner.
+
+=====================  ==========  =========  =========  =========
+Figure                 Limit       tt         slow       fast
+=====================  ==========  =========  =========  =========
+ota1_dc_gain           50 dB min   75.27 dB   74.28 dB   74.22 dB
+ota1_phase_margin      55 deg min  87.7 deg   86.6 deg   84.4 deg
+ota1_cm_phase_margin   45 deg min  90.6 deg   91.3 deg   89.7 deg
+=====================  ==========  =========  =========  =========
+
+DRC finds no error, LVS matches 35 devices and 15 ports, the cell is 115.7 um by 156.1 um
+(18069 um2) and the wiring adds 788 fF. The largest wiring loads are on outp and outn (136 and
+144 fF) and on fold_p and fold_n (78 and 85 fF). ``signoff/zoom_adc.toml`` gives ota1 the same
+layout, so every bench there simulates this extraction, and ``make layout`` must run first.
+
+At tt the ota1_loop bench reached two of its ac operating points only through ngspice's transient
+fallback after gmin and source stepping failed, which signoff notes. The figures agree within
+1 deg with those of the first floorplan, where every operating point converged directly.
+
+**Capacitor PCell that never returned.** The first script gave sizes that were already in um to a
+formatter that scaled them again, so Cint1 was asked for as a 51,590,000 um square and the cmim
+PCell spent minutes placing its vias. Sizes now go to the PCells as strings in um, such as
+``'51.59u'``.
+
+**Stubs off the 5 nm grid.** Stubs spread evenly across a unit's width landed on 1 nm positions,
+and the kit's deck reported 774 off-grid shapes on Via2, Metal3, Via3 and Metal4. Unit widths are
+now rounded to 10 nm and every stub and device origin to 5 nm, so the 0.19 um vias keep their size.
+
+**Dummy mark taken by a device.** The first table marked dummies with D, which also names the
+fourth device of a group of four switches, and XM24, XM25 and XM29 went unplaced. The script's own
+check stopped it. Dummies are now marked d.
+
+**Virtual grounds side by side.** The first floorplan sorted each channel's tracks by name, so inp
+and inn ran next to each other in every channel, and the extraction of ``signoff run
+signoff/ota1.toml --only drc,lvs,pex`` put 35.7 fF between them, with
+78 fF on inp against 61 fF on inn. With the tracks ordered by half and the pairs drawn to equal
+length, 14.6 fF is left between them, and inp and inn carry 68 and 63 fF.
+
+The planted fault ``tests/faults/ota1_dummy_gate.patch`` ties the gates of the input pair's dummies
+to inp, a slip in the dummy's entry of the script. The signoff faults check rebuilds the layout
+with ``make layout`` and LVS reports the extra PMOS on inp.

@@ -7,13 +7,13 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice" / "ota1.spice"
-OUTPUT = Path(os.environ.get("OTA1_GDS", ROOT / "build" / "layout" / "ota1.gds"))
+OUTPUT = ROOT / "build" / "layout" / "ota1.gds"
 
 # floorplan, top row first
-# a MOS group is (devices, units, pattern): each device is split into equal
-# units, placed side by side in the order the pattern gives (A, B, ... for the
-# devices in turn, d for a dummy shorted to the first device's bulk)
-# "ntap"/"ptap" place a tap on the row's well or the substrate
+# a group (devices, units, pattern) splits each device into equal units and
+# places them in the pattern's order, A, B and so on for the devices in turn
+# and d for a dummy shorted to the first device's bulk; ntap and ptap are taps
+# on the row's well or on the substrate
 ROWS = [
     dict(well=None, items=[("caps", ["XC1", "XC2"])]),
     dict(well="VDDA", items=[
@@ -141,8 +141,7 @@ class Pin:
 
 
 class Mos:
-    """One unit of a transistor, with its gate bar above and two drain-source bands below."""
-
+    # one unit, gate bar above and the two drain-source bands below
     def __init__(self, drawing, model, w, l, ng, nets):
         kind = "pmos" if "pmos" in model else "nmos"
         self.cell = drawing.pcell(kind, {"model": model, "w": um(w), "l": um(l), "ng": str(ng)})
@@ -217,8 +216,6 @@ class Tap:
 
 
 class Cap:
-    """A MIM capacitor with its top-plate lead brought down to Metal5 below the plate."""
-
     def __init__(self, drawing, w, l, top_net, bottom_net):
         self.cell = drawing.pcell("cmim", {"w": um(w), "l": um(l)})
         self.drawing, self.w, self.l = drawing, w, l

@@ -56,12 +56,13 @@ A `signoff sim` run of the same deck before its node shunt was added ran to the 
 
 On a machine with the kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog and `signoff`:
 
+    make layout        # build/layout/ota1.gds, whose extraction the benches simulate
     make converter     # the whole converter at the typical corner
     make test          # the measurement and trim tests (what .ci/run calls)
 
 `make converter` builds the controller for d_cosim and runs the transistor-level converter deck.
 `.ci/run` installs the Python packages in `requirements.txt` into a virtual environment, builds the
-controller, runs `make test`, and runs `signoff run` on every configuration in `signoff/`.
+controller and the ota1 layout, runs `make test`, and runs `signoff run` on every configuration in `signoff/`.
 
 ## Sign-off
 
@@ -77,6 +78,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 |---|---|
 | spice/ | one SPICE subcircuit a block; leaf cells and the levels integrator1, integrator2, sar_adc, modulator, zoom_adc |
 | rtl/ | the zoom controller and its d_cosim wrapper |
+| layout/ | the script that draws ota1 and the one that renders doc/ota1_layout.png |
 | benches/ | ngspice decks, the trim search bench |
 | zoomadc/ | measurement and trim code used by the benches |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
