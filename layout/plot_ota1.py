@@ -10,7 +10,7 @@ GDS = ROOT / "build" / "layout" / "ota1.gds"
 PNG = ROOT / "doc" / "ota1_layout.png"
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
-# the fill and the text layers hide the devices at this size
+# text, heat-transfer marks and labels only clutter a picture this small
 HIDDEN = {(63, 0), (51, 0)} | {(layer, 25) for layer in (8, 10, 30, 50, 67, 126)}
 
 view = lay.LayoutView()
