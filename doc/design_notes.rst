@@ -242,9 +242,9 @@ length, 14.6 fF is left between them, and inp and inn carry 68 and 63 fF.
 
 **Latch-up spacing in a denser floorplan.** A four-row floorplan with the NMOS rows beside the input
 pair's well failed LU.b twice, because the twelve sink units stood more than 20 um from a substrate
-tie. A tap in the middle of the group cleared it. That floorplan saved 6% of the area (17070 um2)
-but added 9% of wiring (858 fF, with 99 fF on cmfb against 62 fF), so the five-row floorplan above
-was kept.
+tie. A tap in the middle of the group cleared it. In ``signoff run signoff/ota1.toml --only
+drc,lvs,pex`` that floorplan saved 6% of the area (17070 um2) but added 9% of wiring (858 fF, with
+99 fF on cmfb against 62 fF), so the five-row floorplan above was kept.
 
 The planted fault ``tests/faults/ota1_dummy_gate.patch`` ties the gates of the input pair's dummies
 to inp, a slip in the dummy's entry of the script. The signoff faults check rebuilds the layout
