@@ -202,24 +202,27 @@ Every net is labelled on its first Metal4 track. vbnc reaches no device, because
 are gain-boosted, and is a labelled Metal4 stub.
 
 The figures below are from ``signoff run signoff/ota1.toml`` on the extracted netlist
-(parasitics "c"), at each locked corner.
+(parasitics "c"), at each locked corner, with the schematic that has the wider cascodes and boosters
+for the full output swing (XM8 and XM9 at 20 um, XM10 and XM11 at 10 um).
 
 =====================  ==========  =========  =========  =========
 Figure                 Limit       tt         slow       fast
 =====================  ==========  =========  =========  =========
-ota1_dc_gain           50 dB min   75.27 dB   74.28 dB   74.22 dB
-ota1_phase_margin      55 deg min  87.7 deg   86.6 deg   84.4 deg
-ota1_cm_phase_margin   45 deg min  90.6 deg   91.3 deg   89.7 deg
+ota1_dc_gain           50 dB min   75.49 dB   74.56 dB   71.56 dB
+ota1_phase_margin      55 deg min  87.4 deg   87.0 deg   83.0 deg
+ota1_cm_phase_margin   45 deg min  90.4 deg   91.1 deg   88.9 deg
 =====================  ==========  =========  =========  =========
 
-DRC finds no error, LVS matches 35 devices and 15 ports, the cell is 115.7 um by 156.1 um
-(18069 um2) and the wiring adds 788 fF. The largest wiring loads are on outp and outn (136 and
-144 fF) and on fold_p and fold_n (78 and 85 fF). ``signoff/zoom_adc.toml`` gives ota1 the same
-layout, so every bench there simulates this extraction, and ``make layout`` must run first.
+DRC finds no error, LVS matches 35 devices and 15 ports, the cell is 119.7 um by 156.1 um
+(18684 um2) and the wiring adds 799 fF. The largest wiring loads are on outp and outn (138 and
+145 fF) and on fold_p and fold_n (81 and 85 fF). The redraw for the new sizes took no change to the
+script. ``signoff/zoom_adc.toml`` gives ota1 the same layout, so every bench there simulates this
+extraction, and ``make layout`` must run first.
 
-At tt the ota1_loop bench reached two of its ac operating points only through ngspice's transient
-fallback after gmin and source stepping failed, which signoff notes. The figures agree within
-1 deg with those of the first floorplan, where every operating point converged directly.
+In the same run the ota1_loop bench reached one of its ac operating points at slow only through
+ngspice's transient fallback after gmin and source stepping failed, which signoff notes. The run
+before the new sizes met the same fallback twice at tt, and its figures agreed within 1 deg with
+those of the first floorplan, where every operating point converged directly.
 
 **Capacitor PCell that never returned.** The first script gave sizes that were already in um to a
 formatter that scaled them again, so Cint1 was asked for as a 51,590,000 um square and the cmim

@@ -16,12 +16,16 @@ XM6 outp vbpc source_p VDDA sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32
 XM7 outn vbpc source_n VDDA sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * nmos cascodes with gain boost, so vbnc is left unconnected here
-* short for a high folding pole
-XM8 outp boost_p fold_p VSSA sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XM9 outn boost_n fold_n VSSA sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* booster, its vgs at 2.5 ua sets the folding nodes near 0.25 V
-XM10 boost_p fold_p VSSA VSSA sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM11 boost_n fold_n VSSA VSSA sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* short for a high folding pole, and wide so that a low output still carries the
+* cascode current with the booster short of its top
+XM8 outp boost_p fold_p VSSA sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM9 outn boost_n fold_n VSSA sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* booster, its vgs at 2.5 ua sets the folding nodes
+* twice the first width puts them near 0.29 V at the slow corner, so one side keeps
+* its gain 150 mV below vcm with the common-mode kick of integ on top; wider still
+* drops them to 0.1 V at the fast corner, where the sinks leave saturation
+XM10 boost_p fold_p VSSA VSSA sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XM11 boost_n fold_n VSSA VSSA sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * half pmos units, 2.5 ua
 XM12 boost_p vbp VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XM13 boost_n vbp VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
