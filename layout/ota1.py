@@ -367,7 +367,7 @@ def main():
                 xs = [pin.x for pin in row["pins"] if pin.net == net]
                 drawing.label(METAL4, net, min(xs), level)
                 labelled.add(net)
-    spare = rows[-1]["tracks"] and min(rows[-1]["tracks"].values()) - 2.0
+    spare = min(rows[-1]["tracks"].values()) - 2.0
     for port in ports:
         if port not in labelled:
             drawing.box(METAL4, 0.0, spare - WIRE / 2, 2.0, spare + WIRE / 2)
