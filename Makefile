@@ -3,7 +3,7 @@ RTL := rtl/zoom_controller.sv rtl/zoom_controller_cosim.sv
 COSIM := build/rtl/zoom_controller_cosim.vvp
 CONFIG := signoff/zoom_adc.toml
 
-.PHONY: all rtl converter test signoff time-converter clean
+.PHONY: all rtl converter test signoff layout layout-png time-converter clean
 
 all: rtl
 
@@ -13,7 +13,7 @@ $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s zoom_controller_cosim $(RTL)
 
-converter: rtl
+converter: rtl layout
 	signoff sim $(CONFIG) converter --corner tt
 
 test: rtl
@@ -22,11 +22,23 @@ test: rtl
 signoff: rtl
 	signoff run $(CONFIG)
 
+# the klayout python module with the kit's pcells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/ota1.gds
+
+build/layout/ota1.gds: layout/ota1.py spice/ota1.spice
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/ota1.py
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot_ota1.py
+
 clean:
 	rm -rf build
 
 # deck time at the slow corner, recorded with the load it ran under
-time-converter: rtl
+time-converter: rtl layout
 	mkdir -p runs
 	{ echo "written by make time-converter"; \
 	  echo "converter deck, slow corner, $$(nproc) cores, load before the run: $$(cut -d' ' -f1-3 /proc/loadavg)"; \
