@@ -3,7 +3,7 @@ RTL := rtl/zoom_controller.sv rtl/zoom_controller_cosim.sv
 COSIM := build/rtl/zoom_controller_cosim.vvp
 CONFIG := signoff/zoom_adc.toml
 
-.PHONY: all rtl converter test signoff time-converter clean
+.PHONY: all rtl converter test signoff time-converter clean crossings converter-trimmed
 
 all: rtl
 
@@ -32,3 +32,14 @@ time-converter: rtl
 	  echo "converter deck, slow corner, $$(nproc) cores, load before the run: $$(cut -d' ' -f1-3 /proc/loadavg)"; \
 	  /usr/bin/time -f "wall %e s, user %U s" signoff sim $(CONFIG) converter --corner slow --out build/time-converter 2>&1 | tail -4; \
 	  echo "load after the run: $$(cut -d' ' -f1-3 /proc/loadavg)"; } | tee runs/converter_time.txt
+
+# block benches at the corner crossings, recorded in runs/crossings.txt
+crossings: rtl
+	benches/crossings.sh 2
+
+# trim search and the converter on the same mismatch sample, three seeds at the slow corner
+TRIMMED := signoff sim benches/extra.toml converter_trimmed --corner slow --samples 3 -j 2 --out build/converter-trimmed
+converter-trimmed: rtl
+	mkdir -p runs
+	$(TRIMMED); status=$$?; \
+	  $(PYTHON) benches/converter_trimmed.py record build/converter-trimmed runs/converter_trimmed.txt "$(TRIMMED)" && exit $$status

@@ -8,6 +8,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from zoomadc import trim  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
+CONVERTER_COMPARATOR = "xdut.xsar.xcmp"
+
+# drawn parameters of each kit device, by the name of the device inside the kit's subcircuit
+DRAWN = {
+    "sg13_lv_pmos": ("nsg13_lv_pmos", ("w", "l", "delvto", "factuo")),
+    "sg13_lv_nmos": ("nsg13_lv_nmos", ("w", "l", "delvto", "factuo")),
+    "rppd": ("nr1", ("nsmm_rsh", "nsmm_w", "nsmm_l")),
+}
+
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 NOMINAL_STEP_MV = 2.2
@@ -57,12 +67,12 @@ FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulati
 class Session:
     """One interactive ngspice, so that the mismatch sample stays the same across codes and conditions."""
 
-    def __init__(self, deck, log):
+    def __init__(self, deck, log, saves="v(out) v(out_b)", cwd=None):
         self.log = open(log, "w")
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck)], stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1, cwd=cwd)
         self.count = 0
-        self.command("save v(out) v(out_b)")
+        self.command(f"save {saves}")
 
     def command(self, *lines):
         self.count += 1
@@ -98,6 +108,7 @@ class Bench:
         self.temp = None
         self.vdd = None
         self.slow_decisions = 0
+        self.draws = []
 
     def condition(self, temp, vdd):
         self.temp = temp
@@ -106,7 +117,8 @@ class Bench:
     # reset puts back the deck's temperature, so the corner's goes in after it
     def set_code(self, code):
         bits = [f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(4)]
-        text = self.session.command(*bits, f"alterparam vdd={self.vdd}", "reset", f"option temp={self.temp}", "op",
+        draws = [f"alter @{device}[{name}] = {value!r}" for device, name, value in self.draws]
+        text = self.session.command(*bits, f"alterparam vdd={self.vdd}", "reset", *draws, f"option temp={self.temp}", "op",
                                     "print v(vdda)")
         if f"TEMP = {self.temp:.6f}" not in text:
             raise trim.TrimError(f"ngspice did not take the temperature {self.temp}")
@@ -134,15 +146,96 @@ class Bench:
             return self.evaluate(millivolts, "31n")
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def comparator_devices(netlist):
+    """(instance, kit model) of every device in the sar_comparator subcircuit, in lower case."""
+    body = re.search(r"(?ims)^\.subckt\s+sar_comparator\b(.*?)^\.ends", netlist)
+    if not body:
+        raise trim.TrimError("the netlist holds no sar_comparator")
+    devices = []
+    for line in re.sub(r"\n\+", " ", body[1]).splitlines()[1:]:
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        if words[0][0].lower() != "x":
+            raise trim.TrimError(f"sar_comparator holds a device that the kit does not draw: {words[0]}")
+        model = [word for word in words if "=" not in word][-1].lower()
+        if model not in DRAWN:
+            raise trim.TrimError(f"no drawn parameters known for {model} ({words[0]})")
+        devices.append((words[0].lower(), model))
+    if not devices:
+        raise trim.TrimError("sar_comparator holds no devices")
+    return devices
+
+
+def parse_print(text, device, names):
+    """Values of the named parameters of one device from the output of ngspice print."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*@(\S+)\[(\w+)\]\s*=\s*(\S+)\s*$", line)
+        if match and match[1].lower() == device.lower():
+            values[match[2].lower()] = trim._number(match[3], f"{device} {match[2]}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise trim.TrimError(f"ngspice printed no {missing} for {device}")
+    return [values[name] for name in names]
+
+
+def converter_deck(source, header, netlist, folder, controls=True, extra=()):
+    """The converter deck with the run's models and cells, its .inc files read in, and extra lines at the end.
+
+    Without controls, its control blocks are left out, so that ngspice only reads the circuit.
+    """
+    lines = [f'.include "{header}"', f'.include "{netlist}"']
+    text = Path(source).read_text().replace("$ROOT", str(ROOT))
+    for line in text.splitlines()[1:]:
+        include = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        if include and include[1].endswith(".inc"):
+            lines += Path(include[1]).read_text().splitlines()
+        elif line.strip().lower() != ".end":
+            lines.append(line)
+    body = "\n".join(lines + list(extra))
+    if not controls:
+        body = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", body)
+
+    # ngspice lowers the case of sim_args, so the controller is linked into the run folder
+    cosim = folder / "cosim.vvp"
+    cosim.unlink(missing_ok=True)
+    cosim.symlink_to(ROOT / "build" / "rtl" / "zoom_controller_cosim.vvp")
+    body = re.sub(r'sim_args\s*=\s*\[\s*"[^"]*"', 'sim_args=["./cosim.vvp"', body)
+    return f"{text.splitlines()[0]}\n{body}\n.end\n"
+
+
+def converter_draws(source, header, netlist, folder):
+    """The mismatch values that the converter deck draws for its comparator at this seed.
+
+    ngspice draws in the order in which it expands the instances, so the same seed gives a comparator
+    alone other values than the one inside the converter. Those values are read here and set on the
+    bench's comparator after every reset.
+    """
+    devices = comparator_devices(Path(netlist).read_text())
+    deck = folder / "converter_parse.sp"
+    deck.write_text(converter_deck(source, header, netlist, folder, controls=False))
+    session = Session(deck, folder / "converter_parse.log", saves="v(vdda)", cwd=folder)
+    draws = []
+    try:
+        for instance, model in devices:
+            inner, names = DRAWN[model]
+            device = f"n.{CONVERTER_COMPARATOR}.{instance}.{inner}"
+            text = session.command("print " + " ".join(f"@{device}[{name}]" for name in names))
+            values = parse_print(text, device, names)
+            draws += [(f"n.xdut.{instance}.{inner}", name, value) for name, value in zip(names, values)]
+    finally:
+        session.close()
+    return draws
+
+
+def search(folder, header, netlist, temp, vdd, draws=()):
+    """The production search at 27 C and 1.2 V, then the kept code read at temp and vdd."""
     deck = folder / "comparator_trim.sp"
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], cm=INPUT_CM))
-    started = time.monotonic()
+    deck.write_text(DECK.format(header=header, netlist=netlist, cm=INPUT_CM))
     session = Session(deck, folder / "comparator_trim.log")
     bench = Bench(session)
+    bench.draws = list(draws)
     try:
         # production search at room temperature and nominal supply
         bench.condition(TRIM_TEMP, TRIM_VDD)
@@ -159,15 +252,25 @@ def main():
     finally:
         session.close()
 
-    step = (trips[-1] - trips[0]) / 15
-    print(f"trim_code = {code}")
-    print(f"trim_step_mv = {step:.4f}")
-    print(f"trim_low_mv = {trips[0] - trips[trim.ZERO_CODE]:.4f}")
-    print(f"trim_high_mv = {trips[-1] - trips[trim.ZERO_CODE]:.4f}")
-    print(f"offset_at_trim_mv = {trips[code]:.4f}")
-    print(f"offset_untrimmed_mv = {untrimmed:.4f}")
-    print(f"offset_trimmed_mv = {abs(trimmed):.4f}")
-    print(f"slow_decisions = {bench.slow_decisions}")
+    return {
+        "trim_code": f"{code}",
+        "trim_step_mv": f"{(trips[-1] - trips[0]) / 15:.4f}",
+        "trim_low_mv": f"{trips[0] - trips[trim.ZERO_CODE]:.4f}",
+        "trim_high_mv": f"{trips[-1] - trips[trim.ZERO_CODE]:.4f}",
+        "offset_at_trim_mv": f"{trips[code]:.4f}",
+        "offset_untrimmed_mv": f"{untrimmed:.4f}",
+        "offset_trimmed_mv": f"{abs(trimmed):.4f}",
+        "slow_decisions": f"{bench.slow_decisions}",
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    started = time.monotonic()
+    result = search(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                    float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    for name, value in result.items():
+        print(f"{name} = {value}")
     print(f"run time {time.monotonic() - started:.1f} s", file=sys.stderr)
 
 

@@ -33,10 +33,11 @@ Vrst rst_source 0 pwl(0 0 300n 0 300.2n {vddd})
 Rrst rst_source rst_n 50
 Vm1 m1 0 0
 Vm0 m0 0 {vddd}
-Vtrim3 trim3 0 {vddd}
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
+.param trim_code = 8
+Vtrim3 trim3 0 {vddd*floor(trim_code/8)}
+Vtrim2 trim2 0 {vddd*(floor(trim_code/4)-2*floor(trim_code/8))}
+Vtrim1 trim1 0 {vddd*(floor(trim_code/2)-2*floor(trim_code/4))}
+Vtrim0 trim0 0 {vddd*(trim_code-2*floor(trim_code/2))}
 
 Xdut vdda 0 vddd 0 inp inn vrefp vrefn vcm vcmx ibias clk16 clk2 rst_n m1 m0
 + trim3 trim2 trim1 trim0 level5 level4 level3 level2 level1 level0 bit k4 k3 k2 k1 k0 valid ovr zoom_adc

@@ -166,3 +166,87 @@ the next clock and its set-reset latch drew 140 uA. The converter meets the case
 
 **Quantiser reset level at slow.** A 100 kohm rhigh put the top plates at 0.37 V, leaving 0.16 V
 across the preamplifier tail. A 28 um resistor gives 0.28 V at slow and 0.25 V of tail headroom.
+
+Mismatch and crossings
+----------------------
+
+The mismatch rows run their samples with signoff's fixed seeds (sample n has ``.option seed=n``, and
+``--seed k`` moves the draw to 10000 k + n). The block benches that CI does not run, the corner
+crossings and the trimmed converter live in benches/extra.toml, which includes the project
+configuration and adds three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Passives
+   * - slow (locked)
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - slow_bcs
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - fast_wcs
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
+
+The slow and cold crossing is the locked slow corner itself, so it is run as ``slow``.
+
+**Trim code kept across corners.** The comparator_trim bench searches the code at 27 C and 1.2 V and
+reads the kept code at the corner's temperature and supply. The project row
+comparator_offset_trimmed_corners runs that path at slow and fast on 10 samples. In the logs the 16
+code searches ran at 27 C and 1.2 V and both readings at the corner (-40 C and 1.08 V at slow), and
+the trip point of code 8 repeats exactly after resets to other codes. Nothing in the path had to be
+mended.
+
+**Offsets of the first OTA and the quantiser.** The y1 peaks of the loop budget (76 to 94 mV at
+M = 1) were computed with 0 to 10 mV of offset, so both rows hold every sample to 10 mV, the range
+over which the budget is known to close. ota1_offset runs the ota1_ac network as a clocked
+integrator for 20 cycles with the bottom plates at rest. It reads the virtual-ground difference at
+the end of INTEG and, as a cross-check that includes the switches' charge injection, the drift of y1
+per cycle divided by a1. quantizer_offset bisects the trip point in w, set on y1 alone, with one
+decision a run (reset in INTEG, then HOLD and one clock), so no figure rests on an operating point of
+floating plates.
+
+A quantiser offset does not act like an input offset. In the ideal loop, the states
+(y1, y2 + Vq/2) follow the decisions that (y1, y2) follow with no offset, so an offset Vq at w moves
+y2 by half of it and leaves y1 and the bit sequence unchanged once the loop has settled. Only the
+transient after a reset and the second integrator's range see it. The row keeps the budget's 10 mV
+until the model, which will carry the measured offset, shows what the loop tolerates.
+
+**OTA outputs at the rails in the offset bench.** In the first ota1_offset runs two of 30 samples
+ended with y1 at 742 and 794 mV, because the operating point leaves the outputs at opposite rails
+and nothing reset Cint1. The bench now resets the virtual grounds to VCMX and the outputs to VCM for
+the first 3 us, as the converter's reset does, and y1 ends within 18 mV of zero in every sample.
+Adding the reset devices changes the order of the draws, so the samples of the two versions differ.
+
+**Quantiser offset over its limit.** Over 30 samples at tt the trip point referred to w lies
+between -36.0 and +20.9 mV (sigma 12.2 mV), and 11 samples exceed 10 mV. The summing network
+attenuates w by about 3.4 onto the preamplifier's 4 um / 0.5 um pair (sample 6 of that run at
++-5 mV), and the pair's threshold mismatch alone has a sigma of about 2.2 mV there, 7.5 mV in w. The cure is a larger pair or a preamplifier with more
+gain ahead of the latch, in the quantiser cell. Two samples (6 and 15) read within 0.04 mV of zero;
+a sweep of sample 6 at +-0.1 mV confirmed its trip point there.
+
+**Same seed, other comparator.** ngspice draws the mismatch of each device as it expands the
+instances, so the seed of a sample gives a comparator bench other values than it gives the
+comparator inside the converter, whose draws follow those of the bias, clock and array cells. A
+comparator measured alone therefore never matches the converter run of the same seed. The
+converter_trimmed bench reads the converter's own draws of every comparator device (w, l, delvto
+and factuo of each MOS, the three mismatch factors of each rppd) from the converter deck at the
+run's seed, sets them on the trim bench's comparator after every reset, searches the code, and runs
+the converter deck with that code on its TRIM pins. The converter run prints the draw of the
+comparator's input device, and the bench fails unless it equals the one the search used.

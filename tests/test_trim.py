@@ -168,3 +168,86 @@ def test_decision_garbled_fails():
         trim.parse_decision("", 1.2)
     with pytest.raises(trim.TrimError):
         trim.parse_decision("decision = 1.2, 0\ndecision = 0, 1.2\n", 1.2)
+
+
+# the converter's comparator draws
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import comparator_trim  # noqa: E402
+import converter_trimmed  # noqa: E402
+
+INPUT_DEVICE = "n.xdut.xsar.xcmp.xminp.nsg13_lv_pmos"
+
+
+def test_comparator_devices_in_order():
+    devices = comparator_trim.comparator_devices(read("comparator_netlist.spice"))
+    assert devices == [("xminp", "sg13_lv_pmos"), ("xminn", "sg13_lv_pmos"), ("xrloada", "rppd"), ("xmreset", "sg13_lv_nmos")]
+
+
+def test_comparator_device_without_known_draws_fails():
+    with pytest.raises(trim.TrimError, match="cap_cmim"):
+        comparator_trim.comparator_devices(read("comparator_netlist_capacitor.spice"))
+
+
+def test_netlist_without_comparator_fails():
+    with pytest.raises(trim.TrimError, match="no sar_comparator"):
+        comparator_trim.comparator_devices(read("comparator_netlist.spice").replace("sar_comparator", "sar_latch"))
+
+
+def test_printed_draws_known_answer():
+    values = comparator_trim.parse_print(read("converter_draws_print.txt"), INPUT_DEVICE, ("w", "l", "delvto", "factuo"))
+    assert values == pytest.approx([8.0033214885e-06, 3.9921475520e-07, -1.9389484870e-03, 1.0042117700])
+
+
+def test_printed_draws_of_another_device_are_not_taken():
+    values = comparator_trim.parse_print(read("converter_draws_print.txt"), INPUT_DEVICE.replace("xminp", "xminn"), ("delvto",))
+    assert values == pytest.approx([2.5e-03])
+    with pytest.raises(trim.TrimError, match="printed no"):
+        comparator_trim.parse_print(read("converter_draws_print.txt"), INPUT_DEVICE.replace("xminp", "xminn"), ("w",))
+
+
+def test_printed_draw_garbled_fails():
+    text = read("converter_draws_print.txt").replace("= -1.9389484870e-03", "= -1.93x9e-03")
+    with pytest.raises(trim.TrimError, match="not a number"):
+        comparator_trim.parse_print(text, INPUT_DEVICE, ("delvto",))
+
+
+def test_converter_log_values():
+    values = converter_trimmed.read_values(read("converter_trimmed_log.txt"))
+    assert values["trim_code"] == 9
+    assert values["offset_at_trim_mv"] == pytest.approx(-0.8906)
+    assert values["coarse_error_lsb"] == pytest.approx(0.5212)
+    assert "run" not in values
+
+
+def test_converter_log_garbled_fails():
+    with pytest.raises(trim.TrimError, match="not a number"):
+        converter_trimmed.read_values(read("converter_trimmed_log.txt").replace("0.5212", "nan0.52"))
+
+
+def test_same_sample_accepted():
+    values = converter_trimmed.read_values(read("converter_trimmed_log.txt"))
+    converter_trimmed.check_same_sample(values["input_delvto_uv"], values["converter_input_delvto_uv"])
+
+
+@pytest.mark.parametrize("search, converter", [(-1938.9485, -1938.9), (-1938.9, -1938.9485), (293.19, -293.19)])
+def test_different_sample_fails(search, converter):
+    with pytest.raises(trim.TrimError, match="not the same sample"):
+        converter_trimmed.check_same_sample(search, converter)
+
+
+def test_record_of_finished_and_stopped_samples(tmp_path):
+    for sample, case in ((10, "converter_trimmed_log.txt"), (2, "converter_trimmed_stopped_log.txt")):
+        folder = tmp_path / "spec" / "converter_trimmed" / f"slow_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(read(case))
+    converter_trimmed.record(tmp_path, tmp_path / "record.txt", "make it")
+    lines = (tmp_path / "record.txt").read_text().splitlines()
+    assert lines[1] == "$ make it"
+    assert lines[3].split()[:4] == ["slow_sample_2", "7", "1.0312", "1.4062"]
+    assert lines[3].endswith("Timestep too small; see converter_run.log)")
+    assert lines[4].split() == ["slow_sample_10", "9", "-0.8906", "1.0938", "-1938.95", "-1938.95", "9", "0.5212", "141.7"]
+
+
+def test_record_without_runs_fails(tmp_path):
+    with pytest.raises(trim.TrimError, match="no command logs"):
+        converter_trimmed.record(tmp_path, tmp_path / "record.txt", "make it")
