@@ -1,7 +1,7 @@
 ota1 input-referred offset in the first integrator, clocked with no input charge
 
-* the 1 Gohm holds set the operating point of the plates that only capacitors and gates touch;
-* at a few mV from their levels they move a 4 pF plate by well under a microvolt a cycle
+* the 1 Gohm holds set the operating point of the plates that only capacitors and gates touch
+* a few mV from their levels, they move a 4 pF plate by well under a microvolt a cycle
 .options rshunt=1e12
 
 * supplies, references and bias
