@@ -23,15 +23,18 @@ let trim_pins = 8 * (@vtrim3[dc] gt 0) + 4 * (@vtrim2[dc] gt 0) + 2 * (@vtrim1[d
 echo "trim_pins = $&trim_pins"
 .endc"""
 
+CHECKS = ("converter_input_delvto_uv", "trim_pins")
+
 _VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def read_values(text):
-    """{name: number} of the lines 'name = number'; a name printed twice keeps its last value."""
+def read_values(text, names=None):
+    """{name: number} of the lines 'name = number', of the given names only if there are any; a name printed
+    twice keeps its last value."""
     values = {}
     for line in text.splitlines():
         match = _VALUE.match(line)
-        if match:
+        if match and (names is None or match[1] in names):
             values[match[1]] = trim._number(match[2], match[1])
     return values
 
@@ -52,6 +55,8 @@ def run_converter(source, header, netlist, folder, code):
     text = log.read_text()
     failure = comparator_trim.FAILURE.search(text)
     if failure:
+        for name, value in read_values(text, CHECKS).items():
+            print(f"{name} = {value:.6g}")
         raise trim.TrimError(f"the converter run failed: {failure.group(0).strip()}; see {log}")
     post = subprocess.run([sys.executable, "-m", "zoomadc.converter"], cwd=ROOT, capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(folder)})
@@ -69,9 +74,12 @@ def record(runs, path, command):
         raise trim.TrimError(f"no command logs under {runs}")
     for log in logs:
         text = log.read_text()
-        values = read_values(text)
+        run = log.parent / "converter_run.log"
+        values = (read_values(run.read_text(), CHECKS) if run.is_file() else {}) | read_values(text)
         figures = [f"{values[name]:g}" if name in values else "-" for name in FIGURES]
-        stop = [line for line in text.splitlines() if line.startswith("converter_trimmed:")]
+        stop = [line.replace(f"{ROOT}/", "") for line in text.splitlines() if line.startswith("converter_trimmed:")]
+        if stop and run.is_file() and (when := re.search(r"Timestep too small; time = ([^,\s]+)", run.read_text())):
+            stop[-1] += f", at {float(when[1]) * 1e6:.2f} us"
         lines.append(f"{log.parent.name}  " + "  ".join(figures) + (f"  ({stop[-1]})" if stop else ""))
     Path(path).write_text("\n".join(lines) + "\n")
 

@@ -247,24 +247,24 @@ build/mism):
 reads the kept code at the corner's temperature and supply. The project row
 comparator_offset_trimmed_corners runs that path at slow and fast on 10 samples. In the logs the 16
 code searches ran at 27 C and 1.2 V and both readings at the corner (-40 C and 1.08 V at slow), and
-the trip point of code 8 repeats exactly after resets to other codes. Nothing in the path had to be
-mended.
+the trip point of code 8 repeats exactly after resets to other codes (slow sample 4). Nothing in the
+path had to be mended.
 
-**Offsets of the first OTA and the quantiser.** The y1 peaks of the loop budget (76 to 94 mV at
-M = 1) were computed with 0 to 10 mV of offset, so both rows hold every sample to 10 mV, the range
-over which the budget is known to close. ota1_offset runs the ota1_ac network as a clocked
-integrator for 20 cycles with the bottom plates at rest. It reads the virtual-ground difference at
-the end of INTEG and, as a cross-check that includes the switches' charge injection, the drift of y1
-per cycle divided by a1. Over the 30 samples at tt the two agree to 0.07 mV (with opposite signs, as
-the array's charge enters the inverting side), so the switches add little. quantizer_offset bisects the trip point in w, set on y1 alone, with one
-decision a run (reset in INTEG, then HOLD and one clock), so no figure rests on an operating point of
-floating plates.
+**Offsets of the first OTA and the quantiser.** The y1 peaks of the loop budget (76 to 94 mV at M =
+1) were computed with 0 to 10 mV of offset, so both rows hold every sample to 10 mV, the range over
+which the budget is known to close. ota1_offset runs the ota1_ac network as a clocked integrator for
+20 cycles with the bottom plates at rest. It reads the virtual-ground difference at the end of INTEG
+and, as a cross-check that includes the switches' charge injection, the drift of y1 per cycle
+divided by a1. Over the 30 samples at tt the two agree to 0.07 mV (with opposite signs, because the
+positive array's plate joins the inverting input), so the switches add little. quantizer_offset
+bisects the trip point in w, set on y1 alone, with one decision a run (reset in INTEG, then HOLD and
+one clock), so no figure rests on an operating point of floating plates.
 
-A quantiser offset does not act like an input offset. In the ideal loop, the states
-(y1, y2 + Vq/2) follow the decisions that (y1, y2) follow with no offset, so an offset Vq at w moves
-y2 by half of it and leaves y1 and the bit sequence unchanged once the loop has settled. Only the
-transient after a reset and the second integrator's range see it. The row keeps the budget's 10 mV
-until the model, which will carry the measured offset, shows what the loop tolerates.
+A quantiser offset does not act like an input offset. In the ideal loop, the states (y1, y2 + Vq/2)
+follow the decisions that (y1, y2) follow with no offset, so an offset Vq at w moves y2 by half of
+it and leaves y1 and the bit sequence unchanged once the loop has settled. Only the transient after
+a reset and the second integrator's range see it. The row keeps the budget's 10 mV until the model,
+which will carry the measured offset, shows what the loop tolerates.
 
 **OTA outputs at the rails in the offset bench.** In the first ota1_offset runs two of 30 samples
 ended with y1 at 742 and 794 mV, because the operating point leaves the outputs at opposite rails
@@ -272,32 +272,32 @@ and nothing reset Cint1. The bench now resets the virtual grounds to VCMX and th
 the first 3 us, as the converter's reset does, and y1 ends within 18 mV of zero in every sample.
 Adding the reset devices changes the order of the draws, so the samples of the two versions differ.
 
-**Quantiser offset over its limit.** Over 30 samples at tt the trip point referred to w lies
-between -36.0 and +20.9 mV (sigma 12.2 mV), and 11 samples exceed 10 mV. The summing network
-attenuates w by about 3.4 onto the preamplifier's 4 um / 0.5 um pair (sample 6 of that run at
-+-5 mV), and the pair's threshold mismatch alone has a sigma of about 2.2 mV there, 7.5 mV in w. The cure is a larger pair or a preamplifier with more
-gain ahead of the latch, in the quantiser cell. Two samples (6 and 15) read within 0.04 mV of zero;
-a sweep of sample 6 at +-0.1 mV confirmed its trip point there.
+**Quantiser offset over its limit.** Over 30 samples at tt the trip point referred to w lies between
+-36.0 and +20.9 mV (sigma 12.2 mV), and 11 samples exceed 10 mV. The summing network attenuates w by
+about 3.4 onto the preamplifier's 4 um / 0.5 um pair (sample 6 of that run at +-5 mV), and the
+pair's threshold mismatch alone has a sigma of about 2.2 mV there, 7.5 mV in w. The cure is a larger
+pair or a preamplifier with more gain ahead of the latch, in the quantiser cell. Two samples (6 and
+15) read within 0.04 mV of zero; a sweep of sample 6 at +-0.1 mV confirmed its trip point there.
 
 **Same seed, other comparator.** ngspice draws the mismatch of each device as it expands the
 instances, so the seed of a sample gives a comparator bench other values than it gives the
 comparator inside the converter, whose draws follow those of the bias, clock and array cells. A
 comparator measured alone therefore never matches the converter run of the same seed. The
-converter_trimmed bench reads the converter's own draws of every comparator device (w, l, delvto
-and factuo of each MOS, the three mismatch factors of each rppd) from the converter deck at the
-run's seed, sets them on the trim bench's comparator after every reset, searches the code, and runs
-the converter deck with that code on its TRIM pins. The converter run prints the draw of the
-comparator's input device, and the bench fails unless it equals the one the search used.
-ngspice takes the altered values: a trim session of slow sample 4 given the draws of slow sample 3
-found code 8 tripping at -1.096 mV, against -1.078 mV in sample 3's own sweep and +1.27 mV without
-the draws.
+converter_trimmed bench reads the converter's own draws of every comparator device (w, l, delvto and
+factuo of each MOS, the three mismatch factors of each rppd) from the converter deck at the run's
+seed, sets them on the trim bench's comparator after every reset, searches the code, and runs the
+converter deck with that code on its TRIM pins. The converter run prints the draw of the
+comparator's input device, and the bench fails unless it equals the one the search used. ngspice
+takes the altered values: a trim session of slow sample 4 given the draws of slow sample 3 found
+code 8 tripping at -1.096 mV, against -1.078 mV in sample 3's own sweep and +1.27 mV without the
+draws.
 
 **SAR code edges.** sar_transfer bisects every edge on the first comparator decision after one track
 and hold, with the trial code held on the bottom plates, four steps in a window of +-0.25 LSB (seven
-in +-1.5 LSB where an edge lies outside). It reads the edges to 1/32 LSB in 124 runs, 155 s of CPU at
-tt. The limit of 0.25 LSB is the coarse-error budget less its quantisation share, because the bench
-carries the comparator, the CDAC and the 31 ns track alike. It was first written as 0.2 LSB, the
-comparator and CDAC shares alone, before the slow run showed that the track counts too.
+in +-1.5 LSB where an edge lies outside). It reads the edges to 1/32 LSB in 124 runs, 155 s of CPU
+at tt. The limit of 0.25 LSB is the coarse-error budget less its quantisation share, because the
+bench carries the comparator, the CDAC and the 31 ns track alike. It was first written as 0.2 LSB,
+the comparator and CDAC shares alone, before the slow run showed that the track counts too.
 
 **Edges 0.2 LSB wide at slow.** At slow the outer edges move outwards in proportion to their level,
 -0.20 LSB at edge 1 and +0.17 LSB at edge 31, while tt and fast stay within 1/32 LSB. The same
@@ -388,3 +388,42 @@ The rails of the zoom_dac still sit 0.25 V apart after equalising with slow tran
 the passives, as recorded above for the slow corner. The logic buffer has no limit of its own and
 its row is reported only. Its bench is fed from VDDD alone, which signoff accepts only with a reason
 in the row.
+
+**Trimmed converter at slow.** ``make converter-trimmed`` runs the converter_trimmed bench of
+benches/extra.toml at slow for samples 1 to 3 and writes runs/converter_trimmed.txt from the run logs.
+Every search found the converter's own comparator (the input device's draw agrees between search and
+converter run), and the trim pins carried the searched code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code
+     - Offset at trim (mV)
+     - Offset at slow (mV)
+     - Coarse error (LSB)
+     - y1 peak (mV)
+   * - 1
+     - 7
+     - -0.50
+     - 0.36
+     - 0.52
+     - 128.5
+   * - 2
+     - 8
+     - 0.89
+     - 0.84
+     - no figure
+     - no figure
+   * - 3
+     - 8
+     - -0.05
+     - 0.38
+     - no figure
+     - no figure
+
+The converter runs of samples 2 and 3 stopped with a time step too small at 23.00 us (node inp) and
+17.78 us, the same failure as the slow converter run without mismatch. Sample 1 ran to the end. Sample 1
+took 28 minutes on one core, search included. The record was written again by the bench's record
+step after the run, once that step also read the pins and the draw from the converter log of a run
+that stopped.
