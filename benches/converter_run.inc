@@ -57,9 +57,10 @@ Cload_k0 k0 0 20f
 Cload_valid valid 0 20f
 Cload_ovr ovr 0 20f
 
-* 1 Tohm from every node to ground for the arrays that float between open switches; it carried the
-* tt run past a time step too small near the start of TRACK, though the slow and fast runs still stop
-.option reltol=1e-3 method=trap rshunt=1e12
+* Gear, because the kit's MIM capacitor has 55 mohm in series, and the trapezoidal rule leaves every
+* such femtosecond RC ringing from step to step until a corner stops Newton (see the design notes)
+* 1 Tohm from every node to ground for the arrays that float between open switches
+.option reltol=1e-3 method=gear rshunt=1e12
 
 .control
 * the XSPICE default of trtol = 1 makes the run seven times longer for no accuracy the figures need
@@ -74,6 +75,9 @@ save v(inp) v(inn) v(vdda) i(vvdda) v(k4) v(k3) v(k2) v(k1) v(k0) v(valid)
 + v(xdut.xmod.xint1.sample_p) v(xdut.xmod.xint1.sample_n)
 + v(xdut.xmod.xint1.xarray_p.rail_p) v(xdut.xmod.xint1.xarray_p.rail_n)
 + v(xdut.xmod.xint1.xarray_n.rail_p) v(xdut.xmod.xint1.xarray_n.rail_n)
++ v(xdut.integ) v(xdut.xmod.xint1.xarray_p.rail_on) v(xdut.xmod.xint1.xarray_n.rail_on)
++ v(xdut.xmod.xint1.xarray_p.rail_off) v(xdut.xmod.xint1.xarray_n.rail_off)
++ v(xdut.xsar.xdac.steer_p4) v(xdut.xsar.xdac.steer_n4)
 tran 0.5n 51.2u 0 5n uic
 
 let half = mean(v(vdda)) / 2
@@ -138,6 +142,77 @@ if missing = 0
   echo "sample_margin_ns = $&sample_margin_ns"
 else
   echo "sample margin: $&missing cycles without a gate or hold edge"
+end
+
+* switching order of the zoom arrays, every cycle
+* from integ opening the top plates to the first of rail_off (VREFP) and rail_on (VREFN) opening the
+* rails of either array; each rail edge is searched from 20 ns before integ falls, so a rail that
+* opens first is seen
+let margin = 1
+let missing = 0
+let cycle = 1
+while cycle <= 100
+  let top_off = -1
+  let rail_p_off_p = -1
+  let rail_p_off_n = -1
+  let rail_n_off_p = -1
+  let rail_n_off_n = -1
+  meas tran top_off when v(xdut.integ)=$&half fall=$&cycle td=0.9u
+  let search_from = top_off - 20n
+  meas tran rail_p_off_p when v(xdut.xmod.xint1.xarray_p.rail_off)=$&half rise=1 td=$&search_from
+  meas tran rail_p_off_n when v(xdut.xmod.xint1.xarray_n.rail_off)=$&half rise=1 td=$&search_from
+  meas tran rail_n_off_p when v(xdut.xmod.xint1.xarray_p.rail_on)=$&half fall=1 td=$&search_from
+  meas tran rail_n_off_n when v(xdut.xmod.xint1.xarray_n.rail_on)=$&half fall=1 td=$&search_from
+  if top_off < 0 | rail_p_off_p < 0 | rail_p_off_n < 0 | rail_n_off_p < 0 | rail_n_off_n < 0
+    let missing = missing + 1
+  end
+  let first_rail = min(min(rail_p_off_p, rail_p_off_n), min(rail_n_off_p, rail_n_off_n))
+  let gap = first_rail - top_off
+  if abs(gap) > 20n
+    let missing = missing + 1
+  end
+  if gap < margin
+    let margin = gap
+  end
+  let cycle = cycle + 1
+end
+let array_order_ns = margin * 1e9
+if missing = 0
+  echo "array_order_ns = $&array_order_ns"
+else
+  echo "array order: $&missing cycles without a top-plate or rail edge"
+end
+
+* first SAR trial against the top-plate reset, every cycle
+* ptop falling opens the SAR's top plates; the bit-4 steering gates of both sides must move after it
+let margin = 1
+let missing = 0
+let cycle = 1
+while cycle <= 100
+  let ptop_off = -1
+  let steer_p = -1
+  let steer_n = -1
+  meas tran ptop_off when v(xdut.ptop)=$&half fall=$&cycle td=0.9u
+  let search_from = ptop_off - 30n
+  meas tran steer_p when v(xdut.xsar.xdac.steer_p4)=$&half fall=1 td=$&search_from
+  meas tran steer_n when v(xdut.xsar.xdac.steer_n4)=$&half rise=1 td=$&search_from
+  if ptop_off < 0 | steer_p < 0 | steer_n < 0
+    let missing = missing + 1
+  end
+  let gap = min(steer_p, steer_n) - ptop_off
+  if abs(gap) > 30n
+    let missing = missing + 1
+  end
+  if gap < margin
+    let margin = gap
+  end
+  let cycle = cycle + 1
+end
+let trial_order_ns = margin * 1e9
+if missing = 0
+  echo "trial_order_ns = $&trial_order_ns"
+else
+  echo "trial order: $&missing cycles without a ptop or steering edge"
 end
 
 * coarse code record for the post

@@ -12,10 +12,18 @@ XCboot top bottom cap_cmim w=16u l=16u
 XMcharge top gate VDDA top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * bottom plate to ground, wide so the top plate falls with the gate at turn-off
 XMbottom bottom release VSSA VSSA sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* its gate falls late through a long pull-down, so the bottom plate stays grounded while the gate charges
-* released together with the gate, the bottom plate was pulled 0.4 V below ground or lifted the top plate ahead of the gate
 XMreleasep release clk VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMreleasen release clk VSSA VSSA sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMreleasen release clk VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* start of track, only once the bottom plate's pull-down is off
+* weak pull-up, so start rises only when release is near ground
+XMstartp start release VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMstartn start release VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* gate lift from VDDA at the start of track, so the input device conducts before the top plate
+* shares its charge; without it the floating bottom plate dives 0.4 V below ground at slow
+* it turns itself off once the gate is boosted above VDDA
+XMgatestart VDDA start gate VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * bootstrap during track
 * input device carries the gate charge onto the bottom plate
@@ -31,7 +39,9 @@ XMpassfollow pass gate bottom VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=
 XMpassoff top gate pass top sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * the start-up pull-down sits behind a cascode at VDDA, because the node rides up with the top plate at turn-off
 XMpasscasc pass VDDA passlow VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMpasson passlow clk bottom VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMpasson passlow clk passstart VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* weak, so the top switch follows the gate lift instead of racing it
+XMpassstart passstart start bottom VSSA sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * turns the top switch off at the end of track; the node stays at or below VDDA, so its oxide is safe
 XMpassup pass clk VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

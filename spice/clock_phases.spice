@@ -54,10 +54,9 @@ XM35 integ_drive_b integ_drive_a VSSA VSSA sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0
 XM36 integ_drive_b integ_drive_a VDDA VDDA sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XM37 integ integ_drive_b VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM38 integ integ_drive_b VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XM39 integ_drive_c integ_n VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM40 integ_drive_c integ_n VDDA VDDA sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XM41 integ_b integ_drive_c VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM42 integ_b integ_drive_c VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* integ_b is driven from integ, so the arrays' VREFP switches open only after their top plates
+XM41 integ_b integ VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM42 integ_b integ VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * integ delay sets the eq width
 XM43 integ_off integ VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
