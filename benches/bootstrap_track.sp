@@ -64,6 +64,8 @@ let half = mean(v(vdda)) / 2
 * the first track, from 100 ns, after the boot capacitor has charged in hold
 meas tran track_start when v(trk)=$&half rise=1
 let window_end = track_start + 3n
+meas tran track_end when v(trk)=$&half fall=1
+let end_window = track_end + 3n
 foreach name low mid high
   let input_current = -i(v$name)
   meas tran charge integ input_current from=$&track_start to=$&window_end
@@ -73,6 +75,9 @@ foreach name low mid high
   meas tran ground_charge integ ground_current from=$&track_start to=$&window_end
   let ground_charge_fc = ground_charge * 1e15
   echo "ground_charge_{$name}_fc = $&ground_charge_fc"
+  meas tran ground_charge_end integ ground_current from=$&track_end to=$&end_window
+  let ground_charge_end_fc = ground_charge_end * 1e15
+  echo "ground_charge_end_{$name}_fc = $&ground_charge_end_fc"
   let charge_fc = charge * 1e15
   let current_peak_ua = current_peak * 1e6
   let bottom_min_mv = bottom_min * 1e3

@@ -58,7 +58,7 @@ Cload_valid valid 0 20f
 Cload_ovr ovr 0 20f
 
 * Gear, because the kit's MIM capacitor has 55 mohm in series, and the trapezoidal rule leaves every
-* such femtosecond RC ringing from step to step until a corner stops Newton (see the design notes)
+* such femtosecond RC ringing from step to step
 * 1 Tohm from every node to ground for the arrays that float between open switches
 .option reltol=1e-3 method=gear rshunt=1e12
 

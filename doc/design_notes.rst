@@ -166,3 +166,250 @@ the next clock and its set-reset latch drew 140 uA. The converter meets the case
 
 **Quantiser reset level at slow.** A 100 kohm rhigh put the top plates at 0.37 V, leaving 0.16 V
 across the preamplifier tail. A 28 um resistor gives 0.28 V at slow and 0.25 V of tail headroom.
+
+Converter deck and switching order
+----------------------------------
+
+All runs in this section are ``signoff sim`` runs of the schematic. Run folders are named in
+parentheses and lie under build/conv, except the slow converter run, which is the one made by
+``make time-converter`` (build/time-converter).
+
+**Input to ground through the bootstrap switch.** The bottom-plate pull-down was released about
+0.3 ns after the gate began to rise, so for that time the input device conducted from the signal
+input through the bottom plate to ground. Releasing the pull-down first leaves the bottom plate
+floating while the top plate shares its charge with the gate, and the plate then dives 0.4 V below
+ground at slow before the input device conducts (a trial at slow gave -424 mV). The switch now
+releases the pull-down with a plain inverter, and a second inverter with a weak pull-up (start)
+rises only once the pull-down's gate is near ground. Start enables the top switch through a weak
+series device and lifts the gate from VDDA through an NMOS that turns itself off once the gate is
+boosted, so the input device conducts before the top plate dumps its charge. The bench
+bootstrap_track drives three switches at 0.2, 0.6 and 1.0 V through 500 ohm, each with the gate
+load of 32 array switches, and integrates the pull-down's drain current over the first 3 ns of
+track. The first version was run on a copy of the previous commit with the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (inputs 0.2 / 0.6 / 1.0 V)
+     - Corner
+     - Before
+     - After
+   * - charge through the pull-down, first 3 ns of track (fC)
+     - tt
+     - 50.7 / 55.1 / 56.6
+     - 1.4 / 1.4 / 1.4
+   * -
+     - slow
+     - 45.1 / 44.0 / 42.8
+     - 1.0 / 1.0 / 1.0
+   * -
+     - fast
+     - 60.9 / 90.4 / 106.2
+     - 1.7 / 1.7 / 1.7
+   * - peak input current, first 3 ns of track (uA)
+     - tt
+     - 62 / 140 / 166
+     - 34 / 73 / 103
+   * -
+     - slow
+     - 32 / 49 / 53
+     - 38 / 64 / 68
+   * -
+     - fast
+     - 113 / 280 / 372
+     - 29 / 67 / 113
+   * - pull-down gate at 0.2 V to boosted gate at 0.4 V (ps)
+     - tt / slow / fast
+     - -437 / -339 / -527 (0.2 V input)
+     - 190 / 384 / 111 (0.2 V input)
+   * - lowest bottom plate (mV)
+     - tt / slow / fast
+     - -76 / -87 / -105
+     - -47 / -93 / -45
+   * - oxide stress (V)
+     - tt / slow / fast
+     - 1.25 / 1.12 / 1.38
+     - 1.22 / 1.10 / 1.34
+
+The runs are boot_before_tt, boot_before_slow, boot_before_fast and boot_after_tt,
+boot_after_slow, boot_after_fast. The remaining 1 to 2 fC is the pull-down's own junction and
+overlap charge. The gate now reaches vin + VDDA/2 in 0.7 to 1.0 ns at tt and 1.2 to 1.7 ns at
+slow, against 0.2 to 1.1 ns before, out of a 31 ns track. In the 3 ns after track ends the
+pull-down still carries 73 to 176 fC at tt (100 to 170 fC before). Most of it is the bottom
+plate's own charge, taken after ptop has fallen, but the input device is not fully off when the
+pull-down comes on. That overlap at turn-off was neither separated nor changed.
+
+**Zoom array rails opened before the top plates.** integ_b reached each array's VREFP switch
+through two stages of clock_phases and integ reached the top-plate switches through three, so the
+rail switch opened one inverter delay early and part of its channel charge landed on rail_p while
+the top plates still led to the virtual grounds. integ_b is now driven from integ, and each array
+drives its own rail gates from integ_b, rail_on (VREFN) one stage and rail_off (VREFP) two stages
+later. The converter deck prints array_order_ns, the worst over 100 cycles of the time from integ
+falling through VDDA/2 to the first of the four rail gates crossing VDDA/2 (each searched from
+20 ns before), positive when the top plates open first.
+
+**First SAR trial before the top plates opened.** The controller loads the first trial on the
+clock edge that ends track_req, and it reached the steering gates three or four gate delays before
+ptop fell, so near the negative peak the 16-unit group shared about 2 fC with the input through the
+still-closed input switches. Each steering gate of sar_cdac is now the NAND of its trial bit and
+hold (the NOR of the complements on the negative side), so the bottom plates keep their track state
+until hold rises after trk has fallen, whatever the controller's timing. The deck prints
+trial_order_ns, the worst over 100 cycles of the time from ptop falling through VDDA/2 to the bit-4
+steering gates of either side crossing VDDA/2 (searched from 30 ns before). Both checks print no
+figure when an edge is missing in any cycle.
+
+**Time step too small at the end of the equaliser pulse.** With the bootstrap switch mended, the
+fast converter deck on the trapezoidal rule still stopped, now at 13.47 us (c17_fast), while a
+23 us slow run passed 22.78 us (c23_slow) and a 12.3 us fast negative run passed 11.97 us
+(n12_fast). A rerun saving every node from 13.46 us stopped at the same instant (cdiag_fast). The
+stop lies about 3.5 ns after the TRACK request, where integ_late falls and the eq pulse ends. The
+last accepted steps were 0.5 ns long across the edges of the integ delay chain, whose nodes moved
+up to 0.64 V in one step, overshooting to 1.52 V (0.2 V above VDDA) and -0.08 V, and every
+capacitor-loaded node alternated in sign from one point to the next. Newton then failed at every
+step down to the minimum with no node named.
+
+The kit's cap_cmim puts 55 mohm in series with its capacitor, so every MIM capacitor (arrays, boot
+capacitors, delay chains) is an RC branch of a few femtoseconds. The trapezoidal rule is not
+L-stable, and after each corner such a branch carries a current that changes sign every step and
+never decays until the next breakpoint. Gear damps it. The same deck with method=gear ran past
+13.47 us to 14 us (cgear_fast). The converter decks now use Gear with the node shunt, one set of
+options for every corner and both polarities: reltol = 1e-3, method = gear, rshunt = 1e12,
+xtrtol = 7 and a 5 ns maximum step.
+
+With these options the converter ran to the end at fast (r1_conv_fast), fast inverted
+(r1_neg_fast) and slow (build/time-converter). The inverted run at slow stopped at 31.97 us
+(r1_neg_slow), again about 5 ns after a TRACK request at the end of the eq pulse, and again with no
+node named. A rerun saving every node from 31.965 us stopped at the same instant (ndiag_slow).
+As at fast, the last accepted steps were 0.36 to 0.43 ns long across the final edge of the integ
+delay chain: integ_late rose to 1.13 V (50 mV above VDDA) and then fell to 0.48 V in two steps,
+integ_delay4 moved 0.28 V and the series node eq_done_s0 of the eq_done gate 0.26 V in the last
+step. No node lay outside the supplies by more than that. Gear removes the ringing but not this
+stop, so a cause at this edge remains. The steps across it are long because the local truncation
+error of a capacitor below about 10 fF is dominated by the charge tolerance (chgtol = 1e-14 C), so
+the delay chain's small nodes do not limit the step. A smaller chgtol is the next setting to try;
+it was not tried here, because every corner and polarity would need a new run with it.
+
+**Deck time.** ngspice's statistics (``rusage all``) were read from exploratory decks that stop
+early. Device evaluation (matrix load) takes 89 to 90 % of the time, at 4 to 6 ms for each Newton
+iteration of the 891 transistors depending on the machine's load. The time points, not the devices,
+set the cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Method
+     - Simulated
+     - Accepted points
+     - Rejected
+     - Newton iterations
+   * - prof_slow_base (previous circuit)
+     - trapezoidal
+     - 3 us at slow
+     - 3159
+     - 421
+     - 16108
+   * - c23_slow
+     - trapezoidal
+     - 23 us at slow
+     - 25390
+     - 3715
+     - 127939
+   * - c17_fast
+     - trapezoidal
+     - 13.47 us at fast
+     - 14639
+     - 2370
+     - 73718
+   * - cgear_fast
+     - Gear
+     - 14 us at fast
+     - 19701
+     - 4564
+     - 101196
+
+In c23_slow 69 % of all time points lie in the 3 ns after a clk16 edge. Each edge is a breakpoint
+of the clock source (and of the controller's output bridges 340 ps later), after which ngspice
+restarts at order 1 with a step of a tenth of the last one and doubles it back towards 5 ns. An edge
+at which nothing else switches costs 13 points, and one that moves the controller's outputs costs
+about 25. The 16 clock edges of a cycle thus hold most of its 550 points, and Newton needs 4.4
+iterations a point. Gear adds 30 % more points than the trapezoidal rule, all of them in the 10 to
+100 ps steps after the edges, and 32 % more iterations.
+
+The slow converter run took 2510 s (42 minutes) with the machine's load at 4.4 to 5.1 on 8 cores
+(``make time-converter``, runs/converter_time.txt), against 757 s to the old stop at 22.78 us. The
+aim of 12 minutes alone is missed. From the figures above, Gear raises the iterations by about a
+third and the 61 added transistors the cost of each by about 7 %, which puts the run alone near
+18 minutes against the 13 minutes recorded before. No run alone was made on this machine. No setting
+was found that cuts the breakpoint restarts without changing the controller's timing.
+
+**Converter figures.** With the switching order and the bootstrap switch mended and the deck on
+Gear, the converter rows read as below. The slow converter run is build/time-converter; the others
+are r1_conv_tt, r1_conv_fast, r1_neg_tt, r1_neg_fast and r1_neg_slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - tt inverted
+     - slow inverted
+     - fast inverted
+   * - coarse_error_lsb
+     - 0.550
+     - 0.499
+     - 0.500
+     - NEG_TT_COARSE
+     - stops at 31.97 us
+     - 0.592
+   * - int1_peak_mv
+     - 152.1
+     - 126.4
+     - 175.1
+     - NEG_TT_SWING
+     - stops
+     - 194.8
+   * - analog_power_uw
+     - 141.6
+     - 122.1
+     - 161.3
+     - NEG_TT_POWER
+     - stops
+     - 161.3
+   * - sample_margin_ns
+     - 1.94
+     - 2.69
+     - 1.70
+     - NEG_TT_SAMPLE
+     - stops
+     - 1.70
+   * - boot_stress_v
+     - 1.367
+     - 1.324
+     - 1.405
+     - NEG_TT_STRESS
+     - stops
+     - 1.318
+   * - array_order_ns
+     - 0.10
+     - 0.15
+     - 0.074
+     - NEG_TT_ARRAY
+     - stops
+     - 0.075
+   * - trial_order_ns
+     - 2.64
+     - 3.87
+     - 2.19
+     - NEG_TT_TRIAL
+     - stops
+     - 2.19
+
+boot_stress rose from 1.23 V to 1.37 V at tt against the previous converter run, although the
+bench's gate-to-input and top-plate-to-gate figures fell. The converter's figure also takes the
+gates against the SAR and zoom rails, and the cause of the rise was not traced. array_order is
+small because both crossings are read at VDDA/2, two inverter delays apart. The top-plate
+switches, with their sources near VCMX (0.3 V), stop conducting while integ is still above VDDA/2,
+so the switches themselves open in order by more than these figures show.

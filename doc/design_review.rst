@@ -56,7 +56,8 @@ as built.
      - The SAR rails reach the references only through a HOLD enable that rises after the
        bootstrapped switches are off.
      - converter prints sample_margin_ns, held above 0 ns at every corner by the project row
-       sample_margin (met at tt; slow and fast listed while the converter run stops there).
+       sample_margin (met at tt, slow and fast). The first trial is also gated by HOLD in the
+       array, and trial_order holds it behind the fall of ptop at every corner.
    * - R6
      - At the start of TRACK a bootstrapped gate rises to about Vin + VDDA while a drain still sits
        at VREFN, up to 2.1 V across thin oxide.
@@ -64,14 +65,14 @@ as built.
      - Unit switches on a shared bootstrapped gate, and both rails of every array shorted in the gap
        before TRACK.
      - converter prints boot_stress_v, held to 1.5 V at every corner by the project row
-       boot_stress (met at tt; slow and fast listed while the converter run stops there).
+       boot_stress (met at tt, slow and fast).
    * - R7
      - Transmission gates that pass the input in TRACK hardly conduct at 0.6 V, 1.08 V and -40 C.
      - risk to coarse_code and dynamic range
      - Steering by one PMOS and one NMOS to rails that carry only reference levels; the input passes
        through bootstrapped NMOS switches.
-     - converter at the slow corner, which has no figure yet because the run stops (listed). The
-       crossing runs at slow, 1.08 V and -40 C are listed.
+     - converter at the slow corner (met); the inverted run still stops at slow and is listed.
+       The crossing runs at slow, 1.08 V and -40 C are listed.
    * - R8
      - Six runs of the 100-cycle deck in CI take 58 to 82 minutes at the plan's 20 minutes a deck.
      - risks the CI time limit
