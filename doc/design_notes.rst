@@ -361,49 +361,49 @@ are r1_conv_tt, r1_conv_fast, r1_neg_tt, r1_neg_fast and r1_neg_slow.
      - 0.550
      - 0.499
      - 0.500
-     - NEG_TT_COARSE
+     - 0.538
      - stops at 31.97 us
      - 0.592
    * - int1_peak_mv
      - 152.1
      - 126.4
      - 175.1
-     - NEG_TT_SWING
+     - 183.2
      - stops
      - 194.8
    * - analog_power_uw
      - 141.6
      - 122.1
      - 161.3
-     - NEG_TT_POWER
+     - 141.5
      - stops
      - 161.3
    * - sample_margin_ns
      - 1.94
      - 2.69
      - 1.70
-     - NEG_TT_SAMPLE
+     - 2.03
      - stops
      - 1.70
    * - boot_stress_v
      - 1.367
      - 1.324
      - 1.405
-     - NEG_TT_STRESS
+     - 1.275
      - stops
      - 1.318
    * - array_order_ns
      - 0.10
      - 0.15
      - 0.074
-     - NEG_TT_ARRAY
+     - 0.10
      - stops
      - 0.075
    * - trial_order_ns
      - 2.64
      - 3.87
      - 2.19
-     - NEG_TT_TRIAL
+     - 2.75
      - stops
      - 2.19
 

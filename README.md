@@ -33,13 +33,16 @@ no block is drawn yet. Rows not met at a corner, and parts not yet built, are in
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| coarse_code_typ, coarse_code | at most 1.0 LSB | 0.50 LSB | no figure | no figure | converter |
-| int1_swing_typ, int1_swing | at most 300 mV | 160 mV | no figure | no figure | converter |
-| analog_power | at most 300 uW | 141 uW | | | converter |
-| coarse_code_negative (project) | at most 1.0 LSB | 0.49 LSB | 0.52 LSB | no figure | converter_negative |
-| int1_swing_negative (project) | at most 300 mV | 179 mV | 115 mV | no figure | converter_negative |
-| sample_margin (project) | at least 0 ns | 1.87 ns | no figure | no figure | converter |
-| boot_stress (project) | at most 1.5 V | 1.23 V | no figure | no figure | converter |
+| coarse_code_typ, coarse_code | at most 1.0 LSB | 0.55 LSB | 0.50 LSB | 0.50 LSB | converter |
+| int1_swing_typ, int1_swing | at most 300 mV | 152 mV | 126 mV | 175 mV | converter |
+| analog_power | at most 300 uW | 142 uW | | | converter |
+| coarse_code_negative (project) | at most 1.0 LSB | 0.54 LSB | no figure | 0.59 LSB | converter_negative |
+| int1_swing_negative (project) | at most 300 mV | 183 mV | no figure | 195 mV | converter_negative |
+| sample_margin (project) | at least 0 ns | 1.94 ns | 2.69 ns | 1.70 ns | converter |
+| boot_stress (project) | at most 1.5 V | 1.37 V | 1.32 V | 1.40 V | converter |
+| array_order (project) | at least 0 ns | 0.10 ns | 0.15 ns | 0.074 ns | converter |
+| trial_order (project) | at least 0 ns | 2.64 ns | 3.87 ns | 2.19 ns | converter |
+| array_order_negative, trial_order_negative (project) | at least 0 ns | 0.10, 2.75 ns | no figure | 0.075, 2.19 ns | converter_negative |
 | ota1_dc_gain | at least 50 dB | 75.3 dB | 74.4 dB | 74.2 dB | ota1_ac |
 | ota1_phase_margin | at least 55 deg | 90.4 deg | 90.7 deg | 86.7 deg | ota1_loop |
 | ota1_cm_phase_margin | at least 45 deg | 90.1 deg | 91.6 deg | 89.0 deg | ota1_loop |
@@ -48,9 +51,9 @@ no block is drawn yet. Rows not met at a corner, and parts not yet built, are in
 | startup | at most 50 mV | 4.9 mV | 11.2 mV | 3.5 mV | startup |
 | comparator_offset_trimmed | at most 4 mV | 1.13 mV, worst of 30 samples | | | comparator_trim |
 
-"No figure" marks a run that ngspice stopped with a time step too small (see the design notes).
-A `signoff sim` run of the same deck before its node shunt was added ran to the end at slow
-(0.50 LSB, 133 mV) and fast (0.52 LSB, 200 mV). The untrimmed comparator offset has a sigma of 2.29 mV over the same 30 samples.
+The converter rows come from `signoff sim` runs of the present schematic, named in the design
+notes. "No figure" marks the inverted run at slow, which ngspice stops with a time step too small
+at 31.97 us (see the design notes). The untrimmed comparator offset has a sigma of 2.29 mV over the same 30 samples.
 
 ## Set-up
 
