@@ -413,3 +413,11 @@ gates against the SAR and zoom rails, and the cause of the rise was not traced. 
 small because both crossings are read at VDDA/2, two inverter delays apart. The top-plate
 switches, with their sources near VCMX (0.3 V), stop conducting while integ is still above VDDA/2,
 so the switches themselves open in order by more than these figures show.
+
+**Start-up figures after the phase changes.** The start-up deck shares clock_phases and the zoom
+arrays, so it was rerun (startup_tt, startup_slow, startup_fast). The settled common-mode error is
+5.9, 11.8 and 8.3 mV at tt, slow and fast, within its 50 mV row. The common-mode kick of the cycle
+that follows rose from 50 to 134 mV at tt and from 78 to 149 mV at fast, and fell from 91 to 67 mV
+at slow. integ_b now follows integ instead of leading it, and it also switches ota1's own phase
+devices, so that is the likely cause; it was not traced in this work. The kick eats into ota1's
+output range, and the int1_swing rows above are still met at every corner.

@@ -48,11 +48,11 @@ no block is drawn yet. Rows not met at a corner, and parts not yet built, are in
 | ota1_cm_phase_margin | at least 45 deg | 90.1 deg | 91.6 deg | 89.0 deg | ota1_loop |
 | ota2_phase_margin | at least 45 deg | 87.0 deg | 89.2 deg | 86.8 deg | ota2_loop |
 | ota2_cm_phase_margin | at least 45 deg | 86.6 deg | 84.8 deg | 86.8 deg | ota2_loop |
-| startup | at most 50 mV | 4.9 mV | 11.2 mV | 3.5 mV | startup |
+| startup | at most 50 mV | 5.9 mV | 11.8 mV | 8.3 mV | startup |
 | comparator_offset_trimmed | at most 4 mV | 1.13 mV, worst of 30 samples | | | comparator_trim |
 
-The converter rows come from `signoff sim` runs of the present schematic, named in the design
-notes. "No figure" marks the inverted run at slow, which ngspice stops with a time step too small
+The converter and start-up rows come from `signoff sim` runs of the present schematic, named in
+the design notes. "No figure" marks the inverted run at slow, which ngspice stops with a time step too small
 at 31.97 us (see the design notes). The untrimmed comparator offset has a sigma of 2.29 mV over the same 30 samples.
 
 ## Set-up
