@@ -286,8 +286,12 @@ integ_delay4 moved 0.28 V and the series node eq_done_s0 of the eq_done gate 0.2
 step. No node lay outside the supplies by more than that. Gear removes the ringing but not this
 stop, so a cause at this edge remains. The steps across it are long because the local truncation
 error of a capacitor below about 10 fF is dominated by the charge tolerance (chgtol = 1e-14 C), so
-the delay chain's small nodes do not limit the step. A smaller chgtol is the next setting to try;
-it was not tried here, because every corner and polarity would need a new run with it.
+the delay chain's small nodes do not limit the step. The same inverted slow deck with
+chgtol = 1e-15 ran past the stop to 32.2 us (nrunchg15_slow), at 74 s a simulated microsecond
+against 49 s for the slow converter run on Gear, with 77000 accepted points and 367000 Newton
+iterations. It was not adopted, because every corner and polarity would need a new run with it,
+and it would take the slow deck past an hour on this machine. A run with chgtol = 1e-16 was stopped
+unfinished.
 
 **Deck time.** ngspice's statistics (``rusage all``) were read from exploratory decks that stop
 early. Device evaluation (matrix load) takes 89 to 90 % of the time, at 4 to 6 ms for each Newton
