@@ -12,7 +12,7 @@ benches="startup phases_clock phases_logic_buffer phases_quantizer phases_zoom_d
 
 mkdir -p runs build/crossings
 {
-  echo "written by benches/crossings.sh (make crossings), on the schematic"
+  echo "written by benches/crossings.sh (make crossings), ota1 extracted from its layout, every other block on the schematic"
   echo "corners: slow (ss, -40 C, 1.08 V, passives wcs), hot_low (ff, 85 C, 1.08 V, bcs),"
   echo "slow_bcs (ss, -40 C, 1.08 V, bcs), fast_wcs (ff, 85 C, 1.32 V, wcs)"
   echo "blocks: bias startup; clock_phases phases_clock; logic_buffer phases_logic_buffer;"
