@@ -786,3 +786,36 @@ that follows rose from 50 to 134 mV at tt and from 78 to 149 mV at fast, and fel
 at slow. integ_b now follows integ instead of leading it, and it also switches ota1's own phase
 devices, so that is the likely cause; it was not traced in this work. The kick eats into ota1's
 output range, and the int1_swing rows above are still met at every corner.
+
+**Stops again on the merged circuit.** With OTA1 simulated from its extraction and resized for its
+output range, and the switching-order and bootstrap changes above, the CI run of the deck at
+reltol = 1e-3 stopped with a time step too small at tt (8.47 us), at fast (36.97 us) and inverted
+at slow (14.97 us), each with trouble at node inp. A rerun of the tt deck saving every node from
+8.455 us stopped at the same instant with the signature recorded above: the last stage of the eq
+width delay (integ_late) had overshot VDDA by 40 mV and was falling through mid-rail, so the stop
+lies again at the end of the eq pulse, a few nanoseconds after the TRACK request. Five settings
+were tried on that tt case, each to 8.6 us: KLU stopped earlier (3.97 us), gmin = 1e-11 stopped at
+the same instant, maxord = 1 was not finished, and reltol = 5e-4 and chgtol = 3e-15 both ran past it
+with about 1.2 times the Newton iterations. The decks now use reltol = 5e-4 (Gear, rshunt = 1e12,
+xtrtol = 7, 5 ns maximum step), again one set for every corner and both polarities. The cause at
+that edge is still not found, so a change of circuit or corner can move the stop again.
+With these options the six runs of the final deck ran to the end (``signoff sim`` of converter and
+converter_negative at tt, slow and fast, each about 60 minutes with all six sharing the machine).
+The coarse error is 0.50, 0.50 and 0.74 LSB (positive half) and 0.50, 0.50 and 0.77 LSB (negative
+half) at tt, slow and fast, and the first integrator peaks at 143, 116 and 156 mV and 143, 120 and
+176 mV. The rise of the coarse error at fast from 0.50 LSB (before the merge) to 0.74 LSB was not
+traced; it stays inside the 1 LSB row.
+
+**Start-up common mode after the merge.** In the same CI run the startup row read 25.4, 11.8 and
+43.2 mV at tt, slow and fast, against 1.4, 9.2 and 12.7 mV with the resized OTA1 alone and 5.9, 11.8
+and 8.3 mV with the phase changes alone. The row holds its 50 mV limit with 7 mV to spare at fast.
+integ_b, which now follows integ, also switches the CMFB refresh devices of ota1, whose larger
+cascodes and extracted wiring change the charge that those switches inject. That is the likely
+cause, and it was not traced.
+
+**SAR edges at slow after the bootstrap change.** In the same CI run sar_transfer read 0.293 LSB at
+slow (0.016 LSB at tt and fast), against 0.203 LSB with the previous bootstrap switch. The switch now
+lifts its gate from VDDA before boosting, so the gate reaches vin + VDDA/2 later at slow, and the SAR
+array, which already did not settle within the 31 ns TRACK at slow, settles less. The same case
+gives one wrong SAR decision at slow in sar_adc_codes (make crossings). Both are listed; a wider
+unit switch or a stronger boost at slow is the fix, not yet made.

@@ -5,7 +5,8 @@ The architecture was reviewed before any circuit was drawn, by reviewers who had
 specification, the plan and the locked limits. The table keeps each finding, the fix taken into the
 plan and the test or run that covers it. Findings C1 to C5 come from a second reading of the plan
 against the specification; nothing was simulated for them, so each was checked against the circuit
-as built.
+as built. Findings D1 to D7 come from a review of the first transistor-level converter, partly
+measured on its runs and partly read from its netlists.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +39,8 @@ as built.
        code centre before any other error.
      - blocks coarse_code
      - The positive dummy stays on VREFN and the negative dummy on VREFP, which gives (c - 16) LSB.
-     - converter (coarse_code rows); sar_adc_codes checks ten input and trial-code pairs near and
-       far from their thresholds. The full 31-edge transfer run is not yet made and is listed.
+     - converter (coarse_code rows); sar_transfer bisects all 31 code edges at every corner, held to
+       0.2 LSB by the project row sar_edge_error (0.203 LSB at slow, listed).
    * - R4
      - A 0.8 V reference range leaves no room above full scale, so offsets overload the loop, M = 3
        saturates the second integrator and OVR misses real over-range.
@@ -71,18 +72,22 @@ as built.
      - risk to coarse_code and dynamic range
      - Steering by one PMOS and one NMOS to rails that carry only reference levels; the input passes
        through bootstrapped NMOS switches.
-     - converter at the slow corner (met); the inverted run still stops at slow and is listed.
-       The crossing runs at slow, 1.08 V and -40 C are listed.
+     - converter and converter_negative at the slow corner (met).
+       make crossings runs each block's shortest bench at slow, 1.08 V and -40 C and at the other
+       crossings (runs/crossings.txt).
    * - R8
      - Six runs of the 100-cycle deck in CI take 58 to 82 minutes at the plan's 20 minutes a deck.
      - risks the CI time limit
      - Deck time recorded by a make target at the slow corner; start-up without the SAR and arrays'
        logic; one ngspice session a trim sample; faults only on short benches.
-     - make time-converter, whose record is runs/converter_time.txt.
+     - make time-converter, whose record is runs/converter_time.txt. The Gear deck misses the
+       aim: 42 minutes at slow with the machine shared (D1).
    * - R9
      - model_swing would meet signoff's 30-minute run limit first.
      - blocks model agreement on a slow day
-     - minutes = 45 on converter and 60 on model_swing.
+     - Run time-outs of minutes = 45 on converter and 60 on model_swing. The converter decks now
+       have 100, because the Gear deck at reltol = 5e-4 took about an hour a corner with six runs sharing the
+       machine.
      - signoff/zoom_adc.toml (converter now; model_swing with the model).
    * - R10
      - The noise rule counted OTA flicker noise with a gain of 3.3 and white noise folded 10.9
@@ -95,8 +100,9 @@ as built.
      - No configuration of kind analog was planned, so the drawn OTA1 would escape DRC, LVS and
        extraction.
      - requirement unchecked
-     - signoff/ota1.toml of kind analog once ota1 is drawn.
-     - Comes with the layout; listed.
+     - signoff/ota1.toml of kind analog, with the locked corners and rows.
+     - signoff run signoff/ota1.toml: DRC, LVS, extraction and the OTA rows on the extracted
+       netlist.
    * - C1
      - With y2 left off the quantiser (w = y1) the loop is first order, yet every row passes,
        because the swing comparison replays the transistors' bits and the DR run uses the model's own
@@ -109,9 +115,9 @@ as built.
      - The first OTA's phase margin is judged on the schematic only, so layout capacitance that costs
        a few degrees goes unseen.
      - requirement unchecked
-     - signoff/ota1.toml will carry both the DC gain row and the ota1_loop phase margin row at every
+     - signoff/ota1.toml carries the DC gain row and both ota1_loop phase margin rows at every
        locked corner.
-     - Comes with the layout; the rule is written into its pending row.
+     - signoff run signoff/ota1.toml, on the extracted netlist.
    * - C3
      - A run from the rising zero crossing covers only the positive half of the range, so a steering
        fault on the low units would pass every row.
@@ -124,7 +130,8 @@ as built.
      - hides trim drift
      - comparator_trim searches at 27 C and 1.2 V, keeps the code, and reports the offset at the
        corner's temperature and supply.
-     - comparator_trim at every corner and sample.
+     - The locked row runs its samples at tt alone, where the two conditions are the same, so the
+       project row comparator_offset_trimmed_corners runs 10 samples at slow and fast.
    * - C5
      - OTA1 stability is checked only in INTEG, while HOLD has the larger feedback factor and the
        faster loop.
@@ -132,3 +139,57 @@ as built.
      - ota1_loop and ota2_loop run in both phases with each phase's switch states and loads and
        print the lower margins.
      - ota1_loop and ota2_loop at every corner.
+   * - D1
+     - The converter runs stopped with a time step too small at slow (22.78 us), fast (16.97 us) and
+       fast inverted (11.97 us). Newton failed at every step size after trapezoidal ringing: every
+       kit MIM capacitor has 55 mohm in series, a femtosecond RC that the trapezoidal rule never
+       damps.
+     - blocks coarse_code and int1_swing at slow and fast
+     - Gear integration, one set of options for every corner and both polarities, reltol 1e-3.
+     - converter and converter_negative at every corner. On the merged circuit the decks also
+       needed reltol = 5e-4; the cause at the end of the eq pulse is not found (design notes).
+   * - D2
+     - The bootstrap switch released its bottom-plate pull-down 0.3 ns after the gate started to
+       rise, so the input device conducted from the signal input to ground every cycle (43 to 106 fC
+       in the first 3 ns of TRACK).
+     - loads the sensor's input every cycle
+     - The pull-down turns off first; a second inverter then enables the top switch and lifts the
+       gate from VDDA, so the bottom plate does not dive below ground.
+     - bootstrap_track (1.0 to 1.7 fC after the fix, at every corner); boot_stress at every corner.
+   * - D3
+     - OTA1's folding nodes sat at 0.33 V at slow, so with the outputs 300 mV apart and the 90 mV
+       common-mode kick of INTEG the gain fell to 34 dB. ota1_ac read the gain only at the quiescent
+       point.
+     - risks int1_swing and the loop gain at slow
+     - Booster widened to 10 um and cascodes to 20 um; folding nodes at 0.29 V at slow.
+     - ota1_ac prints dc_gain_swing_db, held to 50 dB at every corner by the project row
+       ota1_swing_gain.
+   * - D4
+     - The comparator's trim code, stored at 27 C and 1.2 V, was read back only at tt, where the
+       conditions are the same, so the drift of a kept code was never exercised.
+     - hides trim drift
+     - A project row on 10 samples at slow and fast.
+     - comparator_offset_trimmed_corners.
+   * - D5
+     - Six block decks (phases_clock, phases_logic_buffer, phases_quantizer, phases_zoom_dac,
+       sar_adc_codes, sar_comparator_speed) ran in neither CI nor make.
+     - nothing kept them working
+     - Benches of benches/extra.toml, run at the corner crossings by make crossings; sar_adc_codes
+       grew into the 31-edge sar_transfer bench of CI.
+     - make crossings (runs/crossings.txt); sar_edge_error.
+   * - D6
+     - Each zoom array's VREFP rail switch opened one inverter delay before the top-plate switches,
+       so 17 to 22 fC of its channel charge could land on rail_p while the top plates still led to
+       the virtual grounds (read from the netlists, up to 0.03 LSB).
+     - DAC error every cycle
+     - integ_b follows integ, and each array drives its own rail gates one and two stages later.
+     - converter prints array_order_ns, held above 0 ns by the project rows array_order and
+       array_order_negative.
+   * - D7
+     - The SAR's first trial reached its steering gates three or four gate delays before ptop fell,
+       so near the negative peak the 16-unit group shared about 2 fC with the input (read from the
+       netlists). sample_margin timed the reference enable, not the trial.
+     - coarse error near the negative peak
+     - Every steering gate of sar_cdac is gated by HOLD.
+     - converter prints trial_order_ns, held above 0 ns by the project rows trial_order and
+       trial_order_negative.

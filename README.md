@@ -28,42 +28,51 @@ zoom_controller (SystemVerilog, d_cosim) --> logic_buffer --> clock_phases, arra
 
 ## Results
 
-Figures from `signoff run signoff/zoom_adc.toml` in a fresh clone (the CI run), on the schematic:
-no block is drawn yet. Rows not met at a corner, and parts not yet built, are in `signoff/pending`.
+Every bench that contains ota1 simulates the netlist extracted from its layout (doc/ota1_layout.png);
+every other block is simulated from its schematic. Run A is `.ci/run` in a fresh clone of commit
+b1aeea4, whose circuit is this one. Run B is `signoff sim` of the converter decks of this commit
+(reltol = 5e-4) at each corner, because run A's decks (reltol = 1e-3) stopped at three corners (see
+the design notes). Rows not met at a corner, and parts not yet built, are in `signoff/pending`.
 
-| Row | Limit | tt | slow | fast | Bench |
+| Row | Limit | tt | slow | fast | Bench, run |
 |---|---|---|---|---|---|
-| coarse_code_typ, coarse_code | at most 1.0 LSB | 0.55 LSB | 0.50 LSB | 0.50 LSB | converter |
-| int1_swing_typ, int1_swing | at most 300 mV | 152 mV | 126 mV | 175 mV | converter |
-| analog_power | at most 300 uW | 142 uW | | | converter |
-| coarse_code_negative (project) | at most 1.0 LSB | 0.54 LSB | no figure | 0.59 LSB | converter_negative |
-| int1_swing_negative (project) | at most 300 mV | 183 mV | no figure | 195 mV | converter_negative |
-| sample_margin (project) | at least 0 ns | 1.94 ns | 2.69 ns | 1.70 ns | converter |
-| boot_stress (project) | at most 1.5 V | 1.37 V | 1.32 V | 1.40 V | converter |
-| array_order (project) | at least 0 ns | 0.10 ns | 0.15 ns | 0.074 ns | converter |
-| trial_order (project) | at least 0 ns | 2.64 ns | 3.87 ns | 2.19 ns | converter |
-| array_order_negative, trial_order_negative (project) | at least 0 ns | 0.10, 2.75 ns | no figure | 0.075, 2.19 ns | converter_negative |
-| ota1_dc_gain | at least 50 dB | 75.3 dB | 74.4 dB | 74.2 dB | ota1_ac |
-| ota1_phase_margin | at least 55 deg | 90.4 deg | 90.7 deg | 86.7 deg | ota1_loop |
-| ota1_cm_phase_margin | at least 45 deg | 90.1 deg | 91.6 deg | 89.0 deg | ota1_loop |
-| ota2_phase_margin | at least 45 deg | 87.0 deg | 89.2 deg | 86.8 deg | ota2_loop |
-| ota2_cm_phase_margin | at least 45 deg | 86.6 deg | 84.8 deg | 86.8 deg | ota2_loop |
-| startup | at most 50 mV | 5.9 mV | 11.8 mV | 8.3 mV | startup |
-| comparator_offset_trimmed | at most 4 mV | 1.13 mV, worst of 30 samples | | | comparator_trim |
+| coarse_code_typ, coarse_code | at most 1.0 LSB | 0.50 LSB | 0.50 LSB | 0.74 LSB | converter, B |
+| int1_swing_typ, int1_swing | at most 300 mV | 143 mV | 116 mV | 156 mV | converter, B |
+| analog_power | at most 300 uW | 142 uW |  |  | converter, B |
+| coarse_code_negative (project) | at most 1.0 LSB | 0.50 LSB | 0.50 LSB | 0.77 LSB | converter_negative, B |
+| int1_swing_negative (project) | at most 300 mV | 143 mV | 120 mV | 176 mV | converter_negative, B |
+| sample_margin (project) | at least 0 ns | 2.14 ns | 2.85 ns | 1.81 ns | converter, B |
+| boot_stress (project) | at most 1.5 V | 1.37 V | 1.33 V | 1.41 V | converter, B |
+| array_order (project) | at least 0 ns | 0.100 ns | 0.154 ns | 0.075 ns | converter, B |
+| trial_order (project) | at least 0 ns | 2.86 ns | 4.01 ns | 2.30 ns | converter, B |
+| array_order_negative (project) | at least 0 ns | 0.100 ns | 0.154 ns | 0.075 ns | converter_negative, B |
+| trial_order_negative (project) | at least 0 ns | 2.85 ns | 3.97 ns | 2.31 ns | converter_negative, B |
+| ota1_dc_gain | at least 50 dB | 75.5 dB | 74.6 dB | 71.6 dB | ota1_ac, A (ota1.toml) |
+| ota1_phase_margin | at least 55 deg | 87.4 deg | 87.0 deg | 83.0 deg | ota1_loop, A (ota1.toml) |
+| ota1_cm_phase_margin | at least 45 deg | 90.4 deg | 91.1 deg | 88.9 deg | ota1_loop, A (ota1.toml) |
+| ota1_swing_gain (project) | at least 50 dB | 74.3 dB | 71.7 dB | 71.1 dB | ota1_ac, A |
+| ota2_phase_margin | at least 45 deg | 87.0 deg | 89.2 deg | 86.8 deg | ota2_loop, A |
+| ota2_cm_phase_margin | at least 45 deg | 86.6 deg | 84.8 deg | 86.8 deg | ota2_loop, A |
+| startup | at most 50 mV | 25.4 mV | 11.8 mV | 43.2 mV | startup, A |
+| sar_edge_error (project) | at most 0.2 LSB | 0.016 LSB | 0.293 LSB | 0.016 LSB | sar_transfer, A |
+| comparator_offset_trimmed | at most 4 mV | 1.12 mV, worst of 30 |  |  | comparator_trim, A |
+| comparator_offset_trimmed_corners (project) | at most 4 mV |  | 1.41 mV, worst of 10 | 2.06 mV, worst of 10 | comparator_trim, A |
+| ota1_offset (project) | at most 10 mV | 3.04 mV, worst of 30 |  |  | ota1_offset, A |
+| quantizer_offset (project) | at most 10 mV | 36.0 mV, worst of 30 |  |  | quantizer_offset, A |
 
-The converter and start-up rows come from `signoff sim` runs of the present schematic, named in
-the design notes. "No figure" marks the inverted run at slow, which ngspice stops with a time step too small
-at 31.97 us (see the design notes). The untrimmed comparator offset has a sigma of 2.29 mV over the same 30 samples.
+The untrimmed comparator offset has a sigma of 2.29 mV over the 30 samples at tt (run A).
 
 ## Set-up
 
 On a machine with the kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog and `signoff`:
 
-    make layout        # build/layout/ota1.gds, whose extraction the benches simulate
     make converter     # the whole converter at the typical corner
     make test          # the measurement and trim tests (what .ci/run calls)
 
-`make converter` builds the controller for d_cosim and runs the transistor-level converter deck.
+`make converter` builds the controller for d_cosim, draws ota1 (`make layout`, whose extraction
+every bench simulates) and runs the transistor-level converter deck. Longer records are make
+targets outside CI: `make time-converter` (runs/converter_time.txt), `make crossings`
+(runs/crossings.txt) and `make converter-trimmed` (runs/converter_trimmed.txt).
 `.ci/run` installs the Python packages in `requirements.txt` into a virtual environment, builds the
 controller and the ota1 layout, runs `make test`, and runs `signoff run` on every configuration in `signoff/`.
 
@@ -71,7 +80,9 @@ controller and the ota1 layout, runs `make test`, and runs `signoff run` on ever
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges the benches
 against the locked limits in `signoff/zoom_adc.limits.toml`; the benches, cells and faults are the
-project's, in `signoff/zoom_adc.toml`. Its last line is the verdict, and only `SIGNOFF PASS` means
+project's, in `signoff/zoom_adc.toml`. The drawn ota1 has a configuration of its own,
+`signoff/ota1.toml`, which runs DRC, LVS and extraction and holds its gain and phase-margin rows on
+the extracted netlist. The last line of each run is the verdict, and only `SIGNOFF PASS` means
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list
 `signoff/pending`, which `.ci/run` prints.
 
