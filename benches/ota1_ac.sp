@@ -192,7 +192,7 @@ foreach side 0.15 -0.15
   let y22 = ({$drive_o}.vport_on#branch - {$drive_o}.vport_op#branch)/2
   let gain_db = db(y21/y22)
   meas ac swing_gain_10hz find gain_db at=10
-    set side_gain_db = "$&swing_gain_10hz"
+  set side_gain_db = "$&swing_gain_10hz"
   if $side_gain_db < $swing_gain_db
     set swing_gain_db = $side_gain_db
   end
