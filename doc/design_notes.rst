@@ -809,9 +809,19 @@ traced; it stays inside the 1 LSB row.
 **Start-up common mode after the merge.** In the same CI run the startup row read 25.4, 11.8 and
 43.2 mV at tt, slow and fast, against 1.4, 9.2 and 12.7 mV with the resized OTA1 alone and 5.9, 11.8
 and 8.3 mV with the phase changes alone. The row holds its 50 mV limit with 7 mV to spare at fast.
-integ_b, which now follows integ, also switches the CMFB refresh devices of ota1, whose larger
-cascodes and extracted wiring change the charge that those switches inject. That is the likely
-cause, and it was not traced.
+A rerun of that fast deck with OTA1's internal nodes saved (startup_trace_fast) shows that the
+figure is not a settled error. The row reads the common mode at 22.0 us, the end of TRACK, and in
+TRACK OTA1's output common mode drifts. When integ falls, the 8 um summing switches inject their
+channel charge into the floating virtual grounds, whose common mode drops 30 mV, and Cint carries the
+step to the outputs, whose common mode drops 36 mV. cmfb is a floating node in TRACK, and the
+sinks' gate capacitance divides the sense capacitors' coupling, so cmfb moves by only a quarter to a
+half of each output step and the loop overshoots on the way back. The output common mode rises to 51 mV within
+11 ns and is still 43 mV at the end of TRACK. In HOLD the refresh capacitors bring it back to 13 mV,
+the settled figure of ota1_ac at fast (13.4 mV), well before the quantiser and the second integrator
+sample y1 at the end of HOLD. The larger extracted cascodes and the integ_b change shift the charge
+on cmfb, which is why the drift grew after the merge. The row keeps its instant, which takes the
+drift with it. A smaller step would need complementary or half-size dummy summing switches and a
+larger share of sense capacitance on cmfb, a change of OTA1 and its layout that was not made.
 
 **SAR edges at slow after the bootstrap change.** In the same CI run sar_transfer read 0.293 LSB at
 slow (0.016 LSB at tt and fast), against 0.203 LSB with the previous bootstrap switch. The switch now
