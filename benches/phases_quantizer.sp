@@ -42,7 +42,7 @@ xcout out 0 cap_cmim w=2.6u l=2.6u
 xcoutb out_b 0 cap_cmim w=2.6u l=2.6u
 
 .control
-save vdda vdda#branch out clk xdut.tail xdut.reset_level
+save vdda vdda#branch out clk xdut.tail xdut.tail2 xdut.top_p y1p y1n y2p y2n
 * the 1 ns step limit avoids a timestep failure at an integ edge
 tran 100p 3310n 0 1n
 let vh = 0.5*v(vdda)[1]
@@ -55,8 +55,26 @@ meas tran out_5 find v(out) at=3300n
 meas tran delay_rise trig v(clk) val=vh rise=1 td=1700n targ v(out) val=vh rise=1 td=1700n
 meas tran delay_fall trig v(clk) val=vh rise=1 td=2200n targ v(out) val=vh fall=1 td=2200n
 meas tran vdda_charge integ vdda#branch from=500n to=3000n
-meas tran reset_level find v(xdut.reset_level) at=1100n
-meas tran tail_level find v(xdut.tail) at=1100n
+meas tran top_level find v(xdut.top_p) at=960n
+meas tran tail_level find v(xdut.tail) at=960n
+meas tran tail2_level find v(xdut.tail2) at=960n
+
+* latch kick back onto y1 and y2, peak differential excursion over the +2 and -2 mV decisions
+let y1_diff = v(y1p) - v(y1n)
+let y2_diff = v(y2p) - v(y2n)
+meas tran y1_before_2 find y1_diff at=1718n
+meas tran y1_max_2 max y1_diff from=1718n to=1750n
+meas tran y1_min_2 min y1_diff from=1718n to=1750n
+meas tran y1_before_3 find y1_diff at=2218n
+meas tran y1_max_3 max y1_diff from=2218n to=2250n
+meas tran y1_min_3 min y1_diff from=2218n to=2250n
+meas tran y2_before_2 find y2_diff at=1718n
+meas tran y2_max_2 max y2_diff from=1718n to=1750n
+meas tran y2_min_2 min y2_diff from=1718n to=1750n
+meas tran y2_before_3 find y2_diff at=2218n
+meas tran y2_max_3 max y2_diff from=2218n to=2250n
+meas tran y2_min_3 min y2_diff from=2218n to=2250n
+
 let wrong = 0
 let bit_0 = out_0 gt vh
 let wrong = wrong + (bit_0 ne 1)
@@ -70,7 +88,10 @@ let bit_4 = out_4 gt vh
 let wrong = wrong + (bit_4 ne 1)
 let bit_5 = out_5 gt vh
 let wrong = wrong + (bit_5 ne 0)
-let tail_headroom = v(vdda)[1] - tail_level
+let tail_headroom = v(vdda)[1] - max(tail_level, tail2_level)
+let kick_y1 = max(max(y1_max_2 - y1_before_2, y1_before_2 - y1_min_2), max(y1_max_3 - y1_before_3, y1_before_3 - y1_min_3))
+let kick_y2 = max(max(y2_max_2 - y2_before_2, y2_before_2 - y2_min_2), max(y2_max_3 - y2_before_3, y2_before_3 - y2_min_3))
+let kick_uv = 1e6 * max(kick_y1, kick_y2)
 let vdda_ua = -vdda_charge/2500n*1e6
 let delay_ns = max(delay_rise, delay_fall)*1e9
 echo "decision_0 = $&bit_0"
@@ -81,8 +102,9 @@ echo "decision_4 = $&bit_4"
 echo "decision_5 = $&bit_5"
 echo "wrong_decisions = $&wrong"
 echo "delay_ns = $&delay_ns"
-echo "reset_level = $&reset_level"
+echo "top_level = $&top_level"
 echo "tail_headroom = $&tail_headroom"
 echo "vdda_ua = $&vdda_ua"
+echo "kick_uv = $&kick_uv"
 .endc
 .end

@@ -819,3 +819,188 @@ lifts its gate from VDDA before boosting, so the gate reaches vin + VDDA/2 later
 array, which already did not settle within the 31 ns TRACK at slow, settles less. The same case
 gives one wrong SAR decision at slow in sar_adc_codes (make crossings). Both are listed; a wider
 unit switch or a stronger boost at slow is the fix, not yet made.
+
+Quantiser offset
+----------------
+
+The quantiser stores the offset of its first stage on the summing capacitors. In INTEG, with the
+bottom plates at VCM, an NMOS switch from each top plate to the drain of the input device that it
+drives makes that device a diode, so the top plates settle at the first stage's output level with
+the stage's offset on them, reduced by 1 + A1. In HOLD the top plates float and the bottom plates
+take y1 and y2, and the stored difference cancels the offset of the pair and its loads. A second
+PMOS stage with rhigh loads follows, so the latch sees about 30 times the top-plate difference and
+its kick reaches the summing network through two stages. The storage replaces the fixed top-plate
+reset level and its 2 uA branch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Devices
+     - Current
+     - Gain at tt
+   * - First
+     - pair 8 um / 0.5 um, rhigh loads 1 um x 65.3 um
+     - 5 uA
+     - about 5
+   * - Second
+     - pair 8 um / 1 um, rhigh loads 1 um x 153.6 um
+     - 2.5 uA
+     - about 6
+   * - Latch and set-reset latch
+     - unchanged
+     - dynamic
+     -
+
+The gains are gm times the load resistance from an operating-point run of the offset bench at tt
+without mismatch. The stored top level equals the first stage's output level, 0.24 V at tt, 0.33 V
+at slow and 0.16 V at fast (top_level of phases_quantizer), and the first stage's load length is
+chosen for the tail source's headroom at slow. The summing network divides w by about 3.8 onto the
+top plates (3.4 before), because the wider pair adds gate capacitance.
+
+The quantizer_offset bench is unchanged. Its first 20 ns are INTEG and its operating point is
+solved with the storage loop closed, so it reads the offset of a fully settled storage. In the
+converter INTEG lasts 125 ns. phases_quantizer decides +2 mV of w right after -200 mV at every
+corner below, so what one cycle leaves on the top plates for the next is below 2 mV of w.
+
+**Quantiser offset over its limit.** The row read 36.0 mV worst of 30 samples at tt (sample 11),
+mean -2.50 mV and sigma 12.19 mV (``signoff sim`` of quantizer_offset, run build/quant/base). The
+offset was split by short runs of the same 30 samples at tt in which only one group of devices kept
+its mismatch (``mm_ok=0`` on every other device of the cell, runs ``build/quant/split_*`` for the
+previous circuit and ``build/quant/split2_*`` for the present one). With no device mismatched the
+trip point lies within 0.02 mV of zero. Each figure is the sigma of the trip point in w:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices with mismatch
+     - Previous circuit
+     - Present circuit
+   * - first-stage pair
+     - 8.34 mV
+     - 1.11 mV
+   * - first-stage loads
+     - 4.06 mV
+     - 0.30 mV
+   * - second stage
+     -
+     - 1.04 mV
+   * - latch input pair
+     - 7.09 mV
+     - 1.39 mV (whole latch and clock inverter)
+   * - rest of the latch and clock inverter
+     - 3.07 mV
+     -
+   * - top-plate switches
+     - 0.84 mV
+     - 0.15 mV
+   * - summing capacitors
+     - 0.02 mV
+     - 0.20 mV (with the row below)
+   * - bias mirror, bottom-plate gates, set-reset latch and buffers
+     - 0.90 mV
+     -
+   * - every device
+     - 12.19 mV
+     - 1.85 mV
+
+The previous preamplifier had a gain of about 5 (gm/Id of 17 and a 0.3 V load drop), not the 7
+assumed, so the latch's small devices reached w nearly as strongly as the pair. The summing
+capacitors do not contribute, because the bench moves y1 and y2 about VCM and a capacitor ratio
+error changes only the gain to w. Sizing alone cannot reach the row. With the kit's PMOS threshold
+mismatch and the pair's gate capacitance (19 fF for 8 um / 0.5 um), the pair alone gives no less
+than 3.0 mV sigma in w, reached near 40 square micrometres a device, because its gate capacitance
+adds to the attenuation of the 187.5 fF on each top plate as fast as its mismatch falls.
+
+The row's runs, each at tt with 30 samples, the last two being the attempts at a fix:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Worst
+     - Mean
+     - Sigma
+     - Run
+   * - previous preamplifier and latch
+     - 36.0 mV (sample 11)
+     - -2.50 mV
+     - 12.19 mV
+     - build/quant/base
+   * - storage, second stage, first-stage loads 1 um x 76.8 um
+     - 3.50 mV (sample 6)
+     - -0.51 mV
+     - 1.63 mV
+     - build/quant/try1
+   * - the same with 65.3 um loads (present circuit)
+     - 4.00 mV (sample 6)
+     - -0.56 mV
+     - 1.85 mV
+     - build/quant/try2, build/quant/final
+
+**Tail headroom at slow with the stored level.** In the first attempt the first stage's loads were
+1 um x 76.8 um, the old 0.5 um x 36.8 um widened at the same resistance, and the stored top level at
+slow was 0.39 V. That left 0.19 V across the tail source (phases_quantizer at slow, run
+build/quant/phases1), 50 mV above its saturation voltage in an operating-point run at slow. The
+loads are now 65.3 um long, which gives 0.24 V of headroom at slow, as before the change, and
+lowers the first stage's gain by 15 %, which raised the sigma from 1.63 to 1.85 mV.
+
+**Kick figure reading zero.** The first kick figure of phases_quantizer was the net step of the
+top-plate difference across a decision, and it read nanovolts for both circuits, because the kick
+returns once the latch's outputs settle. The bench now reads the peak differential excursion of y1
+and y2 behind their 1 kohm sources in the 32 ns after the clocks of the +2 and -2 mV decisions
+(kick_uv), held below 50 uV at every corner by the block row quantizer_kick.
+
+phases_quantizer on the present circuit (runs build/quant/phases_final and
+build/quant/crossings_final) and, for the kick, delay and current, on the previous circuit with the
+same bench lines (build/quant/phases_old and phases_old_cross):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wrong decisions
+     - Delay (ns)
+     - Tail headroom (V)
+     - Kick (uV)
+     - VDDA (uA)
+   * - tt
+     - 0
+     - 0.50 (0.62)
+     - 0.49
+     - 5.3 (148)
+     - 12.7 (12.3)
+   * - slow
+     - 0
+     - 1.31 (2.40)
+     - 0.24
+     - 6.8 (49)
+     - 12.3 (12.0)
+   * - fast
+     - 0
+     - 0.34 (0.37)
+     - 0.73
+     - 10.5 (275)
+     - 12.9 (12.5)
+   * - hot_low
+     - 0
+     - 0.50 (0.55)
+     - 0.53
+     - 5.7 (135)
+     - 12.8 (12.4)
+   * - slow_bcs
+     - 0
+     - 0.90 (1.34)
+     - 0.35
+     - 8.1 (77)
+     - 12.5 (12.1)
+   * - fast_wcs
+     - 0
+     - 0.34 (0.39)
+     - 0.64
+     - 12.5 (429)
+     - 12.9 (12.5)
+
+Figures of the previous circuit are in parentheses. The block stays within its 15 uA budget. The
+converter deck was not run on this circuit, so analog_power still holds the figure of the previous
+quantiser, and runs/crossings.txt still holds the previous quantiser's lines.

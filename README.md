@@ -32,7 +32,9 @@ Every bench that contains ota1 simulates the netlist extracted from its layout (
 every other block is simulated from its schematic. Run A is `.ci/run` in a fresh clone of commit
 b1aeea4, whose circuit is this one. Run B is `signoff sim` of the converter decks of this commit
 (reltol = 5e-4) at each corner, because run A's decks (reltol = 1e-3) stopped at three corners (see
-the design notes). Rows not met at a corner, and parts not yet built, are in `signoff/pending`.
+the design notes). Run C is `signoff sim` of quantizer_offset on the quantiser of this commit
+(30 samples at tt), which changed after run A. Rows not met at a corner, and parts not yet built,
+are in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench, run |
 |---|---|---|---|---|---|
@@ -58,7 +60,7 @@ the design notes). Rows not met at a corner, and parts not yet built, are in `si
 | comparator_offset_trimmed | at most 4 mV | 1.12 mV, worst of 30 |  |  | comparator_trim, A |
 | comparator_offset_trimmed_corners (project) | at most 4 mV |  | 1.41 mV, worst of 10 | 2.06 mV, worst of 10 | comparator_trim, A |
 | ota1_offset (project) | at most 10 mV | 3.04 mV, worst of 30 |  |  | ota1_offset, A |
-| quantizer_offset (project) | at most 10 mV | 36.0 mV, worst of 30 |  |  | quantizer_offset, A |
+| quantizer_offset (project) | at most 10 mV | 4.00 mV, worst of 30 |  |  | quantizer_offset, C |
 
 The untrimmed comparator offset has a sigma of 2.29 mV over the 30 samples at tt (run A).
 
