@@ -1004,3 +1004,16 @@ same bench lines (build/quant/phases_old and phases_old_cross):
 Figures of the previous circuit are in parentheses. The block stays within its 15 uA budget. The
 converter deck was not run on this circuit, so analog_power still holds the figure of the previous
 quantiser, and runs/crossings.txt still holds the previous quantiser's lines.
+
+**Offset at the other corners.** The row is held at tt. At slow the same 30 samples give 2.09 mV
+worst (sigma 0.98 mV, run build/quant/final_slow). At fast they give 16.6 mV worst (sample 26, sigma
+6.68 mV, run build/quant/final_fast), against 76.7 mV (sigma 28.7 mV, build/quant/base_fast) for the
+previous circuit. The latch sets most of it there (sigma 7.05 mV with only the latch mismatched,
+against 1.66 mV for the first-stage pair and 1.74 mV for the second stage, runs
+``build/quant/splitfast_*``), because the rhigh loads drop only 0.16 to 0.20 V at fast and the two
+stages give about 10 together. A latch with a 4 um / 0.5 um input pair and 2 um / 0.26 um and
+1 um / 0.26 um cross-coupled devices brought the fast sigma only to 5.97 mV (3.57 mV worst at tt,
+runs build/quant/try3_tt and try3_fast) and raised the kick to 108 uV at fast (build/quant/phases3),
+so it was not kept. A gain that holds at fast needs a load drop that does not follow the rhigh
+corner, for example from a bias current set by the same resistor type, which the fixed IBIAS
+reference does not give.
