@@ -50,6 +50,7 @@ XR3 amp_p VSSA VSSA rhigh w=1u l=65.3u
 * its offset and the latch's are not stored, so the pair is long and the loads wide for matching
 XM49 amp2_n amp_p tail2 VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM50 amp2_p amp_n tail2 VDDA sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* these drops keep the latch inputs near 0.3 V at tt, as before
 XR4 amp2_n VSSA VSSA rhigh w=1u l=153.6u
 XR5 amp2_p VSSA VSSA rhigh w=1u l=153.6u
 
