@@ -75,6 +75,7 @@ compose expect values 1 0 1 0 1 0 0 1 1 1
 let wrong = 0
 let worst_stress = 0
 let worst_off = 0
+let worst_track = 0
 let index = 0
 while index < length(codes)
   let vin_now = vins[index]
@@ -87,6 +88,8 @@ while index < length(codes)
   meas tran last find v(cmp_out) at=364n
   let topdiff = v(xdut.top_p) - v(xdut.top_n)
   meas tran residue find topdiff at=84n
+  meas tran track_residue find topdiff at=52.9n
+  let worst_track = max(worst_track, abs(track_residue))
   meas tran supply find v(vdda) at=100n
   let decision = (first - 0.5 * supply) gt 0
   let held = (last - 0.5 * supply) gt 0
@@ -132,5 +135,9 @@ echo "sar_current_ua = $&sar_current_ua"
 echo "boot_stress_v = $&worst_stress"
 let worst_off_ns = worst_off * 1e9
 echo "boot_off_ns = $&worst_off_ns"
+
+* top plates apart just before ptop falls, which the sample keeps
+let track_residue_mv = worst_track * 1e3
+echo "track_residue_mv = $&track_residue_mv"
 .endc
 .end

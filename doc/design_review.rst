@@ -40,7 +40,7 @@ measured on its runs and partly read from its netlists.
      - blocks coarse_code
      - The positive dummy stays on VREFN and the negative dummy on VREFP, which gives (c - 16) LSB.
      - converter (coarse_code rows); sar_transfer bisects all 31 code edges at every corner, held to
-       0.2 LSB by the project row sar_edge_error (0.203 LSB at slow, listed).
+       0.2 LSB by the project row sar_edge_error (0.016 LSB at tt, slow and fast).
    * - R4
      - A 0.8 V reference range leaves no room above full scale, so offsets overload the loop, M = 3
        saturates the second integrator and OVR misses real over-range.

@@ -69,8 +69,10 @@ XMeqnp rpp eq rnp VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMeqpp rpp eq_b rnp VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * top-plate reset
-* small, because its charge at release lands on the top plate
-XMtp top_p ptop VCMX VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* wide, because the bottom plates' step at the start of track lifts the top plate by up to 0.9 V;
+* 2.4 um settles it about 10 ns into track at slow, where 0.6 um left 12 mV at the sampling edge
+* its channel charge at release is the same on both sides
+XMtp top_p ptop VCMX VSSA sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * negative side
 * units
@@ -141,8 +143,10 @@ XMeqnn rpn eq rnn VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMeqpn rpn eq_b rnn VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * top-plate reset
-* small, because its charge at release lands on the top plate
-XMtn top_n ptop VCMX VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* wide, because the bottom plates' step at the start of track lifts the top plate by up to 0.9 V;
+* 2.4 um settles it about 10 ns into track at slow, where 0.6 um left 12 mV at the sampling edge
+* its channel charge at release is the same on both sides
+XMtn top_n ptop VCMX VSSA sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * trial gating
 * the steering holds its track state until hold, so no trial bit can move a bottom plate
