@@ -76,6 +76,9 @@ foreach name low mid high
   let ground_charge_fc = ground_charge * 1e15
   echo "ground_charge_{$name}_fc = $&ground_charge_fc"
   meas tran ground_charge_end integ ground_current from=$&track_end to=$&end_window
+  meas tran charge_end integ input_current from=$&track_end to=$&end_window
+  let charge_end_fc = charge_end * 1e15
+  echo "track_charge_end_{$name}_fc = $&charge_end_fc"
   let ground_charge_end_fc = ground_charge_end * 1e15
   echo "ground_charge_end_{$name}_fc = $&ground_charge_end_fc"
   let charge_fc = charge * 1e15

@@ -827,32 +827,32 @@ Runs in this section are ``signoff sim`` runs of the schematic, with their folde
 unless named otherwise.
 
 **SAR edges at slow set by the top-plate reset.** sar_transfer at slow on the merged circuit read
-0.293 LSB (base). The low edges carried the error: -0.293 LSB at edge 1, -0.203 at edge 3, -0.109
-at edge 7, -0.047 at edges 10 to 13 and within 1/32 LSB from edge 14 to 28, while edges 29 to 31
-read only +0.047 LSB. Two transients of the same deck at edge 1 and edge 31, printed every 10 ps
-(diag), show the sequence. When ptop rises at 22 ns the reset switches pull the top plates from
-0.70 V to VCMX while the bottom plates still float, so the bottom plates dive to 0.03 to 0.05 V. The
-gates boost about 1.5 ns later, and the bottom plates reach the input within a nanosecond. At edge 1
-the negative side's plates step from 0.05 V to 0.99 V and carry top_n up to 1.24 V. The 0.6 um reset
+0.293 LSB (base). The low edges carried the error: -0.293 LSB at edge 1, -0.203 at edge 3, -0.109 at
+edge 7, -0.047 at edges 10 to 13 and within 1/32 LSB from edge 14 to 28, while edges 29 to 31 read
+only +0.047 LSB. Two transients of the same deck at edge 1 and edge 31, printed every 10 ps (diag),
+show the sequence. When ptop rises at 22 ns the reset switches pull the top plates from 0.70 V to
+VCMX while the bottom plates still float, so the bottom plates dive to 0.03 to 0.05 V. The gates
+boost about 1.5 ns later, and the bottom plates reach the input within a nanosecond. At edge 1 the
+negative side's plates step from 0.05 V to 0.99 V and carry top_n up to 1.24 V. The 0.6 um reset
 NMOS, with its source at VCMX and its gate at 1.08 V, pulls that plate back at about 40 mV/ns, and
 top_n still stood 14 mV above 0.3 V (12 mV above top_p) when ptop fell at 53 ns. The array samples
-that difference. The other suspects were cleared in the same runs. The gates held vin + 0.96 V
-(0.89 VDDA) from 25 ns on. The bottom plates trailed the input by 2.4 mV at 30 ns and 0.3 mV at 53
-ns only because the top plate's discharge current flowed through the unit switches and the 200 ohm
-source. The equaliser sets the plates' starting level and so the size of the step, nothing more.
-The bootstrap change made the step larger, because the plates now float 1.5 ns after ptop rises
-and dive further before the gate boosts. The earlier note on edges 0.2 LSB wide at slow took the
-same error for bottom-plate settling.
+that difference. The other suspects were cleared in the same runs. The gates held vin + 0.96 to
+1.00 V from 25 ns on. The bottom plates trailed the input by 2.4 mV at 30 ns and 0.3 mV at 53 ns only
+because the top plate's discharge current flowed through the unit switches and the 200 ohm source.
+The equaliser sets the plates' starting level and so the size of the step, nothing more. The
+bootstrap change made the step larger, because the plates now float 1.5 ns after ptop rises and dive
+further before the gate boosts. The earlier note on edges 0.2 LSB wide at slow took the same error
+for bottom-plate settling.
 
 The top-plate reset switches (XMtp, XMtn of sar_cdac) are now 2.4 um instead of 0.6 um. The same
 edge-1 transient then has the two top plates 1.1 mV apart at 30 ns, 15 uV apart at 35 ns and less
-than 1 uV apart from 40 ns (diag, cells_w). No other device changed, so the bootstrap switch and its input charge, the
-unit switches and the 320 fF of each array (its kT/C) are as before, and the sampling instant still
-follows ptop. The wider switch releases four times the channel charge when ptop falls, but both top
-plates sit at VCMX then, so the charge is common to both sides. sar_adc_codes now prints
-track_residue_mv, the worst difference of the two top plates 0.1 ns before ptop falls over its ten
-cases: 13.0 mV with the 0.6 um switches (codes_old_slow, case 9) and 4.4e-5 mV with 2.4 um
-(codes_slow).
+than 1 uV apart from 40 ns (diag, cells_w). No other device changed, so the bootstrap switch and its
+input charge, the unit switches and the 320 fF of each array (its kT/C) are as before, and the
+sampling instant still follows ptop. The wider switch releases four times the channel charge when
+ptop falls, but both top plates sit at VCMX then, so the charge is common to both sides.
+sar_adc_codes now prints track_residue_mv, the worst difference of the two top plates 0.1 ns before
+ptop falls over its ten cases: 13.0 mV with the 0.6 um switches (codes_old_slow, case 9) and 4.4e-5
+mV with 2.4 um (codes_slow).
 
 .. list-table::
    :header-rows: 1
@@ -883,12 +883,14 @@ cases: 13.0 mV with the 0.6 um switches (codes_old_slow, case 9) and 4.4e-5 mV w
      - 0
      - codes_old_slow, codes_slow
 
-Every one of the 31 edges reads +1/32 LSB, the bisection's resolution, at tt, slow and fast. In
+Every one of the 31 edges reads +1/32 LSB, the bisection's resolution, at tt, slow and fast, and
+the worst edge reads the same at slow_bcs, hot_low and fast_wcs (``signoff sim benches/extra.toml
+sar_transfer``, topw_slow_bcs, topw_hot_low, topw_fast_wcs). In
 ``make crossings``'s own command for sar_adc_codes (build/crossings/sar_adc_codes, whose lines in
 runs/crossings.txt were replaced) every decision is right at slow, hot_low, slow_bcs and fast_wcs,
 boot_stress_v reads 1.147, 1.141, 1.147 and 1.384 V and track_residue_mv at most 4.4e-5. The
-bootstrap switch is unchanged, and bootstrap_track repeats the figures of the switch without a
-path to ground (boot_tt, boot_slow, boot_fast):
+bootstrap switch is unchanged, and bootstrap_track repeats the figures of the switch without a path
+to ground (boot_tt, boot_slow, boot_fast):
 
 .. list-table::
    :header-rows: 1
@@ -916,12 +918,40 @@ inverted), and every other sample lies within 0.50 LSB of its code centre. Its c
 input at the last recorded point before the sampling instant is 600.29 mV (-600.25 mV inverted),
 0.07 LSB from the centre of code 27 (code 4). The record is linearised on a 0.5 ns grid, and in that
 cycle ptop crossed VDDA/2 just after a grid point, so the post interpolated the input towards the
-next point, where the pins stood 100 mV lower. That dip is the bootstrap switches turning off:
-when trk falls, the bottom-plate pull-down comes on while the input device still conducts, which
-bootstrap_track prints as the charge in the 3 ns after track (65 to 190 fC at the three corners,
-above). The array holds its sample from the fall of ptop, before the dip, so the SAR decisions do
-not see it. Read at the last point before each sampling instant, the same records give 0.496 LSB
-worst at fast in both polarities (sample 0, whose input lies on a code edge), and tt and slow
-change by less than 0.003 LSB. The post was not changed in this work, and the converter was not
-run on the new array. The path from the input to ground at the end of track remains as recorded
-under the bootstrap switch above.
+next point, where the pins stood 100 mV lower. That dip is the bootstrap switches turning off: when
+trk falls, the bottom-plate pull-down comes on while the input device still conducts.
+bootstrap_track now also prints the charge that each input delivers in the 3 ns after track
+(track_charge_end), against the pull-down's own figure (ground_charge_end):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Charge after track, inputs 0.2 / 0.6 / 1.0 V (fC)
+     - tt
+     - slow
+     - fast
+   * - from the input (track_charge_end)
+     - 70 / 102 / 141
+     - 60 / 89 / 134
+     - 78 / 114 / 151
+   * - through the pull-down (ground_charge_end)
+     - 73 / 121 / 176
+     - 65 / 107 / 165
+     - 80 / 135 / 190
+
+The runs are boot2_tt, boot2_slow and boot2_fast. Part of the input's charge is the channel and
+overlap charge of the 32 load switches, whose channels the bench ties to the input, and part flows
+to ground through the input device, because the pull-down comes on before the gate has fallen. A
+trial on a copy of the bench (bdiag) moved the pull-down later, with the release pull-up at
+0.3 um / 1 um and start pulled low by clk_b directly. The input then delivered 66 / 76 / 88 fC at
+tt, 56 / 67 / 78 fC at slow and 73 / 85 / 97 fC at fast, so the path to ground carries at least 4 fC
+at the low input and 56 fC at the high input at slow, and most of the rest is the switches' own
+charge. The trial was not adopted. It raised the charge at the start of track to 1.28 to 1.89 fC, it
+leaves a dip of the same order at the pins, and its effect on the converter's boot_stress was not
+run.
+
+The array holds its sample from the fall of ptop, before the dip, so the SAR decisions do not see
+it. Read at the last point before each sampling instant, the same records give 0.496 LSB worst at
+fast in both polarities (sample 0, whose input lies on a code edge), and tt and slow change by less
+than 0.003 LSB. The post was not changed in this work, and the converter was not run on the new
+array.
