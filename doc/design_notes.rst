@@ -883,14 +883,15 @@ mV with 2.4 um (codes_slow).
      - 0
      - codes_old_slow, codes_slow
 
-Every one of the 31 edges reads +1/32 LSB, the bisection's resolution, at tt, slow and fast, and
-the worst edge reads the same at slow_bcs, hot_low and fast_wcs (``signoff sim benches/extra.toml
-sar_transfer``, topw_slow_bcs, topw_hot_low, topw_fast_wcs). In
-``make crossings``'s own command for sar_adc_codes (build/crossings/sar_adc_codes, whose lines in
-runs/crossings.txt were replaced) every decision is right at slow, hot_low, slow_bcs and fast_wcs,
-boot_stress_v reads 1.147, 1.141, 1.147 and 1.384 V and track_residue_mv at most 4.4e-5. The
-bootstrap switch is unchanged, and bootstrap_track repeats the figures of the switch without a path
-to ground (boot_tt, boot_slow, boot_fast):
+Every one of the 31 edges reads +1/32 LSB, the bisection's resolution, at tt, slow and fast, and the
+worst edge reads the same at slow_bcs, hot_low and fast_wcs (``signoff sim benches/extra.toml
+sar_transfer``, topw_slow_bcs, topw_hot_low, topw_fast_wcs). In ``make crossings``'s own command for
+sar_adc_codes (build/crossings/sar_adc_codes, whose lines in runs/crossings.txt were replaced) every
+decision is right at slow, hot_low, slow_bcs and fast_wcs, boot_stress_v reads 1.147, 1.141, 1.147
+and 1.384 V and track_residue_mv at most 4.4e-5. At tt and fast (codes_tt_fast) every decision is
+right and boot_stress_v reads 1.267 and 1.385 V. The bootstrap switch is unchanged, and
+bootstrap_track repeats the figures of the switch without a path to ground (boot_tt, boot_slow,
+boot_fast):
 
 .. list-table::
    :header-rows: 1
