@@ -56,8 +56,10 @@ Xload_high_d high gate_high array_load
 .option reltol=1e-4 method=gear
 
 .control
-* the pull-down's drain current is read from the device, so this deck needs the schematic netlist
+* the pull-down's and input device's drain currents are read from the devices, so this deck needs
+* the schematic netlist
 save all @n.xlow.xmbottom.nsg13_lv_nmos[ids] @n.xmid.xmbottom.nsg13_lv_nmos[ids] @n.xhigh.xmbottom.nsg13_lv_nmos[ids]
+save @n.xlow.xminput.nsg13_lv_nmos[ids] @n.xmid.xminput.nsg13_lv_nmos[ids] @n.xhigh.xminput.nsg13_lv_nmos[ids]
 tran 5p 160n 0 20p
 let half = mean(v(vdda)) / 2
 
@@ -102,10 +104,52 @@ foreach name low mid high
   echo "gate_rise_{$name}_ns = $&gate_rise_ns"
 end
 
-* oxide stress, gate to input and top plate to gate
-let stress = max(abs(v(gate_low) - v(low)), abs(v(gate_high) - v(high)))
-let stress = max(stress, abs(v(xlow.top) - v(gate_low)))
-let stress = max(stress, abs(v(xhigh.top) - v(gate_high)))
+* input to ground at the end of track: the input device's charge, either way, while the pull-down's
+* gate is above 0.2 V, which leaves out the load switches' own charge
+let path_worst = 0
+foreach name low mid high
+  let pull_down_on = v(x{$name}.release) gt 0.2
+  let path_current = abs(@n.x{$name}.xminput.nsg13_lv_nmos[ids]) * pull_down_on
+  meas tran path_charge integ path_current from=$&track_end to=$&end_window
+  let path_charge_fc = path_charge * 1e15
+  echo "path_charge_end_{$name}_fc = $&path_charge_fc"
+  let path_worst = max(path_worst, path_charge_fc)
+  let device_current = @n.x{$name}.xminput.nsg13_lv_nmos[ids]
+  meas tran device_charge integ device_current from=$&track_end to=$&end_window
+  let device_charge_fc = device_charge * 1e15
+  echo "device_charge_end_{$name}_fc = $&device_charge_fc"
+end
+echo "path_charge_end_fc = $&path_worst"
+
+* gate fall to 0.2 V after track, and the bottom plate 28 ns later
+foreach name low mid high
+  meas tran gate_down when v(gate_{$name})=0.2 fall=1 td=$&track_end
+  let gate_fall_ps = (gate_down - track_end) * 1e12
+  echo "gate_fall_{$name}_ps = $&gate_fall_ps"
+  meas tran bottom_late find v(x{$name}.bottom) at=160n
+  let bottom_late_mv = bottom_late * 1e3
+  echo "bottom_late_{$name}_mv = $&bottom_late_mv"
+end
+
+* oxide stress of the switch's own devices, at the low and high input
+let stress = 0 * v(vdda)
+foreach name low high
+  let gate = v(gate_{$name})
+  let top = v(x{$name}.top)
+  let bottom = v(x{$name}.bottom)
+  let pass = v(x{$name}.pass)
+  let stress = max(stress, abs(gate - v($name)))
+  let stress = max(stress, abs(gate - v(sample_{$name})))
+  let stress = max(stress, abs(top - gate))
+  let stress = max(stress, abs(gate - bottom))
+  let stress = max(stress, abs(gate - v(vdda)))
+  let stress = max(stress, abs(pass - top))
+  let stress = max(stress, abs(pass - gate))
+  let stress = max(stress, abs(pass - bottom))
+  let stress = max(stress, abs(v(vdda) - pass))
+  let stress = max(stress, abs(v(vdda) - v(x{$name}.off)))
+  let stress = max(stress, abs(v(trk) - v(x{$name}.passlow)))
+end
 meas tran stress_max max stress from=90n to=160n
 echo "stress_v = $&stress_max"
 .endc

@@ -10,15 +10,26 @@ XCboot top bottom cap_cmim w=16u l=16u
 * recharge while off
 * gate low turns the PMOS on; its well rides on the boosted node
 XMcharge top gate VDDA top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* bottom plate to ground, wide so the top plate falls with the gate at turn-off
+* bottom plate to ground, wide so the plates are down within about 0.2 ns once released
 XMbottom bottom release VSSA VSSA sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMreleasep release clk VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMreleasep release clk releasehigh VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMreleasen release clk VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* end of track, only once the input device is off
+* release is the nor of clk and the gate, sensed through a cascode at VDDA that keeps the
+* boosted gate off the thin oxides below; the hold device outweighs the pull-up until the
+* gate is below about 0.3 V, where the input device is off at the lowest input
+XMsense gate VDDA sense VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMreleasesense releasehigh sense VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMreleasehold release sense VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * start of track, only once the bottom plate's pull-down is off
 * weak pull-up, so start rises only when release is near ground
 XMstartp start release VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMstartn start release VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* start falls with clk_b at the end of track, because release now waits for the gate and the gate
+* lift would otherwise stall the gate near 0.4 V
+XMstartoff start clk_b VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * gate lift from VDDA at the start of track, so the input device conducts before the top plate
 * shares its charge; without it the floating bottom plate dives 0.4 V below ground at slow
@@ -48,7 +59,8 @@ XMpassup pass clk VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * gate discharge
 * the cascode at VDDA keeps the boosted gate off the clocked device's drain
 * sized for about 0.2 ns; a faster fall leaves the top plate behind and overstresses the recharge device
-XMoffcasc gate VDDA off VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMoff off clk_b VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* 1.6 um, because the gate now carries the top plate down alone before the pull-down comes on
+XMoffcasc gate VDDA off VSSA sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMoff off clk_b VSSA VSSA sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 .ends bootstrap_switch
