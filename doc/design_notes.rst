@@ -1165,3 +1165,185 @@ it. Read at the last point before each sampling instant, the same records give 0
 fast in both polarities (sample 0, whose input lies on a code edge), and tt and slow change by less
 than 0.003 LSB. The post was not changed in this work, and the converter was not run on the new
 array.
+
+Bootstrap turn-off
+------------------
+
+Runs in this section are ``signoff sim`` runs of the schematic with their folders under build/boot.
+Those under build/boot/diag are the bootstrap_track deck put together by hand with the corner's
+model header and a waveform dump, run by ngspice directly.
+
+**Input to ground at the end of track.** When trk fell, release rose one inverter after clk and the
+3 um pull-down grounded the bottom plate within about 0.15 ns, while the discharge cascode had
+brought the gate only from 1.93 V to about 1.3 V at the 1.0 V input (tt, diag/base.tt). The input
+device then carried up to 0.5 mA from the input through the bottom plate to ground until the gate
+fell below the input.
+
+The pull-down's gate (release) is now the NOR of clk and the gate. The gate is sensed through a
+0.3 um NMOS with its gate at VDDA, the arrangement of the discharge cascode, so the sensed node
+follows the gate once it is below VDDA less a threshold and no thin oxide sees the boosted level. A
+1 um NMOS on the sensed node holds release low, and a 1 um PMOS on the same node in series with the
+release pull-up keeps the two from fighting, until the gate is below about 0.3 V. When release
+reaches 0.2 V the gate stands at 0.08 to 0.27 V and the bottom plate at 0.15 to 0.34 V over the
+three corners and both ends of the input range (diag/off16.tt, .slow, .fast), so the input device
+is off. Start is now also pulled low by clk_b through a 0.5 um NMOS. Without it start stays high
+while release waits, and the gate lift holds the gate near 0.4 V for about 0.25 ns (tt,
+diag/nostartoff.tt).
+
+With the pull-down late, the gate carries the top plate down through the top switch until the
+recharge device holds it at VDDA, and the floating bottom plate follows. The discharge path then
+removes more charge, and with the 1.5 um discharge devices the gate reached 0.2 V 10 to 20 ps later
+than before at tt (289 / 343 / 402 ps against 276 / 329 / 382 ps, diag/nb_new.tt). The discharge
+cascode and its clocked device are now 1.6 um, which makes the fall slightly faster than before at
+every corner with the oxide stress unchanged.
+
+bootstrap_track now prints the following figures in addition to those above. The previous switch
+was run on the same bench (before_tt, before_slow, before_fast), and the new one gives the figures
+in after_tt, after_slow and after_fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - path_charge_end_fc
+     - charge through the input device, either way, while release is above 0.2 V in the 3 ns after
+       track, worst of the three inputs (each input also as path_charge_end_low_fc and so on)
+   * - device_charge_end_*_fc
+     - net charge through the input device in the same 3 ns
+   * - gate_fall_*_ps
+     - trk at VDDA/2 to the gate at 0.2 V
+   * - bottom_late_*_mv
+     - bottom plate at 160 ns, 28 ns after track
+   * - stress_v
+     - now also the top switch's control node, the bottom plate, VDDA and the cascode nodes against
+       the gate and plates, at the low and high input, as in sar_adc_codes
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (inputs 0.2 / 0.6 / 1.0 V)
+     - Corner
+     - Before
+     - After
+   * - path_charge_end (fC)
+     - tt
+     - 5.9 / 27.7 / 56.6
+     - 0.0001 / 0.0001 / 0.0001
+   * -
+     - slow
+     - 4.8 / 23.7 / 57.6
+     - below 1e-7
+   * -
+     - fast
+     - 5.5 / 31.4 / 58.8
+     - 0.004 / 0.006 / 0.008
+   * - device_charge_end (fC)
+     - tt
+     - 7.3 / 28.8 / 57.4
+     - 4.4 / 2.5 / 3.5
+   * -
+     - slow
+     - 6.4 / 24.8 / 58.5
+     - 3.4 / 1.7 / 1.9
+   * -
+     - fast
+     - 6.5 / 32.1 / 59.4
+     - 6.1 / 3.4 / 4.8
+   * - track_charge_end, from the input (fC)
+     - tt
+     - 70 / 102 / 141
+     - 65 / 76 / 87
+   * -
+     - slow
+     - 60 / 89 / 134
+     - 56 / 66 / 77
+   * -
+     - fast
+     - 78 / 114 / 151
+     - 73 / 85 / 96
+   * - ground_charge_end, through the pull-down (fC)
+     - tt
+     - 73 / 121 / 176
+     - 67 / 89 / 110
+   * -
+     - slow
+     - 65 / 107 / 165
+     - 60 / 78 / 96
+   * -
+     - fast
+     - 80 / 135 / 190
+     - 74 / 100 / 123
+   * - charge through the pull-down, first 3 ns of track (fC)
+     - tt / slow / fast
+     - 1.41 / 1.04 / 1.71 (0.2 V input)
+     - 1.42 / 1.05 / 1.75 (0.2 V input)
+   * - gate_fall (ps)
+     - tt
+     - 276 / 329 / 382
+     - 268 / 318 / 372
+   * -
+     - slow
+     - 391 / 486 / 582
+     - 371 / 461 / 552
+   * -
+     - fast
+     - 243 / 276 / 311
+     - 238 / 270 / 308
+   * - gate at vin + VDDA/2 after the track edge (ns)
+     - tt / slow / fast
+     - 0.72 / 1.21 / 0.44 (0.2 V input)
+     - 0.73 / 1.23 / 0.45 (0.2 V input)
+   * - bottom_late (mV)
+     - every corner
+     - within 0.002
+     - within 0.002
+   * - stress_v (V)
+     - tt / slow / fast
+     - 1.272 / 1.146 / 1.396
+     - 1.272 / 1.145 / 1.396
+
+The start-of-track charge through the pull-down is 1.42 to 1.76 fC over the three inputs at tt and
+fast and 1.05 fC at slow, against 1.41 to 1.72 fC and 1.04 fC before. The path figure is held by
+the project row boot_turn_off_path at 2 fC. That bound is the size of the start-of-track figure,
+which is the pull-down's own junction and overlap charge, so a turn-off path may exchange no more
+with the input than the switch already does at the start of track, while the previous switch read
+57 to 59 fC.
+
+What the input still delivers after track (56 to 96 fC) is the channel and overlap charge of the 32
+load switches, whose channels the bench ties to the input, and the input device's own 2 to 6 fC. It
+is within 1 fC of the floor found with the earlier trial at slow (56 / 67 / 78 fC), so the dip that
+the converter records at the pins should shrink at the middle and high inputs but not vanish. The
+converter deck was not run on the new switch, so its boot_stress and sample_margin rows are not yet
+read on it.
+
+The SAR benches were run at slow and fast on the new switch. sar_transfer reads 0.016 LSB at both
+(xfer_slow, xfer_fast). sar_adc_codes, from benches/extra.toml, gives no wrong decision at either
+corner, and its other figures barely move against the previous switch (codes_before_slow,
+codes_before_fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sar_adc_codes
+     - slow, before
+     - slow, after
+     - fast, before
+     - fast, after
+   * - boot_stress_v (V)
+     - 1.147
+     - 1.147
+     - 1.385
+     - 1.389
+   * - boot_off_ns (ns)
+     - 0.249
+     - 0.241
+     - 0.158
+     - 0.162
+   * - sar_current_ua (uA)
+     - 16.91
+     - 17.00
+     - 18.29
+     - 18.45
+
+The runs are codes_slow and codes_fast for the new switch.

@@ -17,8 +17,9 @@ XMreleasen release clk VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.
 
 * end of track, only once the input device is off
 * release is the nor of clk and the gate, sensed through a cascode at VDDA that keeps the
-* boosted gate off the thin oxides below; the hold device outweighs the pull-up until the
-* gate is below about 0.3 V, where the input device is off at the lowest input
+* boosted gate off the thin oxides below
+* the hold device outweighs the pull-up until the gate is below about 0.3 V, where the input
+* device is off at the lowest input
 XMsense gate VDDA sense VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMreleasesense releasehigh sense VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMreleasehold release sense VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
