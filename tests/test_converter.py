@@ -69,6 +69,18 @@ def test_sampling_instant_is_the_falling_edge_of_ptop():
     assert not np.allclose(rising[:cycles], expected, atol=5e-9)
 
 
+def test_dip_after_the_instant_is_not_read():
+    cycles = 4
+    level = 0.3 * LSB
+    table = synthetic_run([16] * cycles, lambda t: np.full_like(t, level), cycles, step=0.5e-9,
+                          ptop_offset=2.4e-9)
+    # pins 100 mV low from the point after each instant, as the switches turn off
+    phase = np.mod(table["time"], PERIOD)
+    table["vin"] = np.where((phase >= 2.5e-9) & (phase < 5e-9), level - 0.1, level)
+    report = converter.coarse_report(table, SUPPLY, 0.0, cycles)
+    assert report["coarse_error_lsb"] == pytest.approx(0.2, abs=1e-6)
+
+
 def test_worst_is_found_in_either_order():
     for order in ([0.2, 0.9], [0.9, 0.2]):
         codes = [16, 16]

@@ -61,7 +61,16 @@ def crossings(time, signal, level, rising):
 
 
 def sample_at(time, signal, instants):
-    return np.interp(instants, time, signal)
+    """Signal at the last record point at or before each instant.
+
+    The array holds its sample from the instant on, while the pins dip as the
+    bootstrap switches turn off; interpolating towards the next point would
+    read part of that dip.
+    """
+    points = np.searchsorted(time, instants, side="right") - 1
+    if np.any(points < 0):
+        raise MeasurementError("sampling instant before the first record point")
+    return signal[points]
 
 
 def codes_for_samples(table, supply, start, stop):
