@@ -1163,8 +1163,8 @@ run.
 The array holds its sample from the fall of ptop, before the dip, so the SAR decisions do not see
 it. Read at the last point before each sampling instant, the same records give 0.496 LSB worst at
 fast in both polarities (sample 0, whose input lies on a code edge), and tt and slow change by less
-than 0.003 LSB. The post was not changed in this work, and the converter was not run on the new
-array.
+than 0.003 LSB. The post (zoomadc/converter.py) now reads the input at the last record point at or
+before each sampling instant, and its test plants a 100 mV dip at the next point.
 
 Bootstrap turn-off
 ------------------
