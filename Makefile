@@ -46,12 +46,12 @@ time-converter: rtl layout
 	  echo "load after the run: $$(cut -d' ' -f1-3 /proc/loadavg)"; } | tee runs/converter_time.txt
 
 # block benches at the corner crossings, recorded in runs/crossings.txt
-crossings: rtl
+crossings: rtl layout
 	benches/crossings.sh 2
 
 # trim search and the converter on the same mismatch sample, three seeds at the slow corner
-TRIMMED := signoff sim benches/extra.toml converter_trimmed --corner slow --samples 3 -j 2 --out build/converter-trimmed
-converter-trimmed: rtl
+TRIMMED := signoff sim benches/extra.toml converter_trimmed --corner slow --samples 3 -j 3 --out build/converter-trimmed
+converter-trimmed: rtl layout
 	mkdir -p runs
 	$(TRIMMED); status=$$?; \
 	  $(PYTHON) benches/converter_trimmed.py record build/converter-trimmed runs/converter_trimmed.txt "$(TRIMMED)" && exit $$status
