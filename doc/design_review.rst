@@ -154,8 +154,10 @@ measured on its runs and partly read from its netlists.
        in the first 3 ns of TRACK).
      - loads the sensor's input every cycle
      - The pull-down turns off first; a second inverter then enables the top switch and lifts the
-       gate from VDDA, so the bottom plate does not dive below ground.
-     - bootstrap_track (1.0 to 1.7 fC after the fix, at every corner); boot_stress at every corner.
+       gate from VDDA, so the bottom plate does not dive below ground. The same path at the end of
+       TRACK (up to 59 fC) is closed too: the pull-down comes on only once the gate has fallen.
+     - bootstrap_track (1.0 to 1.8 fC at the start of TRACK; below 0.01 fC at the end, held to 2 fC
+       at every corner by the project row boot_turn_off_path); boot_stress at every corner.
    * - D3
      - OTA1's folding nodes sat at 0.33 V at slow, so with the outputs 300 mV apart and the 90 mV
        common-mode kick of INTEG the gain fell to 34 dB. ota1_ac read the gain only at the quiescent
