@@ -60,8 +60,9 @@ Cload_ovr ovr 0 20f
 
 * Gear, because the kit's MIM capacitor has 55 mohm in series, and the trapezoidal rule leaves every
 * such femtosecond RC ringing from step to step
+* reltol = 5e-4, because at 1e-3 the run stopped at the end of the eq pulse at three corners
 * 1 Tohm from every node to ground for the arrays that float between open switches
-.option reltol=1e-3 method=gear rshunt=1e12
+.option reltol=5e-4 method=gear rshunt=1e12
 
 .control
 * the XSPICE default of trtol = 1 makes the run seven times longer for no accuracy the figures need

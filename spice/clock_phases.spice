@@ -59,26 +59,23 @@ XM41 integ_b integ VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps
 XM42 integ_b integ VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * integ delay sets the eq width
-* each stage is four unit inverters on a 4.2 um mim, about 80 fF a node, because at a quarter of
-* that the node's charge lay near the simulator's charge tolerance and its edges were crossed in
-* half-nanosecond steps that stopped the converter deck at the end of the eq pulse
-XM43 integ_off integ VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM44 integ_off integ VDDA VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XM45 integ_delay1 integ_off VSSA VSSA sg13_lv_nmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM46 integ_delay1 integ_off VDDA VDDA sg13_lv_pmos w=2.4u l=1u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XC4 integ_delay1 VSSA cap_cmim w=4.2u l=4.2u
-XM47 integ_delay2 integ_delay1 VSSA VSSA sg13_lv_nmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM48 integ_delay2 integ_delay1 VDDA VDDA sg13_lv_pmos w=2.4u l=1u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XC5 integ_delay2 VSSA cap_cmim w=4.2u l=4.2u
-XM49 integ_delay3 integ_delay2 VSSA VSSA sg13_lv_nmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM50 integ_delay3 integ_delay2 VDDA VDDA sg13_lv_pmos w=2.4u l=1u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XC6 integ_delay3 VSSA cap_cmim w=4.2u l=4.2u
-XM51 integ_delay4 integ_delay3 VSSA VSSA sg13_lv_nmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM52 integ_delay4 integ_delay3 VDDA VDDA sg13_lv_pmos w=2.4u l=1u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XC7 integ_delay4 VSSA cap_cmim w=4.2u l=4.2u
-XM53 integ_late integ_delay4 VSSA VSSA sg13_lv_nmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM54 integ_late integ_delay4 VDDA VDDA sg13_lv_pmos w=2.4u l=1u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XC8 integ_late VSSA cap_cmim w=4.2u l=4.2u
+XM43 integ_off integ VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM44 integ_off integ VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM45 integ_delay1 integ_off VSSA VSSA sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM46 integ_delay1 integ_off VDDA VDDA sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XC4 integ_delay1 VSSA cap_cmim w=2.1u l=2.1u
+XM47 integ_delay2 integ_delay1 VSSA VSSA sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM48 integ_delay2 integ_delay1 VDDA VDDA sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XC5 integ_delay2 VSSA cap_cmim w=2.1u l=2.1u
+XM49 integ_delay3 integ_delay2 VSSA VSSA sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM50 integ_delay3 integ_delay2 VDDA VDDA sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XC6 integ_delay3 VSSA cap_cmim w=2.1u l=2.1u
+XM51 integ_delay4 integ_delay3 VSSA VSSA sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM52 integ_delay4 integ_delay3 VDDA VDDA sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XC7 integ_delay4 VSSA cap_cmim w=2.1u l=2.1u
+XM53 integ_late integ_delay4 VSSA VSSA sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM54 integ_late integ_delay4 VDDA VDDA sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XC8 integ_late VSSA cap_cmim w=2.1u l=2.1u
 
 * eq gate, after both integ rails are off
 XM55 eq_n_s0 integ_off VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
