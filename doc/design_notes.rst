@@ -819,3 +819,87 @@ lifts its gate from VDDA before boosting, so the gate reaches vin + VDDA/2 later
 array, which already did not settle within the 31 ns TRACK at slow, settles less. The same case
 gives one wrong SAR decision at slow in sar_adc_codes (make crossings). Both are listed; a wider
 unit switch or a stronger boost at slow is the fix, not yet made.
+
+Converter deck
+--------------
+
+All runs in this section are ``signoff sim`` runs of the schematic. Exploratory runs are copies of
+the converter deck with other options, stop times and saves, in folders under build/deck named in
+parentheses. The converter runs of the final deck are named in the last table.
+
+**Time step too small at the end of the eq pulse.** Copies of the deck at reltol = 1e-3, otherwise
+with the deck's options, saving every node from 70 ns before the known stops, stopped at 8.4729 us
+at tt (stop_tt) and at 14.9738 us inverted at slow (stop_slowneg), the instants of the CI run. Both
+ended with a step of 6.25e-21 s, so Newton failed from the last accepted point at every step down to
+the minimum. The node named, inp, is the first node of the deck that no source holds, and ngspice
+names the first node that fails its test, so the name says little about the cause.
+
+In the 3.6 ns before the tt stop no bridge input (clk16, clk2, rst_n, cmp_out, qout) crossed its
+threshold and no controller output moved, and ptop, trk and inp were still, so the bridges are not
+involved. The last four accepted steps were 0.28 to 0.41 ns long at tt and 0.34 to 0.49 ns at slow,
+across the last two stages of the integ delay chain. In the last one integ_late fell from 1.22 to
+0.86 V at tt and from 1.04 to 0.54 V at slow while eq_n was still at ground. The next step therefore
+had to start the whole end of the eq pulse (eq_n, eq, eq_done, ptop, trk and the bootstrap switches)
+from a point that the integration had stepped over.
+
+Each node of the chain holds about 20 fF (7 fF of MIM, 10 fF of the next gate and the drains), a
+charge of about 24 fC over the full swing, near the charge tolerance (chgtol = 1e-14 C) that sets
+the truncation-error tolerance of a small capacitor, so the step control hardly sees the chain.
+The chain also overshoots the rails. The clock_phases bench deck run with reltol = 1e-4,
+chgtol = 1e-17 and a 20 ps step limit (fine_tt) takes integ_delay1 to 1.345 V and -0.113 V and
+integ_late to 1.262 V at tt. The gate-channel capacitance of each 1 um inverter is comparable to its
+load, so its input edge reaches its output through the gate-drain capacitance before the inverter
+switches. That overshoot is physical and harmless (less than 0.15 V of junction forward bias). The
+clock_phases bench deck at reltol = 1e-3 and a 5 ns step limit, without the array and switch loads,
+crosses the same edges in the same half-nanosecond steps and ran 20 us at each corner without a stop
+(small_tt, small_slow, small_fast). Why Newton fails in the converter even at the minimum step was
+not found.
+
+**Wider delay chain, tried and withdrawn.** Every stage of the chain and the integ_off inverter were
+made four unit inverters wide (1.2 um / 1 um NMOS, 2.4 um / 1 um PMOS) on a 4.2 um MIM, about 80 fF
+a node, with the gate lengths unchanged. In the clock_phases bench (pc0 before, pc1 after, at each
+corner) eq_width moved from 3.245 to 3.208 ns at tt, 3.524 to 3.337 ns at slow and 3.077 to 3.095
+ns at fast, every other figure it echoes by less than 2 ps, and vdda_ua rose by 0.6 to 0.8 uA. The
+steps across the chain's edges fell to at most 0.26 ns at tt, where integ_late fell in four steps
+(stop_tt_k4), but one step at slow still moved integ_late from 0.94 to 0.45 V (stop_slowneg_k4). Both
+copies ran past their stops (to 8.6 and 15.1 us). With the deck at reltol = 1e-3 the slow converter
+ran to the end (tc_k4, made by ``make time-converter``), but the fast converter stopped at 46.97 us
+(final_fast) with the same signature, 4 ns after a TRACK request. The change is not a cure and was
+reverted. The decks stay at reltol = 5e-4 (Gear, rshunt = 1e12, xtrtol = 7, 5 ns step limit). Lowering
+chgtol resolves every small node of the converter and costs more than reltol = 5e-4 (table below).
+
+**Deck time.** The options were compared on the first 3.3 us at slow (reset at 0.3 us and six
+cycles after it), each alone in its folder with two to four other runs on the machine. Matrix loading
+took 89 % of each run, so the Newton iterations measure the cost.
+
+================================================  ========  ========  ==========  ========
+Run and options                                   Accepted  Rejected  Iterations  Time (s)
+================================================  ========  ========  ==========  ========
+prof_base, reltol = 5e-4 (the deck)               5441      1409      27293       202
+prof_r1, reltol = 1e-3                            4454      1029      22772       157
+prof_c3, reltol = 1e-3, chgtol = 3e-15            5742      1674      28321       203
+prof_c15, reltol = 1e-3, chgtol = 1e-15           7281      2286      34829       255
+prof_k4, reltol = 1e-3, wider delay chain         4473      1021      22308       169
+prof_k4_m10, as prof_k4 with a 10 ns step limit   4335      1041      22504       165
+================================================  ========  ========  ==========  ========
+
+reltol = 1e-3 saves 18 % of the iterations, and the wider chain costs nothing. A 10 ns step limit
+saves nothing, because the steps between edges are set by the settling integrators. In prof_k4 a
+half slot (31.25 ns) holds 44 points, 70 % of them in the 3 ns after the clk16 edge. Each clk16 edge
+is two breakpoints of the clock source (the start and end of its 200 ps ramp) and, where the
+controller's outputs move, two more of the output bridges about 340 and 540 ps later. After each
+one ngspice restarts at first order with a tenth of the shorter of the last step and the gap to the
+next breakpoint, a rule that no option changes, and that costs about ten points an edge. Most of
+the other points lie between 0.34 and 2 ns after the edge (46 % of all points), where the logic
+buffers, the SAR switches and the comparator switch in 20 to 50 ps steps. The clock reaches only the
+controller's input bridge, which samples it at the analog time points, so a clock source without
+breakpoints would move the controller's edges by up to a step. No such change was made.
+
+Three full runs at slow record the deck time, none of them alone on the machine. The Gear deck at
+reltol = 1e-3 before the merge took 2510 s (recorded above). The deck at reltol = 5e-4 took about an
+hour with six converter runs sharing the machine (recorded above). The wider-chain deck at
+reltol = 1e-3 took 2554 s of wall time and 2548 s of CPU with the load at 2.2 to 6.0 on 8 cores
+(tc_k4, ``make time-converter``, runs/converter_time.txt); two converter runs of this work and the
+block benches of the other worktrees ran beside it. That deck did not reach the end at fast, so the
+final deck is the reltol = 5e-4 one. The aim of 12 minutes alone at slow is missed. The best figure
+on the present circuit is 2554 s on a shared machine, from the deck that was not kept.
