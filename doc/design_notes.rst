@@ -903,3 +903,22 @@ reltol = 1e-3 took 2554 s of wall time and 2548 s of CPU with the load at 2.2 to
 block benches of the other worktrees ran beside it. That deck did not reach the end at fast, so the
 final deck is the reltol = 5e-4 one. The aim of 12 minutes alone at slow is missed. The best figure
 on the present circuit is 2554 s on a shared machine, from the deck that was not kept.
+
+**Converter figures.** The final deck is the one before this work (reltol = 5e-4 and the delay chain
+of 1 um inverters on 2.1 um MIMs). With it the fast converter (final_fast5) and the inverted slow
+converter (final_neg_slow) ran to the end, in 53 and 56 minutes of wall time beside the CI run of
+the main tree (load 10 on 8 cores). The tt converter run of this deck (final_tt) was stopped
+unfinished to leave the machine to the other two, and the slow converter was not rerun with it. The
+wider-chain deck at reltol = 1e-3 (tc_k4) is given for comparison.
+
+=====================  ===============  ===============  =====================
+Figure                 fast             slow inverted    slow, wider chain
+=====================  ===============  ===============  =====================
+coarse_error_lsb       0.7405           0.4993           0.4993
+int1_peak_mv           155.5            119.7            122.7
+analog_power_uw        161.4            122.4            123.0
+sample_margin_ns       1.806            2.80             2.70
+boot_stress_v          1.415            1.248            1.324
+array_order_ns         0.075            0.154            0.157
+trial_order_ns         2.298            3.97             3.866
+=====================  ===============  ===============  =====================
