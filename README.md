@@ -29,40 +29,42 @@ zoom_controller (SystemVerilog, d_cosim) --> logic_buffer --> clock_phases, arra
 ## Results
 
 Every bench that contains ota1 simulates the netlist extracted from its layout (doc/ota1_layout.png);
-every other block is simulated from its schematic. Run A is `.ci/run` in a fresh clone of commit
-b1aeea4, whose circuit is this one. Run B is `signoff sim` of the converter decks of this commit
-(reltol = 5e-4) at each corner, because run A's decks (reltol = 1e-3) stopped at three corners (see
-the design notes). Run C is `signoff sim` of quantizer_offset on the quantiser of this commit
-(30 samples at tt), which changed after run A. Rows not met at a corner, and parts not yet built,
-are in `signoff/pending`.
+every other block is simulated from its schematic. Run D is `.ci/run` in a fresh clone of commit
+1d9f8db (empty HOME, CI=true), whose circuit is this one; later commits change only documents,
+records and make targets outside CI. Run E is `make converter-trimmed` on the same circuit
+(runs/converter_trimmed.txt). Rows not met, and parts not yet built, are in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench, run |
 |---|---|---|---|---|---|
-| coarse_code_typ, coarse_code | at most 1.0 LSB | 0.50 LSB | 0.50 LSB | 0.74 LSB | converter, B |
-| int1_swing_typ, int1_swing | at most 300 mV | 143 mV | 116 mV | 156 mV | converter, B |
-| analog_power | at most 300 uW | 142 uW |  |  | converter, B |
-| coarse_code_negative (project) | at most 1.0 LSB | 0.50 LSB | 0.50 LSB | 0.77 LSB | converter_negative, B |
-| int1_swing_negative (project) | at most 300 mV | 143 mV | 120 mV | 176 mV | converter_negative, B |
-| sample_margin (project) | at least 0 ns | 2.14 ns | 2.85 ns | 1.81 ns | converter, B |
-| boot_stress (project) | at most 1.5 V | 1.37 V | 1.33 V | 1.41 V | converter, B |
-| array_order (project) | at least 0 ns | 0.100 ns | 0.154 ns | 0.075 ns | converter, B |
-| trial_order (project) | at least 0 ns | 2.86 ns | 4.01 ns | 2.30 ns | converter, B |
-| array_order_negative (project) | at least 0 ns | 0.100 ns | 0.154 ns | 0.075 ns | converter_negative, B |
-| trial_order_negative (project) | at least 0 ns | 2.85 ns | 3.97 ns | 2.31 ns | converter_negative, B |
-| ota1_dc_gain | at least 50 dB | 75.5 dB | 74.6 dB | 71.6 dB | ota1_ac, A (ota1.toml) |
-| ota1_phase_margin | at least 55 deg | 87.4 deg | 87.0 deg | 83.0 deg | ota1_loop, A (ota1.toml) |
-| ota1_cm_phase_margin | at least 45 deg | 90.4 deg | 91.1 deg | 88.9 deg | ota1_loop, A (ota1.toml) |
-| ota1_swing_gain (project) | at least 50 dB | 74.3 dB | 71.7 dB | 71.1 dB | ota1_ac, A |
-| ota2_phase_margin | at least 45 deg | 87.0 deg | 89.2 deg | 86.8 deg | ota2_loop, A |
-| ota2_cm_phase_margin | at least 45 deg | 86.6 deg | 84.8 deg | 86.8 deg | ota2_loop, A |
-| startup | at most 50 mV | 25.4 mV | 11.8 mV | 43.2 mV | startup, A |
-| sar_edge_error (project) | at most 0.2 LSB | 0.016 LSB | 0.293 LSB | 0.016 LSB | sar_transfer, A |
-| comparator_offset_trimmed | at most 4 mV | 1.12 mV, worst of 30 |  |  | comparator_trim, A |
-| comparator_offset_trimmed_corners (project) | at most 4 mV |  | 1.41 mV, worst of 10 | 2.06 mV, worst of 10 | comparator_trim, A |
-| ota1_offset (project) | at most 10 mV | 3.04 mV, worst of 30 |  |  | ota1_offset, A |
-| quantizer_offset (project) | at most 10 mV | 4.00 mV, worst of 30 |  |  | quantizer_offset, C |
+| coarse_code_typ, coarse_code | at most 1.0 LSB | 0.50 LSB | 0.50 LSB | 0.50 LSB | converter, D |
+| int1_swing_typ, int1_swing | at most 300 mV | 158 mV | 133 mV | 162 mV | converter, D |
+| analog_power | at most 300 uW | 142 uW |  |  | converter, D |
+| coarse_code_negative (project) | at most 1.0 LSB | 0.50 LSB | 0.50 LSB | 0.50 LSB | converter_negative, D |
+| int1_swing_negative (project) | at most 300 mV | 155 mV | 120 mV | 163 mV | converter_negative, D |
+| sample_margin (project) | at least 0 ns | 2.12 ns | 2.82 ns | 1.79 ns | converter, D |
+| boot_stress (project) | at most 1.5 V | 1.37 V | 1.34 V | 1.41 V | converter, D |
+| boot_turn_off_path (project) | at most 2 fC | below 0.01 fC | below 0.01 fC | 0.008 fC | bootstrap_track, D |
+| array_order, array_order_negative (project) | at least 0 ns | 0.100 ns | 0.154 ns | 0.075 ns | converter, D |
+| trial_order, trial_order_negative (project) | at least 0 ns | 2.85 ns | 4.01 ns | 2.28 ns | converter, D |
+| ota1_dc_gain | at least 50 dB | 75.5 dB |  | 71.6 dB | ota1_ac, D |
+| ota1_phase_margin | at least 55 deg | 87.4 deg |  | 83.0 deg | ota1_loop, D |
+| ota1_cm_phase_margin | at least 45 deg | 91.1 deg |  | 88.9 deg | ota1_loop, D |
+| ota1_swing_gain (project) | at least 50 dB | 74.3 dB |  | 71.1 dB | ota1_ac, D |
+| ota2_phase_margin | at least 45 deg |  |  | 86.8 deg (worst) | ota2_loop, D |
+| ota2_cm_phase_margin | at least 45 deg |  | 84.8 deg (worst) |  | ota2_loop, D |
+| startup | at most 50 mV |  | 11.8 mV (least) | 43.2 mV | startup, D |
+| sar_edge_error (project) | at most 0.2 LSB | 0.016 LSB | 0.016 LSB | 0.016 LSB | sar_transfer, D |
+| comparator_offset_trimmed | at most 4 mV | 1.13 mV, worst of 30 |  |  | comparator_trim, D |
+| comparator_offset_trimmed_corners (project) | at most 4 mV |  |  | 2.06 mV, worst of 10 at slow and fast | comparator_trim, D |
+| ota1_offset (project) | at most 10 mV | 3.04 mV, worst of 30 |  |  | ota1_offset, D |
+| quantizer_offset (project) | at most 10 mV | 4.00 mV, worst of 30 |  |  | quantizer_offset, D |
+| converter_trimmed_coarse_code (outside CI) | at most 1.0 LSB |  | 0.50 LSB, worst of 3 |  | converter_trimmed, E |
 
-The untrimmed comparator offset has a sigma of 2.29 mV over the 30 samples at tt (run A).
+Where a cell is empty the run printed only the worst and least of the corners, which the cells
+give. The start-up figure at fast is OTA1's common-mode drift in TRACK, not a settled error (design
+notes).
+
+The untrimmed comparator offset has a sigma of 2.29 mV over the 30 samples at tt (run D).
 
 ## Set-up
 
