@@ -46,22 +46,21 @@ records and make targets outside CI. Run E is `make converter-trimmed` on the sa
 | boot_turn_off_path (project) | at most 2 fC | below 0.01 fC | below 0.01 fC | 0.008 fC | bootstrap_track, D |
 | array_order, array_order_negative (project) | at least 0 ns | 0.100 ns | 0.154 ns | 0.075 ns | converter, D |
 | trial_order, trial_order_negative (project) | at least 0 ns | 2.85 ns | 4.01 ns | 2.28 ns | converter, D |
-| ota1_dc_gain | at least 50 dB | 75.5 dB |  | 71.6 dB | ota1_ac, D |
-| ota1_phase_margin | at least 55 deg | 87.4 deg |  | 83.0 deg | ota1_loop, D |
-| ota1_cm_phase_margin | at least 45 deg | 91.1 deg |  | 88.9 deg | ota1_loop, D |
-| ota1_swing_gain (project) | at least 50 dB | 74.3 dB |  | 71.1 dB | ota1_ac, D |
-| ota2_phase_margin | at least 45 deg |  |  | 86.8 deg (worst) | ota2_loop, D |
-| ota2_cm_phase_margin | at least 45 deg |  | 84.8 deg (worst) |  | ota2_loop, D |
-| startup | at most 50 mV |  | 11.8 mV (least) | 43.2 mV | startup, D |
+| ota1_dc_gain | at least 50 dB | 75.5 dB | 74.6 dB | 71.6 dB | ota1_ac, D |
+| ota1_phase_margin | at least 55 deg | 87.4 deg | 87.0 deg | 83.0 deg | ota1_loop, D |
+| ota1_cm_phase_margin | at least 45 deg | 90.4 deg | 91.1 deg | 88.9 deg | ota1_loop, D |
+| ota1_swing_gain (project) | at least 50 dB | 74.3 dB | 71.7 dB | 71.1 dB | ota1_ac, D |
+| ota2_phase_margin | at least 45 deg | 87.0 deg | 89.2 deg | 86.8 deg | ota2_loop, D |
+| ota2_cm_phase_margin | at least 45 deg | 86.6 deg | 84.8 deg | 86.8 deg | ota2_loop, D |
+| startup | at most 50 mV | 25.4 mV | 11.8 mV | 43.2 mV | startup, D |
 | sar_edge_error (project) | at most 0.2 LSB | 0.016 LSB | 0.016 LSB | 0.016 LSB | sar_transfer, D |
 | comparator_offset_trimmed | at most 4 mV | 1.13 mV, worst of 30 |  |  | comparator_trim, D |
-| comparator_offset_trimmed_corners (project) | at most 4 mV |  |  | 2.06 mV, worst of 10 at slow and fast | comparator_trim, D |
+| comparator_offset_trimmed_corners (project) | at most 4 mV |  | 10 samples | 2.06 mV, worst of 10 at slow and fast | comparator_trim, D |
 | ota1_offset (project) | at most 10 mV | 3.04 mV, worst of 30 |  |  | ota1_offset, D |
 | quantizer_offset (project) | at most 10 mV | 4.00 mV, worst of 30 |  |  | quantizer_offset, D |
 | converter_trimmed_coarse_code (outside CI) | at most 1.0 LSB |  | 0.50 LSB, worst of 3 |  | converter_trimmed, E |
 
-Where a cell is empty the run printed only the worst and least of the corners, which the cells
-give. The start-up figure at fast is OTA1's common-mode drift in TRACK, not a settled error (design
+The start-up figure at fast is OTA1's common-mode drift in TRACK, not a settled error (design
 notes).
 
 The untrimmed comparator offset has a sigma of 2.29 mV over the 30 samples at tt (run D).
