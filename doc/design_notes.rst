@@ -412,8 +412,10 @@ slow_bcs and fast_wcs and writes runs/crossings.txt, with the command above the 
 The six block decks that neither CI nor make ran before (phases_clock, phases_logic_buffer,
 phases_quantizer, phases_zoom_dac, sar_adc_codes, sar_comparator_speed) are benches of
 benches/extra.toml, whose project rows hold the phase order, the quantiser and SAR decisions, the
-SAR oxide stress and the comparator's resolve time at the crossing corners. Every block worked at
-every crossing and every row held:
+SAR oxide stress and the comparator's resolve time at the crossing corners. The record was made
+whole on the present circuit (quantiser with its stored offset, SAR array with the wider top-plate
+reset, bootstrap switch without a path to ground) by ``make crossings`` at commit 80e0d08, run F.
+Every block worked at every crossing and every row held:
 
 .. list-table::
    :header-rows: 1
@@ -426,10 +428,10 @@ every crossing and every row held:
      - fast_wcs
    * - bias (startup)
      - cm_error_mv, at most 50
-     - 11.2
-     - 8.6
-     - 11.5
-     - 3.8
+     - 11.8
+     - 35.1
+     - 15.0
+     - 38.7
    * - clock_phases (phases_clock)
      - hold_after_trk_ns, at least 0
      - 3.78
@@ -444,8 +446,8 @@ every crossing and every row held:
      - 0.30
    * - quantizer (phases_quantizer)
      - wrong_decisions, tail_headroom (V)
-     - 0, 0.25
-     - 0, 0.52
+     - 0, 0.24
+     - 0, 0.53
      - 0, 0.35
      - 0, 0.64
    * - zoom_dac (phases_zoom_dac)
@@ -463,7 +465,7 @@ every crossing and every row held:
    * - bootstrap_switch (sar_adc_codes)
      - boot_stress_v, at most 1.5
      - 1.15
-     - 1.15
+     - 1.14
      - 1.15
      - 1.39
    * - sar_comparator (sar_comparator_speed)
@@ -474,16 +476,20 @@ every crossing and every row held:
      - 0.41
    * - ota1 (ota1_ac)
      - dc_gain_db, at least 50
-     - 74.4
-     - 71.3
-     - 74.4
-     - 74.2
+     - 74.6
+     - 68.8
+     - 74.5
+     - 71.5
    * - ota2 (ota2_loop)
      - phase_margin_deg, at least 45
      - 89.2
      - 86.6
      - 88.4
      - 87.4
+
+OTA1's gain with its outputs held 300 mV apart (dc_gain_swing_db) reads 71.7, 56.8, 71.6 and
+71.1 dB in run F. Fast devices at 1.08 V and 85 C leave the least room for the output stack, and
+the project row ota1_swing_gain (at least 50 dB) still holds there by 6.8 dB.
 
 The rails of the zoom_dac still sit 0.25 V apart after equalising with slow transistors, whichever
 the passives, as recorded above for the slow corner. The logic buffer has no limit of its own and
@@ -1013,8 +1019,9 @@ same bench lines (build/quant/phases_old and phases_old_cross):
      - 12.9 (12.5)
 
 Figures of the previous circuit are in parentheses. The block stays within its 15 uA budget. The
-converter deck was not run on this circuit, so analog_power still holds the figure of the previous
-quantiser, and runs/crossings.txt still holds the previous quantiser's lines.
+converter deck was not run on this circuit, so analog_power still held the figure of the previous
+quantiser. Run D later ran it (142 uW), and run F replaced the previous quantiser's lines in
+runs/crossings.txt.
 
 **Offset at the other corners.** The row is held at tt. At slow the same 30 samples give 2.09 mV
 worst (sigma 0.98 mV, run build/quant/final_slow). At fast they give 16.6 mV worst (sample 26, sigma
@@ -1095,7 +1102,7 @@ mV with 2.4 um (codes_slow).
 Every one of the 31 edges reads +1/32 LSB, the bisection's resolution, at tt, slow and fast, and the
 worst edge reads the same at slow_bcs, hot_low and fast_wcs (``signoff sim benches/extra.toml
 sar_transfer``, topw_slow_bcs, topw_hot_low, topw_fast_wcs). In ``make crossings``'s own command for
-sar_adc_codes (build/crossings/sar_adc_codes, whose lines in runs/crossings.txt were replaced) every
+sar_adc_codes (build/crossings/sar_adc_codes, whose lines run F repeats in runs/crossings.txt) every
 decision is right at slow, hot_low, slow_bcs and fast_wcs, boot_stress_v reads 1.147, 1.141, 1.147
 and 1.384 V and track_residue_mv at most 4.4e-5. At tt and fast (codes_tt_fast) every decision is
 right and boot_stress_v reads 1.267 and 1.385 V. The bootstrap switch is unchanged, and
