@@ -1,9 +1,9 @@
 PYTHON ?= python3
-RTL := rtl/zoom_controller.sv rtl/zoom_controller_cosim.sv
+RTL := rtl/zoom_clock_gate.sv rtl/zoom_controller.sv rtl/zoom_controller_cosim.sv
 COSIM := build/rtl/zoom_controller_cosim.vvp
 CONFIG := signoff/zoom_adc.toml
 
-.PHONY: all rtl converter test signoff layout layout-png time-converter clean crossings converter-trimmed
+.PHONY: all rtl converter test signoff layout layout-png time-converter clean crossings converter-trimmed controller-flow
 
 all: rtl
 
@@ -55,3 +55,7 @@ converter-trimmed: rtl layout
 	mkdir -p runs
 	$(TRIMMED); status=$$?; \
 	  $(PYTHON) benches/converter_trimmed.py record build/converter-trimmed runs/converter_trimmed.txt "$(TRIMMED)" && exit $$status
+
+# the controller through the stock flow, timed at slow and fast, in build/controller_flow
+controller-flow:
+	$(PYTHON) flow/controller/run.py

@@ -76,9 +76,9 @@ module zoom_controller (
   // track ends exactly on the rising edge that starts s0
   assign track_req = track_mid & last_slot;
 
-  // enables change on the rising edge only, so these gated clocks have no glitch
-  assign cmp_clk = cmp_enable & ~clk16;
-  assign q_clk   = q_enable & ~clk16;
+  // comparator and quantiser clocks, gated in the low half of the slot
+  zoom_clock_gate cmp_gate (.clk16, .rst_n, .enable(cmp_enable), .gated(cmp_clk));
+  zoom_clock_gate q_gate (.clk16, .rst_n, .enable(q_enable), .gated(q_clk));
 
   // successive approximation, one decision a slot
   always_ff @(posedge clk16 or negedge rst_n)

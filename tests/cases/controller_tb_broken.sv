@@ -1,0 +1,5 @@
+module controller_tb;
+  initial begin
+    failures = 0
+  end
+endmodule
