@@ -1450,3 +1450,116 @@ boot_stress_v          1.415            1.248            1.324
 array_order_ns         0.075            0.154            0.157
 trial_order_ns         2.298            3.97             3.866
 =====================  ===============  ===============  =====================
+
+Controller
+----------
+
+The controller (rtl/zoom_controller.sv) is the RTL that the converter deck runs through d_cosim. Its
+comparator and quantiser clocks (cmp_clk, q_clk) pass through zoom_clock_gate
+(rtl/zoom_clock_gate.sv), a latch that is open while clk16 is high and an AND with the inverted
+clk16, so each gated clock is the low half of clk16 in the slots whose enable is set. The enables
+are registered on the rising edge, as before. In the flow the module is replaced by
+flow/controller/clock_gate_cells.v, in which sg13g2_lgcp_1 is clocked by a sg13g2_nor2b_1 of clk16
+and rst_n. The timer then holds each enable to a clock-gating check against the falling clk16 edge.
+
+**Testbench.** benches/controller_tb.sv drives the unchanged controller with phase-locked clocks
+(clk16 at 62.5 ns, clk2 at 500 ns), a comparator model that decides 3 ns after each cmp_clk edge
+whether a known input (in LSB, from -2 to 33) lies at or above the trial on the trial pins, and a
+quantiser model that returns a listed bit 3 ns after q_clk. A cycle-level reference in the bench
+gives every expected output, and every output is compared in each half slot of 406 cycles (80,550
+checks). benches/controller_tb.py compiles it with ``iverilog -g2012`` in the run folder, runs vvp
+and prints failures and reset_unknowns. A compile error, a vvp error, a log that stops before
+``bench done``, or a missing or unreadable figure ends it with a non-zero status.
+
+==========================  ==================================================================
+Check                       What is compared
+==========================  ==================================================================
+Slot sequence               track_req in the second half of s7, integ_req from the middle of
+                            s5 to the middle of s7, cmp_clk in the second half of s0 to s4,
+                            q_clk in the second half of s3, and exactly one rising edge a cycle
+                            of each request and of q_clk, five of cmp_clk
+SAR register                trial in s0 to s4 against the bits decided so far, then k, for
+                            every code 0 to 31, inputs exactly on the 31 code edges, and inputs
+                            below 0 and above 32
+Zoom levels                 level at s5 against k - M and k + 1 + M clipped to 0 and 32, every
+                            code with both bits at M = 1, 2, 3 and pin code 00 (as M = 1)
+Thermometer word            therm against level in every half slot, and every level 0 to 32 seen
+Over-range                  15 clipped outward decisions at each end give no OVR, the 16th
+                            raises it and a 500 ns int_rst pulse, a run of 36 gives a second
+                            pulse at 32, OVR falls at the first decision that is not clipped
+Zoom pin while running      m moved in s6 for the next cycle, 12 times, and level never changes
+                            away from the s5 edge
+Reset                       all 56 output bits read for X or Z with rst_n low and the clocks
+                            stopped, after release before the first clock edge, with rst_n low
+                            after three cycles, and after its release
+==========================  ==================================================================
+
+The bench was tried on seven edits of the RTL (both clip comparisons off by one, OVR after 15 and
+after 17, pin code 00 passed as M = 0, q_clk a slot late, and one SAR decision dropped), and each
+gave between 146 and 9,279 failures. The planted fault tests/faults/ovr_count_late.patch is the
+late over-range count, which gave failures = 146 on a patched copy.
+
+**Flow.** flow/controller/run.py runs the stock flow of ``$FLOW_HOME`` (platform ihp-sg13g2,
+sg13g2_stdcell) with flow/controller/config.mk in build/controller_flow, or in ``$SIGNOFF_DIR``
+under signoff, and then times 6_final.odb in one openroad session for each corner, with the
+Liberty of that corner, the flow's SDC and parasitics from OpenRCX. Both sessions use the
+platform's single set of extraction rules. The figures are the worse of the two corners, and the
+route violations are the entries of the detailed router's report 5_route_drc.rpt, which must
+exist. ``make controller-flow`` runs the same script.
+
+==========================  ==================================================================
+Setting                     Value
+==========================  ==================================================================
+Corners                     CORNERS = slow fast, sg13g2_stdcell_slow_1p08V_125C and
+                            sg13g2_stdcell_fast_1p32V_m40C
+Floorplan                   CORE_UTILIZATION = 35, PLACE_DENSITY = 0.6
+Clock tree                  CTS_CLUSTER_SIZE = 8, CTS_BUF_DISTANCE = 100
+Tracks                      0.48 um in x and 0.42 um in y on Metal1 to Metal5
+Global routing              layer adjustment 0.3
+Fill                        sg13g2_fill_1 and sg13g2_fill_2, no decap cells
+Repair                      HOLD_SLACK_MARGIN = 0.1, SETUP_SLACK_MARGIN = 0.1,
+                            TNS_END_PERCENT = 100
+Seed and threads            OR_SEED = 7, NUM_CORES from the environment (2 by default)
+==========================  ==================================================================
+
+The SDC (flow/controller/constraint.sdc) sets clk16 at 62.5 ns and clk2 at 500 ns, a 5% derate
+early and late, 10 fF on every output and a 0.2 ns input transition. cmp and qbit arrive 1 to
+15 ns after the falling clk16 edge, because the comparator and the quantiser fire on that edge.
+m and rst_n arrive 0.5 to 5 ns after the rising edge. Every other output must settle within 20 ns
+of the edge that launches it. cmp_clk and q_clk have no output delay, because they are clocks to
+the analog comparators, so they are timed only up to the clock-gating check.
+
+The routed controller has 348 cells (4,471 um2, 42% of the core) on a 139 um square die. The
+figures below are from ``signoff sim signoff/zoom_adc.toml controller_flow --out
+build/sim/controller_flow``, which took 87 s on two threads, and the bench figures are from
+``signoff sim signoff/zoom_adc.toml controller_tb --out build/sim/controller_tb``.
+
+=====================  =========  =========  =========
+Figure                 slow       fast       Limit
+=====================  =========  =========  =========
+setup_slack_ns         14.985     15.617     at least 0
+hold_slack_ns          0.3569     0.1231     at least 0
+route_violations       0                     at most 0
+failures               0                     at most 0
+reset_unknowns         0                     at most 0
+=====================  =========  =========  =========
+
+The worst setup path runs from cmp to the over-range counter. The clock-gating check of each
+enable has 30.5 ns of setup slack at slow.
+
+**Unknown gated clocks after reset.** A latch clocked by the inverted clk16 with no reset, as in the
+library's clock-gating cell alone, left cmp_clk and q_clk unknown in the reset test (4 unknown bits
+over two reads) because clk16 idles low, so the latch never opened before the first edge. The
+gate's clock is now the NOR of clk16 and the inverted rst_n, which holds the latch open in reset.
+
+**Latch borrowing hid the slack.** A first gate of a resettable latch (sg13g2_dlhrq_1) open in the
+high phase and a sg13g2_nor2b_1 borrowed 0.5 ns at each latch, because the enables change just
+after the latch opens, and OpenSTA then reports a setup slack of 0 at both corners. Moving the
+enables to the falling edge removed the borrowing but dropped the first comparator clock after
+reset (66 failures in the bench). The library's clock-gating cell keeps the rising-edge enables and
+is timed as a gating check.
+
+**Wrapper behaviour.** The d_cosim wrapper built before and after the clock gate was run in a
+60 us ngspice deck of the wrapper alone (bridges as in zoom_adc, a reset at 40 us, m changed at 20
+and 30 us, a comparator and a quantiser pattern), and the 56 output waveforms were equal at every
+time point. That deck is not kept in the tree, and the converter deck was not rerun.

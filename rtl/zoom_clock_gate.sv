@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
-// Passes the low phase of clk16 in the slots whose enable is set. The flow maps the latch and the
-// AND to the library's clock-gating cell, clocked by the inverted clk16. Reset holds the latch open,
-// because with clk16 idle low it would otherwise keep an unknown enable until the first edge.
+// Passes the low phase of clk16 in the slots whose enable is set. The flow puts the library's
+// clock-gating cell here, clocked by a NOR of clk16 and the inverted reset. Reset holds the latch
+// open, because with clk16 idle low it would otherwise keep an unknown enable until the first edge.
 module zoom_clock_gate (
     input  logic clk16,
     input  logic rst_n,

@@ -71,6 +71,7 @@ On a machine with the kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog and `sig
 
     make converter     # the whole converter at the typical corner
     make test          # the measurement and trim tests (what .ci/run calls)
+    make controller-flow  # the controller through the stock OpenROAD flow, timed at slow and fast
 
 `make converter` builds the controller for d_cosim, draws ota1 (`make layout`, whose extraction
 every bench simulates) and runs the transistor-level converter deck. Longer records are make
@@ -94,7 +95,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE subcircuit a block; leaf cells and the levels integrator1, integrator2, sar_adc, modulator, zoom_adc |
-| rtl/ | the zoom controller and its d_cosim wrapper |
+| rtl/ | the zoom controller, its clock gate and its d_cosim wrapper |
+| flow/ | the controller's stock-flow configuration, constraints and run script |
 | layout/ | the script that draws ota1 and the one that renders doc/ota1_layout.png |
 | benches/ | ngspice decks, the trim search bench |
 | zoomadc/ | measurement and trim code used by the benches |
