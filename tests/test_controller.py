@@ -1,5 +1,4 @@
 import importlib.util
-import shutil
 import sys
 from pathlib import Path
 
@@ -102,11 +101,7 @@ def test_garbled_report_fails():
         controller.read_route_violations(CASES / "controller_route_garbled.rpt")
 
 
-# the bench wrapper, which needs Icarus
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-
-
-@needs_icarus
+# the bench wrapper, with Icarus
 def test_wrapper_fails_on_a_compile_error(tmp_path, monkeypatch):
     wrapper = load_wrapper()
     monkeypatch.setattr(wrapper, "SOURCES", ["tests/cases/controller_tb_broken.sv"])
@@ -116,7 +111,6 @@ def test_wrapper_fails_on_a_compile_error(tmp_path, monkeypatch):
     assert stop.value.code not in (0, None)
 
 
-@needs_icarus
 def test_wrapper_prints_both_figures(tmp_path, monkeypatch, capsys):
     wrapper = load_wrapper()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

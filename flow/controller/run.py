@@ -23,6 +23,8 @@ def run(command, log, env, cwd):
 
 
 def main():
+    if not os.environ.get("FLOW_HOME"):
+        sys.exit("FLOW_HOME is not set")
     flow_home = Path(os.environ["FLOW_HOME"])
     platform = flow_home / "platforms" / "ihp-sg13g2"
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "controller_flow")).resolve()
