@@ -229,8 +229,12 @@ def converter_draws(source, header, netlist, folder):
     return draws
 
 
-def search(folder, header, netlist, temp, vdd, draws=()):
-    """The production search at 27 C and 1.2 V, then the kept code read at temp and vdd."""
+def trim_offsets(folder, header, netlist, temp, vdd, draws=()):
+    """The production search at 27 C and 1.2 V, then the kept code read at temp and vdd.
+
+    Returns the kept code, the trip points of the sweep, the signed offsets in mV before and after
+    trim at temp and vdd, and the count of decisions that needed the whole 31 ns.
+    """
     deck = folder / "comparator_trim.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist, cm=INPUT_CM))
     session = Session(deck, folder / "comparator_trim.log")
@@ -251,7 +255,11 @@ def search(folder, header, netlist, temp, vdd, draws=()):
         trimmed = trim.find_trip(bench.decide, trips[code], 3.0, 6, 48.0, 10)
     finally:
         session.close()
+    return code, trips, untrimmed, trimmed, bench.slow_decisions
 
+
+def search(folder, header, netlist, temp, vdd, draws=()):
+    code, trips, untrimmed, trimmed, slow_decisions = trim_offsets(folder, header, netlist, temp, vdd, draws)
     return {
         "trim_code": f"{code}",
         "trim_step_mv": f"{(trips[-1] - trips[0]) / 15:.4f}",
@@ -260,7 +268,7 @@ def search(folder, header, netlist, temp, vdd, draws=()):
         "offset_at_trim_mv": f"{trips[code]:.4f}",
         "offset_untrimmed_mv": f"{untrimmed:.4f}",
         "offset_trimmed_mv": f"{abs(trimmed):.4f}",
-        "slow_decisions": f"{bench.slow_decisions}",
+        "slow_decisions": f"{slow_decisions}",
     }
 
 
