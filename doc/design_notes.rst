@@ -1450,3 +1450,112 @@ boot_stress_v          1.415            1.248            1.324
 array_order_ns         0.075            0.154            0.157
 trial_order_ns         2.298            3.97             3.866
 =====================  ===============  ===============  =====================
+
+Characterisation
+----------------
+
+The real-number model takes its parameters from the command bench ``characterise`` in
+benches/extra.toml (``signoff sim benches/extra.toml characterise --corner tt``), which runs
+``python3 -m zoomadc.characterise``. The same function serves the model's own benches, so every
+parameter comes from ngspice runs at the model run's corner and mismatch sample, through that run's
+header and netlist. It runs five decks in the run folder, one after the other and each on one thread:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Deck
+     - Circuit and stimulus
+     - Parameters
+   * - integrators
+     - ota1 (extracted) with lumped 2 pF arrays, integrator2 and the quantiser's summing load, clocked
+       for 16 cycles from a 3 us reset. The bottom plates step 80 mV apart in the hold of cycle 14.
+       AC and noise follow in INTEG with the 1 Gohm holds at the transient's levels.
+     - offsets at the end of INTEG of cycle 13, settling of the y1 step and of the y2 step one cycle
+       later, DC gains at 10 Hz, ota1's loop crossover, ota1's input noise, Cint1, Cint2 and Cs2
+   * - sampling
+     - the positive zoom array with its bootstrap switch in TRACK, the boosted gate held at its level
+       after a 60 ns transient; an rppd and an rhigh resistor on their own
+     - sampled noise variance, the poly resistor noise check
+   * - capacitors
+     - the cap_cmim units of both zoom arrays and of the SAR CDAC, sized as in the netlist
+     - the 32 unit capacitances a side, the SAR weights a side
+   * - comparator_trim
+     - the production trim search of benches/comparator_trim.py, at 27 C and 1.2 V, then the kept
+       code at the corner
+     - signed offsets before and after trim
+   * - quantizer
+     - benches/quantizer_offset.sp with the run's header and netlist
+     - trip point referred to w = y1 + 2 y2
+
+The offsets are the differential input of each OTA with its output at zero, v(inp) - v(inn) less
+y / A, with the sign of the ota1_offset bench. Each INTEG step then moves y1 by -a1 times ota1's
+offset. The comparator and quantiser offsets are the differential inputs at which the decision turns
+to 1. The settling time constant is (t99 - t90) / ln 10 of each step, where t90 and t99 are the
+crossings of 90 % and 99 % of the step from its level before INTEG to its level at the end.
+ota1_unity_hz is the crossover of the return ratio of ota1_loop, at which the integrator's
+closed-loop response falls, and agrees with 1 / (2 pi tau) within 7 %.
+
+The noise of ota1 is read with its inputs and outputs on the port sources, as the differential
+short-circuit output current through a noiseless current-controlled source, and referred to the
+differential input by .noise. A fit of S = W + K / f from 1 kHz to 3 MHz gives the white density
+(the square root of W) and the flicker density at 10 kHz (the square root of K / 10 kHz). Above about
+5 MHz the input-referred density falls with the amplifier's internal poles and is left out. The
+sampled noise is the .noise variance, integrated from 1 kHz to 100 GHz, of the top plate against the
+mean of the 32 bottom plates, doubled for the two arrays. Both noise figures are .noise estimates of
+a clocked circuit and are labelled so in the result.
+
+The kit has mismatch models for its MIM capacitor and its poly resistors: cap_cmim draws a factor of 1 % over the square
+root of its area in um^2 (0.16 % for the 62.5 fF unit), and rppd and rhigh draw their sheet
+resistance, width and length through r3_cmc. No documented matching figure is used, and the label
+list for one stays empty. ngspice draws in the order in which it expands the instances, so a
+parameter belongs to the seed of the run, not to the same device of the converter deck. The ota1
+offset happens to agree with the ota1_offset bench, whose instances come in the same order
+(1.258 mV here and 1.257 mV there at seed 3, 54 uV and 55 uV at seed 1).
+
+Nominal results, ``signoff sim benches/extra.toml characterise --corner C``, schematic except the
+extracted ota1:
+
+================================  ==========  ==========  ==========
+Parameter                         tt          slow        fast
+================================  ==========  ==========  ==========
+ota1_gain                         5949        5337        3782
+ota2_gain                         402.3       477.0       365.4
+ota1_tau_s (ns)                   10.99       10.40       11.20
+ota2_tau_s (ns)                   12.00       12.58       12.08
+ota1_unity_hz (MHz)               13.95       15.30       13.31
+ota1_white_v_rthz (nV/rtHz)       17.8        14.4        21.1
+ota1_flicker_v_rthz_10k (nV)      74.3        65.5        80.4
+sampling_noise_v2 (V^2)           4.22e-9     2.98e-9     5.58e-9
+cint1_f (pF)                      4.001       4.399       3.602
+cs1 unit (fF)                     62.51       68.65       56.38
+ngspice CPU (s)                   38.4        42.7        37.1
+================================  ==========  ==========  ==========
+
+At tt the integrators deck takes about 20 s of CPU, the comparator search 13 s, the quantiser 2 s
+and the rest 2 s. A mismatch sample at tt (seed 3, with the tt sample's header) took 36.4 s.
+
+**Reset switches on in the AC runs.** The first gain read 0.7. The operating point of an AC or noise
+analysis takes a pwl source at its value at time zero, so the 3 us reset of the first integrator was
+on. The deck now alters the reset sources to their levels after the reset before any AC run.
+
+**AC operating points.** With only the 1 Gohm holds and the port sources, Newton, gmin stepping and
+source stepping failed for the first AC run of each amplifier, and ngspice fell back to its
+transient continuation, which converged. The integrators deck accepts that fallback after its
+transient and nowhere else, because the circuit holds no latch and its DC solution is unique. The
+gain read this way is 75.5 dB at tt, equal to ota1_ac in run D. The sampling deck is checked the
+same way.
+
+**Noise with loaded outputs.** Loads of 10 kohm on ota1's outputs, meant to keep the open loop at its
+operating point, left the noise analysis with no operating point. The outputs now stay on their port
+sources and the noise is read as their current. A noise analysis also needs ``save all`` after the
+transient's save list, or it reports that no data was saved.
+
+**Poly resistor noise.** The sampling deck reads the noise of an rppd and an rhigh resistor on their
+own and stops the characterisation unless each lies within 20 % of 4kTR. Both read 1.000 times 4kTR
+at tt. No poly resistor lies in the ota1 or sampling noise paths, so the check guards the kit and
+not these figures.
+
+**Trim session.** The comparator search runs ngspice in the working folder, where it reads the
+kit's .spiceinit, and needs PDK set. The characterisation runs it from the run folder with PDK set to
+the kit.

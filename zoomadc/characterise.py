@@ -342,6 +342,11 @@ def comparator(folder, header, netlist_path, temp, vdd):
     return untrimmed * 1e-3, trimmed * 1e-3
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def characterise(folder, header, netlist):
     """Parameters of the real-number model at the run's corner and mismatch sample, in SI units."""
     folder = Path(folder)
@@ -352,11 +357,19 @@ def characterise(folder, header, netlist):
     temperature = temp + 273.15
 
     found, noise = integrators(folder, header, netlist)
+    cpu = [("integrators", child_cpu())]
     white, flicker = white_and_flicker(noise)
     sampled = sampling(folder, header, netlist)
     check_resistor_noise(sampled, temperature)
+    cpu.append(("sampling", child_cpu()))
     cs1_p, cs1_n, sar_p, sar_n = array_capacitors(folder, header, netlist)
+    cpu.append(("capacitors", child_cpu()))
     untrimmed, trimmed = comparator(folder, header, netlist, temp, vdd)
+    cpu.append(("comparator", child_cpu()))
+    quantizer_offset = quantizer(folder, header, netlist)
+    cpu.append(("quantizer", child_cpu()))
+    steps = ", ".join(f"{name} {now - before:.1f} s" for (name, now), (_, before) in zip(cpu, [("", 0.0)] + cpu))
+    print(f"characterise: ngspice cpu by step: {steps}", file=sys.stderr)
 
     def mean(prefix):
         return 0.5 * (found[f"{prefix}_0"] + found[f"{prefix}_1"])
@@ -377,7 +390,7 @@ def characterise(folder, header, netlist):
         "sar_weights_n": sar_n,
         "comparator_offset_v": trimmed,
         "comparator_offset_untrimmed_v": untrimmed,
-        "quantizer_offset_v": quantizer(folder, header, netlist),
+        "quantizer_offset_v": quantizer_offset,
         "ota1_white_v_rthz": white,
         "ota1_flicker_v_rthz_10k": flicker,
         "ota1_unity_hz": found["unity1"],
@@ -425,9 +438,7 @@ def main():
     print("\n".join(printable(parameters)))
     for kind, names in parameters["labels"].items():
         print(f"characterise: {kind}: {names if names else 'none'}", file=sys.stderr)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"characterise: {time.monotonic() - started:.1f} s wall, ngspice {children.ru_utime + children.ru_stime:.1f} s cpu",
-          file=sys.stderr)
+    print(f"characterise: {time.monotonic() - started:.1f} s wall, ngspice {child_cpu():.1f} s cpu", file=sys.stderr)
     return 0
 
 
