@@ -182,6 +182,11 @@ let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac dm_cross_integ when loop_db = 0 fall=1
 meas ac dm_phase_integ find loop_deg at=dm_cross_integ
+
+* the integ loop's curve for doc/plots.py
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_loop_integ.txt loop_db loop_deg
 let pm_integ_deg = 180 + dm_phase_integ
 set pm_integ_deg = "$&pm_integ_deg"
 set ugf_integ_mhz = "$&dm_cross_integ"

@@ -1559,3 +1559,10 @@ not these figures.
 **Trim session.** The comparator search runs ngspice in the working folder, where it reads the
 kit's .spiceinit, and needs PDK set. The characterisation runs it from the run folder with PDK set to
 the kit.
+
+**Datasheet curves.** doc/plots.py draws doc/ota1_loop_gain.png from the ota1_loop runs at tt, slow
+and fast (``signoff sim signoff/zoom_adc.toml ota1_loop --corner C``, ota1 extracted and its
+neighbours schematic, phase margins 87.4, 87.0 and 83.0 degrees), whose deck writes the INTEG loop
+curve to ota1_loop_integ.txt. The same script draws the first integrator's peak swing per corner
+from the converter runs of a ``signoff run``. No converter run was made for it, so that figure is not
+drawn yet. The script needs matplotlib, listed in doc/requirements.txt and not installed by CI.
