@@ -149,3 +149,10 @@ def test_unfilled_template_fails():
     assert characterise.fill("a @ONE@ b", {"ONE": 1}) == "a 1 b"
     with pytest.raises(CharacteriseError, match="@TWO@"):
         characterise.fill("a @ONE@ @TWO@", {"ONE": 1})
+
+
+def test_netlist_without_a_cell_fails_before_any_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(CharacteriseError, match="no subcircuit bias"):
+        characterise.characterise(tmp_path, tmp_path / "header.spice", CASES / "characterise_netlist.spice")

@@ -14,6 +14,8 @@ from zoomadc import characterise_decks as decks
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
+CELLS = ("bias", "bootstrap_switch", "sar_cdac", "sar_comparator", "zoom_dac", "ota1", "ota2", "quantizer",
+         "logic_buffer")
 
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                      r"Timestep too small|Transient op|no such command|Unable to open|Undefined parameter|"
@@ -171,7 +173,7 @@ def integrators(folder, header, netlist_path):
 
     cycle = decks.CYCLE
     step = decks.STEP_TIME
-    y1_integ = step - step % cycle + 346e-9
+    y1_integ = step - step % cycle + decks.INTEG_START
     y2_integ = y1_integ + cycle
     seconds = {
         "STEP": step, "STEP_END": step + 1e-9,
@@ -348,7 +350,14 @@ def child_cpu():
 
 
 def characterise(folder, header, netlist):
-    """Parameters of the real-number model at the run's corner and mismatch sample, in SI units."""
+    """Parameters of the real-number model at the run's corner and mismatch sample, in SI units.
+
+    The corner's temperature and supply come from SIGNOFF_TEMP and SIGNOFF_VDD, and the sample from
+    the header's seed (SIGNOFF_SEED names it in the labels). The netlist must hold every cell of CELLS.
+    """
+    cells = Path(netlist).read_text()
+    for cell in CELLS:
+        subckt_body(cells, cell)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     temp = number(os.environ.get("SIGNOFF_TEMP"), "SIGNOFF_TEMP")

@@ -1,6 +1,7 @@
 """ngspice decks of the characterisation; @NAME@ marks what characterise fills in."""
 
 CYCLE = 500e-9
+INTEG_START = 346e-9
 
 # cycles of the integrator deck: reset to 3 us, levels and offsets at the end of integ of cycle 13,
 # the bottom-plate step in the hold of cycle 14, y1 settles in its integ and y2 in the next
