@@ -1532,8 +1532,11 @@ cs1 unit (fF)                     62.51       68.65       56.38
 ngspice CPU (s)                   38.4        42.7        37.1
 ================================  ==========  ==========  ==========
 
-At tt the integrators deck takes about 20 s of CPU, the comparator search 13 s, the quantiser 2 s
-and the rest 2 s. A mismatch sample at tt (seed 3, with the tt sample's header) took 36.4 s.
+At tt the integrators deck takes 20 to 25 s of CPU, the comparator search 13 s, the quantiser 2 s
+and the rest 2 s. Mismatch samples were run outside signoff with headers that name the kit's
+mismatch libraries: seed 3 at tt took 36.4 s and seed 2 at slow 46.4 s of ngspice CPU. The comparator
+search instantiates the comparator alone, as the comparator_trim bench does, and gives the same
+offsets at the same seed (-0.75 mV before trim at tt, seed 3, in both).
 
 **Reset switches on in the AC runs.** The first gain read 0.7. The operating point of an AC or noise
 analysis takes a pwl source at its value at time zero, so the 3 us reset of the first integrator was
