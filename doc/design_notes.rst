@@ -1502,12 +1502,12 @@ differential input by .noise. A fit of S = W + K / f from 1 kHz to 3 MHz gives t
 (the square root of W) and the flicker density at 10 kHz (the square root of K / 10 kHz). Above about
 5 MHz the input-referred density falls with the amplifier's internal poles and is left out. The
 sampled noise is the .noise variance, integrated from 1 kHz to 100 GHz, of the top plate against the
-mean of the 32 bottom plates, doubled for the two arrays. Both noise figures are .noise estimates of
-a clocked circuit and are labelled so in the result.
+mean of the 32 bottom plates, doubled for the two arrays. The three noise figures are .noise
+estimates of a clocked circuit and are labelled so in the result.
 
-The kit has mismatch models for its MIM capacitor and its poly resistors: cap_cmim draws a factor of 1 % over the square
-root of its area in um^2 (0.16 % for the 62.5 fF unit), and rppd and rhigh draw their sheet
-resistance, width and length through r3_cmc. No documented matching figure is used, and the label
+The kit has mismatch models for its MIM capacitor and its poly resistors: cap_cmim draws a factor
+of 1 % over the square root of its area in um^2 (0.16 % for the 62.5 fF unit), and rppd and rhigh
+draw their sheet resistance, width and length through r3_cmc. No documented matching figure is used, and the label
 list for one stays empty. ngspice draws in the order in which it expands the instances, so a
 parameter belongs to the seed of the run, not to the same device of the converter deck. The ota1
 offset happens to agree with the ota1_offset bench, whose instances come in the same order
