@@ -1507,8 +1507,8 @@ estimates of a clocked circuit and are labelled so in the result.
 
 The kit has mismatch models for its MIM capacitor and its poly resistors: cap_cmim draws a factor
 of 1 % over the square root of its area in um^2 (0.16 % for the 62.5 fF unit), and rppd and rhigh
-draw their sheet resistance, width and length through r3_cmc. No documented matching figure is used, and the label
-list for one stays empty. ngspice draws in the order in which it expands the instances, so a
+draw their sheet resistance, width and length through r3_cmc. No documented matching figure is
+used, and the label list for one stays empty. ngspice draws in the order in which it expands the instances, so a
 parameter belongs to the seed of the run, not to the same device of the converter deck. The ota1
 offset happens to agree with the ota1_offset bench, whose instances come in the same order
 (1.258 mV here and 1.257 mV there at seed 3, 54 uV and 55 uV at seed 1).
