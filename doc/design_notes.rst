@@ -1622,13 +1622,13 @@ differential input by .noise. A fit of S = W + K / f from 1 kHz to 3 MHz gives t
 (the square root of W) and the flicker density at 10 kHz (the square root of K / 10 kHz). Above about
 5 MHz the input-referred density falls with the amplifier's internal poles and is left out. The
 sampled noise is the .noise variance, integrated from 1 kHz to 100 GHz, of the top plate against the
-mean of the 32 bottom plates, doubled for the two arrays. Both noise figures are .noise estimates of
-a clocked circuit and are labelled so in the result.
+mean of the 32 bottom plates, doubled for the two arrays. The three noise figures are .noise
+estimates of a clocked circuit and are labelled so in the result.
 
-The kit has mismatch models for its MIM capacitor and its poly resistors: cap_cmim draws a factor of 1 % over the square
-root of its area in um^2 (0.16 % for the 62.5 fF unit), and rppd and rhigh draw their sheet
-resistance, width and length through r3_cmc. No documented matching figure is used, and the label
-list for one stays empty. ngspice draws in the order in which it expands the instances, so a
+The kit has mismatch models for its MIM capacitor and its poly resistors: cap_cmim draws a factor
+of 1 % over the square root of its area in um^2 (0.16 % for the 62.5 fF unit), and rppd and rhigh
+draw their sheet resistance, width and length through r3_cmc. No documented matching figure is
+used, and the label list for one stays empty. ngspice draws in the order in which it expands the instances, so a
 parameter belongs to the seed of the run, not to the same device of the converter deck. The ota1
 offset happens to agree with the ota1_offset bench, whose instances come in the same order
 (1.258 mV here and 1.257 mV there at seed 3, 54 uV and 55 uV at seed 1).
@@ -1652,8 +1652,11 @@ cs1 unit (fF)                     62.51       68.65       56.38
 ngspice CPU (s)                   38.4        42.7        37.1
 ================================  ==========  ==========  ==========
 
-At tt the integrators deck takes about 20 s of CPU, the comparator search 13 s, the quantiser 2 s
-and the rest 2 s. A mismatch sample at tt (seed 3, with the tt sample's header) took 36.4 s.
+At tt the integrators deck takes 20 to 25 s of CPU, the comparator search 13 s, the quantiser 2 s
+and the rest 2 s. Mismatch samples were run outside signoff with headers that name the kit's
+mismatch libraries: seed 3 at tt took 36.4 s and seed 2 at slow 46.4 s of ngspice CPU. The comparator
+search instantiates the comparator alone, as the comparator_trim bench does, and gives the same
+offsets at the same seed (-0.75 mV before trim at tt, seed 3, in both).
 
 **Reset switches on in the AC runs.** The first gain read 0.7. The operating point of an AC or noise
 analysis takes a pwl source at its value at time zero, so the 3 us reset of the first integrator was
