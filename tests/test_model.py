@@ -1,0 +1,130 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from zoomadc import model
+
+CASES = Path(__file__).parent / "cases"
+CYCLES = 2 ** 20
+
+
+def typical():
+    return json.loads((CASES / "model_parameters_typical.json").read_text())
+
+
+def reference_loop(values, m=1):
+    """The ideal loop's difference equations, written apart from the model."""
+    y1 = y2 = 0.0
+    levels = np.empty(len(values), dtype=int)
+    for index, value in enumerate(values):
+        code = min(max(math.floor(value / model.LSB) + 16, 0), 31)
+        bit = y1 + 2 * y2 > 0
+        level = min(code + 1 + m, 32) if bit else max(code - m, 0)
+        y1, y2 = y1 + 0.5 * (value - (level - 16) * model.LSB), y2 + 0.25 * y1
+        levels[index] = level
+    return levels
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("model")
+
+
+def test_ideal_run_meets_the_ideal_loop(folder):
+    frequency = model.coherent_frequency(10e3, CYCLES)
+    settings = model.settings_from(model.ideal_characterisation())
+    table = model.run_model(folder, settings, CYCLES, amplitude=0.8e-3, frequency=frequency)
+    measured = model.dynamic_range_db(model.inband_noise(model.output_voltage(table), frequency))
+
+    levels = reference_loop(table["input"])
+    expected = model.dynamic_range_db(model.inband_noise((levels - 16) * model.LSB, frequency))
+    assert expected > 115
+    assert abs(measured - expected) < 2
+
+
+def test_output_follows_a_positive_input(folder):
+    settings = model.settings_from(model.ideal_characterisation())
+    table = model.run_model(folder, settings, 4096, offset=0.2, name="dc")
+    assert np.all(table["code"] == 19)
+    assert abs(np.mean(model.output_voltage(table)[100:]) - 0.2) < 1e-3
+
+    table = model.run_model(folder, settings, 4096, offset=-0.2, name="dc")
+    assert np.all(table["code"] == 12)
+    assert abs(np.mean(model.output_voltage(table)[100:]) + 0.2) < 1e-3
+
+
+def replay_records(folder):
+    settings = model.settings_from(typical())
+    table = model.run_model(folder, settings, 100, amplitude=0.8, frequency=10e3, name="source")
+    return settings, list(zip(table["input"], table["code"], table["bit"]))
+
+
+def test_replay_reproduces_codes_and_bits(folder):
+    settings, records = replay_records(folder)
+    table = model.run_model(folder, settings, 100, replay=records, name="replay")
+    assert list(table["code"]) == [code for _, code, _ in records]
+    assert list(table["bit"]) == [bit for _, _, bit in records]
+
+
+def shifted_replays(folder):
+    settings, records = replay_records(folder)
+    base = model.run_model(folder, settings, 100, replay=records, name="replay")
+    shifted = [(value + 10e-6, code, bit) for value, code, bit in records]
+    moved = model.run_model(folder, settings, 100, replay=shifted, name="replay_shifted")
+    return base, moved
+
+
+def test_replay_moves_little_with_a_10_uv_shift(folder):
+    base, moved = shifted_replays(folder)
+    assert abs(model.swing(moved["y1"]) - model.swing(base["y1"])) < 0.01 * model.swing(base["y1"])
+
+
+# listed miss: with the bits held, a constant input error reaches y2 through two integrations, so 10 uV
+# moves its 100-cycle swing by about 3 %
+@pytest.mark.xfail(strict=True, reason="open-loop replay integrates a constant error twice into y2")
+def test_replay_y2_moves_little_with_a_10_uv_shift(folder):
+    base, moved = shifted_replays(folder)
+    assert abs(model.swing(moved["y2"]) - model.swing(base["y2"])) < 0.01 * model.swing(base["y2"])
+
+
+def test_inband_noise_of_known_white_noise():
+    generator = np.random.default_rng(3)
+    frequency = model.coherent_frequency(10e3, CYCLES)
+    time = np.arange(CYCLES) / model.SAMPLE_RATE
+    sigma = 1e-4
+    values = 0.1 * np.sin(2 * np.pi * frequency * time) + sigma * generator.standard_normal(CYCLES)
+    expected = sigma ** 2 * (model.BAND[1] - model.BAND[0]) / (model.SAMPLE_RATE / 2)
+    assert model.inband_noise(values, frequency) == pytest.approx(expected, rel=0.25)
+
+
+def test_white_noise_folds_over_the_closed_loop_bandwidth():
+    settings = model.settings_from(typical(), noise=("white",))
+    assert settings["white_sigma"] == pytest.approx(2.5e-8 * math.sqrt(math.pi / 2 * 1e7))
+    assert settings["sampling_sigma"] == 0 and settings["flicker_k"] == 0
+
+
+def test_missing_characterisation_key_fails():
+    parameters = typical()
+    del parameters["cint1_f"]
+    with pytest.raises(model.ModelError):
+        model.settings_from(parameters)
+
+
+def test_garbled_output_fails():
+    with pytest.raises(model.ModelError):
+        model.read_output(CASES / "model_output_garbled.txt", 3)
+
+
+def test_short_output_fails(tmp_path):
+    path = tmp_path / "short.out"
+    path.write_text((CASES / "model_output_garbled.txt").read_text().splitlines()[0] + "\n")
+    with pytest.raises(model.ModelError):
+        model.read_output(path, 3)
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_output(tmp_path / "none.out", 3)

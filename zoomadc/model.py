@@ -1,0 +1,199 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = (ROOT / "rtl/zoom_controller.sv", ROOT / "rtl/zoom_adc_model.sv")
+SAMPLE_RATE = 2e6
+LSB = 1.68 / 32
+FULL_SCALE_POWER = 0.8 ** 2 / 2
+COLUMNS = ("cycle", "input", "code", "level", "bit", "y1", "y2", "w", "ovr")
+T_INTEG = 120e-9
+
+# quantiser weights and third integrator of each loop order
+LOOP_ORDERS = {
+    1: {"weight_y2": 0.0, "weight_y3": 0.0, "a3": 0.0},
+    2: {"weight_y2": 2.0, "weight_y3": 0.0, "a3": 0.0},
+    3: {"weight_y2": 1.347, "weight_y3": 0.756, "a3": 0.25},
+}
+
+
+class ModelError(Exception):
+    pass
+
+
+def settings_from(characterised, temperature_scale=1.0, sampling_scale=1.0, order=2, noise=("sampling", "white", "flicker")):
+    """Model parameters from a characterise() result.
+
+    sampling_scale multiplies both zoom arrays and Cint1, so a1 stays and the kT/C variance
+    divides by it. noise names the sources left on.
+    """
+    c = characterised
+    try:
+        white = c["ota1_white_v_rthz"] * math.sqrt(math.pi / 2 * c["ota1_unity_hz"])
+        settings = {
+            "vrefp": 1.02, "vrefn": 0.18, "vcm": 0.6,
+            "cs1_p": [value * sampling_scale for value in c["cs1_p_f"]],
+            "cs1_n": [value * sampling_scale for value in c["cs1_n_f"]],
+            "cint1": c["cint1_f"] * sampling_scale,
+            "ota1_gain": c["ota1_gain"], "ota1_offset": c["ota1_offset_v"], "ota1_tau": c["ota1_tau_s"],
+            "cs2": c["cs2_f"], "cint2": c["cint2_f"],
+            "ota2_gain": c["ota2_gain"], "ota2_offset": c["ota2_offset_v"], "ota2_tau": c["ota2_tau_s"],
+            "t_integ": T_INTEG,
+            "quantizer_offset": c["quantizer_offset_v"],
+            "sar_p": list(c["sar_weights_p"]), "sar_n": list(c["sar_weights_n"]),
+            "comparator_offset": c["comparator_offset_v"],
+            "sampling_sigma": math.sqrt(c["sampling_noise_v2"] / sampling_scale) if "sampling" in noise else 0.0,
+            "white_sigma": white if "white" in noise else 0.0,
+            "flicker_k": c["ota1_flicker_v_rthz_10k"] ** 2 * 1e4 if "flicker" in noise else 0.0,
+        }
+    except KeyError as error:
+        raise ModelError(f"characterisation has no {error}") from None
+    if len(settings["cs1_p"]) != 32 or len(settings["cs1_n"]) != 32:
+        raise ModelError("each zoom array needs 32 unit capacitances")
+    if len(settings["sar_p"]) != 6 or len(settings["sar_n"]) != 6:
+        raise ModelError("each SAR array needs five weights and a dummy")
+    settings["loop_order"] = order
+    settings.update(LOOP_ORDERS[order])
+    return settings
+
+
+def coherent_frequency(target, cycles, rate=SAMPLE_RATE):
+    """Frequency of the odd bin nearest target, so the record holds whole periods."""
+    bin_index = round(target * cycles / rate)
+    if bin_index % 2 == 0:
+        bin_index += 1
+    return bin_index * rate / cycles
+
+
+def write_parameters(path, settings):
+    lines = []
+    for name, value in settings.items():
+        if isinstance(value, (list, tuple)):
+            lines += [f"{name} {index} {float(item)!r}" for index, item in enumerate(value)]
+        else:
+            lines.append(f"{name} 0 {float(value)!r}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def compile_model(folder):
+    """Build the model once in its run folder.
+
+    Verilator, because Icarus takes about 400 s for 2^20 cycles against Verilator's 7 s.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "obj_dir" / "zoom_adc_model"
+    if not image.exists():
+        if shutil.which("verilator") is None:
+            raise ModelError("verilator not found")
+        result = subprocess.run(["verilator", "--binary", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                                 "--top-module", "zoom_adc_model", "-o", "zoom_adc_model", *map(str, SOURCES)],
+                                cwd=folder, capture_output=True, text=True)
+        (folder / "verilator.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or not image.exists():
+            raise ModelError(f"verilator failed, see {folder / 'verilator.log'}")
+    return image
+
+
+def read_output(path, cycles):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    try:
+        data = np.array(path.read_text().split(), dtype=float)
+    except ValueError as error:
+        raise ModelError(f"{path}: {error}") from None
+    if data.size != cycles * len(COLUMNS):
+        raise ModelError(f"{path}: {data.size} values, expected {cycles} cycles of {len(COLUMNS)}")
+    data = data.reshape(cycles, len(COLUMNS))
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: non-finite value")
+    if np.any(data[:, 0] != np.arange(cycles)):
+        raise ModelError(f"{path}: cycles out of order")
+    table = {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    for name in ("code", "level", "bit", "ovr"):
+        table[name] = table[name].astype(int)
+    return table
+
+
+def run_model(folder, settings, cycles, m=1, amplitude=0.0, frequency=10e3, phase=0.0, offset=0.0, seed=1, replay=None,
+              start=(0.0, 0.0), name="model"):
+    """Run the model and return its per-cycle table.
+
+    replay is a sequence of (input, code, bit) for every cycle; start holds y1 and y2 before the first.
+    """
+    folder = Path(folder)
+    image = compile_model(folder)
+    parameters = folder / f"{name}.par"
+    output = folder / f"{name}.out"
+    log = folder / f"{name}.log"
+    output.unlink(missing_ok=True)
+
+    run = dict(settings)
+    run.update({"cycles": cycles, "m": m, "seed": seed, "input_amplitude": amplitude, "input_frequency": frequency,
+                "input_phase": phase, "input_offset": offset, "replay": 0 if replay is None else 1,
+                "y1_start": start[0], "y2_start": start[1]})
+    write_parameters(parameters, run)
+    arguments = [str(image), f"+parameters={parameters}", f"+output={output}"]
+    if replay is not None:
+        records = folder / f"{name}.replay"
+        records.write_text("".join(f"{float(value)!r} {int(code)} {int(bit)}\n" for value, code, bit in replay))
+        if len(replay) < cycles:
+            raise ModelError(f"{len(replay)} replay records for {cycles} cycles")
+        arguments.append(f"+replay={records}")
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "model:" in result.stdout:
+        raise ModelError(f"model run failed, see {log}")
+    return read_output(output, cycles)
+
+
+def output_voltage(table):
+    return (table["level"] - 16) * LSB
+
+
+def swing(values):
+    return float(np.max(values) - np.min(values))
+
+
+def ideal_characterisation():
+    """Exact capacitors, near-infinite gain, full settling, no offset and no noise."""
+    unit = 62.5e-15
+    return {
+        "ota1_gain": 1e9, "ota2_gain": 1e9, "ota1_offset_v": 0.0, "ota2_offset_v": 0.0,
+        "ota1_tau_s": 1e-12, "ota2_tau_s": 1e-12,
+        "cs1_p_f": [unit] * 32, "cs1_n_f": [unit] * 32, "cint1_f": 4e-12, "cint2_f": 1e-12, "cs2_f": 0.25e-12,
+        "sar_weights_p": [16 * unit, 8 * unit, 4 * unit, 2 * unit, unit, unit],
+        "sar_weights_n": [16 * unit, 8 * unit, 4 * unit, 2 * unit, unit, unit],
+        "comparator_offset_v": 0.0, "comparator_offset_untrimmed_v": 0.0, "quantizer_offset_v": 0.0,
+        "ota1_white_v_rthz": 0.0, "ota1_flicker_v_rthz_10k": 0.0, "ota1_unity_hz": 1e7, "sampling_noise_v2": 0.0,
+        "temperature_k": 300.15, "labels": {},
+    }
+
+
+BAND = (9950.0, 10050.0)
+TONE_HALF_WIDTH = 5
+
+
+def inband_noise(values, tone_frequency, rate=SAMPLE_RATE, band=BAND):
+    """Noise power in the band with the tone's bins left out, scaled back to the whole band."""
+    from zoomadc.spectrum import band_power, spectrum
+
+    freqs, power = spectrum(values, rate, window="blackmanharris")
+    step = freqs[1] - freqs[0]
+    tone = (tone_frequency - (TONE_HALF_WIDTH + 0.5) * step, tone_frequency + (TONE_HALF_WIDTH + 0.5) * step)
+    inside = (freqs >= band[0]) & (freqs <= band[1])
+    kept = inside & ~((freqs >= tone[0]) & (freqs <= tone[1]))
+    if not np.any(kept):
+        raise ModelError("no noise bin left in the band")
+    return band_power(freqs, power, band[0], band[1], exclude=[tone]) * inside.sum() / kept.sum()
+
+
+def dynamic_range_db(noise_power):
+    if not noise_power > 0:
+        raise ModelError(f"in-band noise {noise_power} is not positive")
+    return 10 * math.log10(FULL_SCALE_POWER / noise_power)
