@@ -289,8 +289,9 @@ module zoom_adc_model;
   end
 
   // sar comparator, mid-slot
+  // replay 1 takes the recorded codes and bits, replay 2 only the inputs
   always @(posedge cmp_clk) begin
-    if (replay != 0)
+    if (replay == 1)
       cmp <= replay_code[4 - decision];
     else
       cmp <= sar_decision(trial, vcm + 0.5 * u, vcm - 0.5 * u);
@@ -300,7 +301,7 @@ module zoom_adc_model;
   // quantiser on w from the last integration
   always @(posedge q_clk) begin
     w = y1 + weight_y2 * y2 + weight_y3 * y3;
-    if (replay != 0)
+    if (replay == 1)
       qbit <= replay_bit[0];
     else
       qbit <= w - quantizer_offset > 0.0;

@@ -121,10 +121,11 @@ def read_output(path, cycles):
 
 
 def run_model(folder, settings, cycles, m=1, amplitude=0.0, frequency=10e3, phase=0.0, offset=0.0, seed=1, replay=None,
-              start=(0.0, 0.0), name="model"):
+              start=(0.0, 0.0), own_decisions=False, name="model"):
     """Run the model and return its per-cycle table.
 
-    replay is a sequence of (input, code, bit) for every cycle; start holds y1 and y2 before the first.
+    replay is a sequence of (input, code, bit) for every cycle, of which own_decisions keeps only the
+    inputs; start holds y1 and y2 before the first.
     """
     folder = Path(folder)
     image = compile_model(folder)
@@ -135,7 +136,7 @@ def run_model(folder, settings, cycles, m=1, amplitude=0.0, frequency=10e3, phas
 
     run = dict(settings)
     run.update({"cycles": cycles, "m": m, "seed": seed, "input_amplitude": amplitude, "input_frequency": frequency,
-                "input_phase": phase, "input_offset": offset, "replay": 0 if replay is None else 1,
+                "input_phase": phase, "input_offset": offset, "replay": 0 if replay is None else 2 if own_decisions else 1,
                 "y1_start": start[0], "y2_start": start[1]})
     write_parameters(parameters, run)
     arguments = [str(image), f"+parameters={parameters}", f"+output={output}"]
