@@ -183,7 +183,8 @@ def parse_print(text, device, names):
 def converter_deck(source, header, netlist, folder, controls=True, extra=()):
     """The converter deck with the run's models and cells, its .inc files read in, and extra lines at the end.
 
-    Without controls, its control blocks are left out, so that ngspice only reads the circuit.
+    Without controls, its own control blocks are left out, so that ngspice only reads the circuit or
+    runs the extra ones.
     """
     lines = [f'.include "{header}"', f'.include "{netlist}"']
     text = Path(source).read_text().replace("$ROOT", str(ROOT))
@@ -193,9 +194,10 @@ def converter_deck(source, header, netlist, folder, controls=True, extra=()):
             lines += Path(include[1]).read_text().splitlines()
         elif line.strip().lower() != ".end":
             lines.append(line)
-    body = "\n".join(lines + list(extra))
+    body = "\n".join(lines)
     if not controls:
         body = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", body)
+    body = "\n".join([body, *extra])
 
     # ngspice lowers the case of sim_args, so the controller is linked into the run folder
     cosim = folder / "cosim.vvp"

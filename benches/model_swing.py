@@ -7,7 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import comparator_trim  # noqa: E402
 from zoomadc import model, swing  # noqa: E402
 from zoomadc.characterise import characterise  # noqa: E402
 from zoomadc.converter import MeasurementError, read_table  # noqa: E402
@@ -15,7 +17,6 @@ from zoomadc.converter import MeasurementError, read_table  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CYCLES = 100
 START = 1e-6
-LEVELS = ("sar_adc", "integrator1", "integrator2", "modulator", "zoom_adc")
 
 CONTROL = """.control
 set num_threads=1
@@ -44,25 +45,10 @@ FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) ab
                      r"Transient op|Unable to open|Undefined parameter", re.M)
 
 
-def converter_deck(header, netlist, supply):
-    """The converter run of the converter bench, with this bench's own records."""
-    run = (ROOT / "benches/converter_run.inc").read_text()
-    circuit = run[:run.index("\n.control")]
-    cosim = ROOT / "build/rtl/zoom_controller_cosim.vvp"
-    if not cosim.exists():
-        raise MeasurementError(f"{cosim} is missing (make rtl)")
-    lines = ["bounded-zoom converter for the model's replay, 100 cycles of a full-scale 10 kHz sine at M = 1",
-             ".param polarity = 1",
-             f'.include "{header}"', f'.include "{netlist}"',
-             *[f'.include "{ROOT}/spice/{level}.spice"' for level in LEVELS],
-             f'.model zoom_logic d_cosim simulation="ivlng" sim_args=["{cosim}"] delay=100p',
-             circuit, CONTROL.format(half=supply / 2), ".end", ""]
-    return "\n".join(lines)
-
-
 def run_converter(folder, header, netlist, supply):
     deck = folder / "converter_swing.sp"
-    deck.write_text(converter_deck(header, netlist, supply))
+    deck.write_text(comparator_trim.converter_deck(ROOT / "benches/converter.sp", header, netlist, folder, controls=False,
+                                                   extra=[CONTROL.format(half=supply / 2)]))
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     log = folder / "converter_swing.log"
     environment = dict(os.environ, PDK="ihp-sg13g2")
