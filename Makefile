@@ -3,7 +3,7 @@ RTL := rtl/zoom_controller.sv rtl/zoom_controller_cosim.sv
 COSIM := build/rtl/zoom_controller_cosim.vvp
 CONFIG := signoff/zoom_adc.toml
 
-.PHONY: all rtl converter test signoff layout layout-png time-converter clean crossings converter-trimmed
+.PHONY: all rtl converter test signoff layout layout-png time-converter clean crossings converter-trimmed model-modes
 
 all: rtl
 
@@ -55,3 +55,13 @@ converter-trimmed: rtl layout
 	mkdir -p runs
 	$(TRIMMED); status=$$?; \
 	  $(PYTHON) benches/converter_trimmed.py record build/converter-trimmed runs/converter_trimmed.txt "$(TRIMMED)" && exit $$status
+
+# model at M = 1, 2 and 3, an over-range sine, and dynamic range against Cs and loop order, at tt
+MODES := signoff sim benches/extra.toml model_modes --corner tt --out build/model-modes
+model-modes: rtl layout
+	mkdir -p runs
+	$(MODES) > build/model-modes.log 2>&1; status=$$?; \
+	  { echo "written by make model-modes; every line comes from: $(MODES)"; \
+	    sed 's#^#$(MODES) | #' build/model-modes/spec/model_modes/tt/command.log; \
+	    echo "$(MODES) | exit status $$status"; } > runs/model_modes.txt; \
+	  cat runs/model_modes.txt; exit $$status

@@ -6,7 +6,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from zoomadc import model  # noqa: E402
-from zoomadc.characterise import characterise  # noqa: E402
 
 CYCLES = 2 ** 20
 AMPLITUDE = 0.8e-3
@@ -31,17 +30,10 @@ def source_noise(folder, characterised, frequency, seed, source):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"model_dr: {error} is not set", file=sys.stderr)
-        return 1
-
-    characterised = characterise(folder / "characterise", header, netlist)
     frequency = model.coherent_frequency(10e3, CYCLES)
     try:
+        folder, characterised = model.characterise_run()
         table = run(folder, characterised, frequency, seed, SOURCES)
         total = output_noise(table, frequency)
         quiet = output_noise(run(folder, characterised, frequency, seed, ()), frequency)

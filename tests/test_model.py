@@ -128,3 +128,31 @@ def test_short_output_fails(tmp_path):
 def test_missing_output_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.read_output(tmp_path / "none.out", 3)
+
+
+def over_range_table():
+    cycles = 200
+    inputs = np.zeros(cycles)
+    inputs[50:80] = 0.85
+    table = {"input": inputs, "code": np.full(cycles, 16), "bit": np.zeros(cycles, dtype=int),
+             "ovr": np.zeros(cycles, dtype=int), "y1": np.zeros(cycles)}
+    table["code"][50:80] = 31
+    table["bit"][50:90] = 1
+    table["code"][80:90] = 31
+    table["ovr"][66] = 1
+    table["y1"][90:95] = 0.5
+    return table
+
+
+def test_over_range_events_of_a_known_burst():
+    events = model.over_range_events(over_range_table(), 0.84, 0.1)
+    assert events["cycles_to_ovr"] == 16
+    assert events["input_back_cycle"] == 80
+    assert events["recovery_cycles"] == 15
+
+
+def test_over_range_without_ovr_fails():
+    table = over_range_table()
+    table["ovr"][:] = 0
+    with pytest.raises(model.ModelError):
+        model.over_range_events(table, 0.84, 0.1)

@@ -1,4 +1,5 @@
 import math
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -23,6 +24,18 @@ LOOP_ORDERS = {
 
 class ModelError(Exception):
     pass
+
+
+def characterise_run():
+    """Run folder and block parameters of a signoff command bench, from its environment."""
+    from zoomadc.characterise import characterise
+
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise ModelError(f"{error} is not set") from None
+    return folder, characterise(folder / "characterise", header, netlist)
 
 
 def settings_from(characterised, temperature_scale=1.0, sampling_scale=1.0, order=2, noise=("sampling", "white", "flicker")):
@@ -198,3 +211,31 @@ def dynamic_range_db(noise_power):
     if not noise_power > 0:
         raise ModelError(f"in-band noise {noise_power} is not positive")
     return 10 * math.log10(FULL_SCALE_POWER / noise_power)
+
+
+def over_range_events(table, range_v, in_range_peak, m=1, quiet=16):
+    """Cycles from the first sample beyond range_v to OVR, and from the input's return within range
+    to recovery.
+
+    The loop counts as recovered at the first cycle that starts quiet cycles with no level clipped
+    against the bit and with |y1| within 1.2 times in_range_peak.
+    """
+    outside = np.abs(table["input"]) > range_v
+    ovr = np.nonzero(table["ovr"])[0]
+    if not np.any(outside):
+        raise ModelError("the input never leaves the range")
+    if len(ovr) == 0:
+        raise ModelError("OVR never rose")
+    first_outside = int(np.argmax(outside))
+    back = first_outside + int(np.argmax(~outside[first_outside:]))
+    if outside[back]:
+        raise ModelError("the input never returns within the range")
+    code, bit = table["code"], table["bit"]
+    clipped = ((bit == 1) & (code + 1 + m > 32)) | ((bit == 0) & (code - m < 0))
+    calm = ~clipped & (np.abs(table["y1"]) <= 1.2 * in_range_peak)
+    recovered = next((index for index in range(back, len(calm) - quiet + 1) if np.all(calm[index:index + quiet])), None)
+    if recovered is None:
+        raise ModelError("the loop does not recover after the input returns within the range")
+    return {"over_range_first_cycle": first_outside, "ovr_first_cycle": int(ovr[0]),
+            "cycles_to_ovr": int(ovr[0]) - first_outside, "ovr_pulses_first_event": int(np.sum(table["ovr"][:back])),
+            "input_back_cycle": back, "recovery_cycles": recovered - back}
