@@ -2,6 +2,7 @@ import math
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -239,3 +240,35 @@ def over_range_events(table, range_v, in_range_peak, m=1, quiet=16):
     return {"over_range_first_cycle": first_outside, "ovr_first_cycle": int(ovr[0]),
             "cycles_to_ovr": int(ovr[0]) - first_outside, "ovr_pulses_first_event": int(np.sum(table["ovr"][:back])),
             "input_back_cycle": back, "recovery_cycles": recovered - back}
+
+
+def main(argv=None):
+    """dr_db and integrator peaks at M = 1 from a parameter file in characterise()'s keys, or ideal ones."""
+    import argparse
+    import json
+
+    parser = argparse.ArgumentParser(prog="python3 -m zoomadc.model")
+    parser.add_argument("parameters", nargs="?", help="JSON file of characterise() keys; ideal values without it")
+    parser.add_argument("--folder", default="build/model")
+    parser.add_argument("--cycles", type=int, default=2 ** 20)
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.parameters:
+            characterised = json.loads(Path(arguments.parameters).read_text())
+        else:
+            characterised = ideal_characterisation()
+        frequency = coherent_frequency(10e3, arguments.cycles)
+        table = run_model(arguments.folder, settings_from(characterised), arguments.cycles, amplitude=0.8e-3,
+                          frequency=frequency)
+        noise = inband_noise(output_voltage(table), frequency)
+        print(f"dr_db = {dynamic_range_db(noise):.2f}")
+    except (ModelError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(f"y1_peak_mv = {np.max(np.abs(table['y1'])) * 1e3:.4g}")
+    print(f"y2_peak_mv = {np.max(np.abs(table['y2'])) * 1e3:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
