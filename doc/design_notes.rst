@@ -1450,3 +1450,84 @@ boot_stress_v          1.415            1.248            1.324
 array_order_ns         0.075            0.154            0.157
 trial_order_ns         2.298            3.97             3.866
 =====================  ===============  ===============  =====================
+
+Model
+-----
+
+rtl/zoom_adc_model.sv is a real-number model of the converter around the unchanged controller RTL.
+Its testbench top generates CLK16 and CLK2 and answers the controller's strobes. At the fall of
+TRACK the input u is sampled with its noise. At each rise of the comparator clock the SAR decides on
+the controller's trial word through both CDAC arrays and the trimmed comparator offset, and at the
+rise of the quantiser clock the quantiser decides on w. At the end of INTEG both integrators take
+the charge of that cycle, with the thermometer word that the controller holds through INTEG. In
+difference form, with the bit from w[n] = y1[n] + 2 y2[n] - Vos,q:
+
+.. math::
+
+   Q[n] = \sum_i C_{p,i} (V_{CM} + u_e/2 - V_{p,i}) - \sum_i C_{n,i} (V_{CM} - u_e/2 - V_{n,i}),
+   \quad u_e = u[n] + V_{os,1}
+
+   y_1^\infty = \frac{C_{int1} (1 + 1/A_1)\, y_1[n] + Q[n]}{C_{int1} + (C_{s1} + C_{int1})/A_1},
+   \quad y_1[n+1] = y_1[n] + (1 - e^{-t_{int}/\tau_1}) (y_1^\infty - y_1[n])
+
+   y_2^\infty = \frac{C_{int2} (1 + 1/A_2)\, y_2[n] + C_{s2} (y_1[n] + V_{os,2})}{C_{int2} + (C_{s2} + C_{int2})/A_2},
+   \quad y_2[n+1] = y_2[n] + (1 - e^{-t_{int}/\tau_2}) (y_2^\infty - y_2[n])
+
+Unit i of the positive array sits on VREFP when thermometer bit i is set, and unit i of the negative
+array on VREFN when bit 31 - i is set, as in the modulator netlist. With equal units Q reduces to
+Cs1 (u - v) with v = (level - 16) x 52.5 mV, so a1 = Cs1/Cint1 and a2 = Cs2/Cint2. The settled INTEG
+time t_int is 120 ns. An OVR reset clears both integrators at the end of that cycle's INTEG. The
+output word is the level, and the spectrum is taken of (level - 16) x 52.5 mV.
+
+Noise is added to u once a cycle from one seeded xorshift generator, drawn in a fixed order so that a
+run with one source switched off keeps the others' sequences. Every noise figure is a .noise
+estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+==========================  ==================================================================
+Source                      Per-cycle value in the model
+==========================  ==================================================================
+kT/C sampling               Gaussian, variance sampling_noise_v2
+ota1 white                  Gaussian, variance e_w^2 (pi/2) f_cl, folded from the closed-loop
+                            bandwidth f_cl (ota1_unity_hz)
+ota1 flicker                sum of nine first-order sources with corners two a decade from
+                            100 Hz to 1 MHz, each of variance K ln(sqrt(10)), for a one-sided
+                            density K/f with K = e_f^2 x 10 kHz
+==========================  ==================================================================
+
+The flicker noise reaches the input with a gain near 1, because the top plates are reset to VCMX
+every cycle and the OTA's low-frequency noise is not sampled away.
+
+Every parameter comes from characterise() at the run's corner and mismatch sample, through the
+netlist and header that signoff gives the command bench.
+
+=============================  ===================================================
+Model parameter                characterise() key
+=============================  ===================================================
+Cp,i, Cn,i                     cs1_p_f, cs1_n_f (32 units each)
+Cint1, Cs2, Cint2              cint1_f, cs2_f, cint2_f
+A1, A2                         ota1_gain, ota2_gain
+Vos,1, Vos,2                   ota1_offset_v, ota2_offset_v
+tau1, tau2                     ota1_tau_s, ota2_tau_s
+SAR units and dummy            sar_weights_p, sar_weights_n
+comparator offset              comparator_offset_v (trimmed, at the corner)
+Vos,q                          quantizer_offset_v (referred to w)
+noise                          sampling_noise_v2, ota1_white_v_rthz,
+                               ota1_flicker_v_rthz_10k, ota1_unity_hz
+=============================  ===================================================
+
+The model is built with Verilator (``--binary``, one build job). Icarus runs the same source, but
+2^20 cycles take about 400 s there against 7 s in Verilator. ``python3 -m zoomadc.model`` runs 2^20
+cycles at M = 1 from a JSON file of characterise() keys or from ideal values. With ideal values it
+gives dr_db = 120.47 with a y1 peak of 78.8 mV and a y2 peak of 32.8 mV at -60 dBFS, and the test
+tests/test_model.py holds it within 2 dB of the same loop written apart in Python. With the
+hand-written set tests/cases/model_parameters_typical.json, which is no characterisation, it gives
+110.70 dB.
+
+In model_swing the model replays the transistor run: it takes the sampled input of every cycle
+from the deck, drives the controller's comparator and quantiser inputs so that the controller
+repeats the recorded codes and bits, and starts from the deck's y1 and y2 at the INTEG before the
+first sample. Both swings are read at the end of INTEG. A 10 uV shift of every input moves the
+replayed y1 swing by less than 1 % (tests/test_model.py). The same shift moves the y2 swing by
+about 3 %, because with the bits held a constant error is integrated twice, so the y2 comparison is
+sensitive to any constant difference between the model and the transistors. A sign mismatch is a
+cycle whose bit disagrees with w - Vos,q by more than 5 mV, about the quantiser's offset spread.
