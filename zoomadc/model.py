@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = (ROOT / "rtl/zoom_controller.sv", ROOT / "rtl/zoom_adc_model.sv")
+# the controller with whatever cells it instantiates, without the d_cosim wrapper
+SOURCES = tuple(path for path in sorted((ROOT / "rtl").glob("*.sv")) if path.name != "zoom_controller_cosim.sv")
 SAMPLE_RATE = 2e6
 LSB = 1.68 / 32
 FULL_SCALE_POWER = 0.8 ** 2 / 2
