@@ -23,12 +23,6 @@ def output_noise(table, frequency):
     return model.inband_noise(model.output_voltage(table), frequency)
 
 
-# each source is added to the sampled input, so its share is the in-band power of that input, read on a
-# run with the source alone; a difference of two loop runs would also carry the tones that noise dithers away
-def source_noise(folder, characterised, frequency, seed, source):
-    return model.inband_noise(run(folder, characterised, frequency, seed, (source,))["input"], frequency)
-
-
 def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     frequency = model.coherent_frequency(10e3, CYCLES)
@@ -37,7 +31,8 @@ def main():
         table = run(folder, characterised, frequency, seed, SOURCES)
         total = output_noise(table, frequency)
         quiet = output_noise(run(folder, characterised, frequency, seed, ()), frequency)
-        alone = {source: source_noise(folder, characterised, frequency, seed, source) for source in SOURCES}
+        # each source is added to the sampled input, so its in-band share is read on its own column
+        alone = {source: model.inband_noise(table[f"{source}_noise"], frequency) for source in SOURCES}
     except model.ModelError as error:
         print(f"model_dr: {error}", file=sys.stderr)
         return 1

@@ -74,6 +74,7 @@ module zoom_adc_model;
   real y1, y2, y3;
   real u;
   real w;
+  real sampling_noise, white_noise, flicker_noise;
   real settle1, settle2;
   real flicker_state[FLICKER_POLES];
   real flicker_pole[FLICKER_POLES];
@@ -273,8 +274,9 @@ module zoom_adc_model;
 
   // sampling instant, at the end of track
   always @(negedge track_req) begin
-    real noise;
-    noise = sampling_sigma * gaussian() + white_sigma * gaussian() + flicker_sample();
+    sampling_noise = sampling_sigma * gaussian();
+    white_noise = white_sigma * gaussian();
+    flicker_noise = flicker_sample();
     if (replay != 0) begin
       status = $fscanf(replay_file, "%f %d %d\n", replay_input, replay_code, replay_bit);
       if (status != 3) begin
@@ -283,7 +285,7 @@ module zoom_adc_model;
       end
       u = replay_input;
     end else
-      u = input_at($realtime * 1e-9) + noise;
+      u = input_at($realtime * 1e-9) + sampling_noise + white_noise + flicker_noise;
     decision = 0;
     sampled = 1'b1;
   end
@@ -334,8 +336,8 @@ module zoom_adc_model;
       y2 = 0.0;
       y3 = 0.0;
     end
-    $fwrite(output_file, "%0d %.9e %0d %0d %0d %.9e %.9e %.9e %0d\n", cycle, u, k, level, bitstream, y1, y2, w,
-            ovr);
+    $fwrite(output_file, "%0d %.9e %0d %0d %0d %.9e %.9e %.9e %0d %.6e %.6e %.6e\n", cycle, u, k, level, bitstream,
+            y1, y2, w, ovr, sampling_noise, white_noise, flicker_noise);
     cycle = cycle + 1;
     if (cycle == cycles) begin
       $fclose(output_file);

@@ -13,7 +13,8 @@ SOURCES = tuple(path for path in sorted((ROOT / "rtl").glob("*.sv")) if path.nam
 SAMPLE_RATE = 2e6
 LSB = 1.68 / 32
 FULL_SCALE_POWER = 0.8 ** 2 / 2
-COLUMNS = ("cycle", "input", "code", "level", "bit", "y1", "y2", "w", "ovr")
+COLUMNS = ("cycle", "input", "code", "level", "bit", "y1", "y2", "w", "ovr", "sampling_noise", "white_noise",
+           "flicker_noise")
 T_INTEG = 120e-9
 
 # quantiser weights and third integrator of each loop order
