@@ -63,21 +63,36 @@ def run_converter(folder, header, netlist, supply):
 
 
 def compare(folder, records, characterised):
+    """Replay the transistor run in the model and compare the two.
+
+    y1 is compared as replayed. With the bits held, y2 integrates any constant input difference twice
+    (79 uV gave 45 % at tt), so y2 and the signs of w are compared on a second replay whose ota1 offset
+    takes up the steady drift of y1, which does not depend on y2.
+    """
     settings = model.settings_from(characterised)
     replay = list(zip(records["input"], records["code"], records["bit"]))
     replayed = model.run_model(folder, settings, CYCLES, replay=replay, start=records["start"], name="replay")
-    free = model.run_model(folder, settings, CYCLES, replay=replay, start=records["start"], own_decisions=True,
-                           name="free")
     if list(replayed["code"]) != list(records["code"]) or list(replayed["bit"]) != list(records["bit"]):
         raise MeasurementError("the replay did not reproduce the recorded codes and bits")
+
+    a1 = sum(settings["cs1_p"]) / settings["cint1"]
+    alignment = swing.offset_alignment(replayed["y1"], records["y1"], a1)
+    aligned_settings = dict(settings, ota1_offset=settings["ota1_offset"] + alignment)
+    aligned = model.run_model(folder, aligned_settings, CYCLES, replay=replay, start=records["start"], name="aligned")
+
+    free = model.run_model(folder, settings, CYCLES, replay=replay, start=records["start"], own_decisions=True,
+                           name="free")
     return {
         "swing_error_pct": swing.swing_error_pct(replayed["y1"], records["y1"]),
-        "y2_error_pct": swing.swing_error_pct(replayed["y2"], records["y2"]),
-        "sign_mismatches": swing.sign_mismatches(replayed["w"], records["bit"], settings["quantizer_offset"]),
+        "y2_error_pct": swing.swing_error_pct(aligned["y2"], records["y2"]),
+        "sign_mismatches": swing.sign_mismatches(aligned["w"], records["bit"], settings["quantizer_offset"]),
+        "alignment_offset_uv": alignment * 1e6,
+        "aligned_swing_error_pct": swing.swing_error_pct(aligned["y1"], records["y1"]),
+        "unaligned_y2_error_pct": swing.swing_error_pct(replayed["y2"], records["y2"]),
         "transistor_y1_swing_mv": np.ptp(records["y1"]) * 1e3,
         "model_y1_swing_mv": np.ptp(replayed["y1"]) * 1e3,
         "transistor_y2_swing_mv": np.ptp(records["y2"]) * 1e3,
-        "model_y2_swing_mv": np.ptp(replayed["y2"]) * 1e3,
+        "model_y2_swing_mv": np.ptp(aligned["y2"]) * 1e3,
         "free_y1_swing_mv": np.ptp(free["y1"]) * 1e3,
         "free_swing_error_pct": swing.swing_error_pct(free["y1"], records["y1"]),
     }

@@ -65,3 +65,10 @@ def test_sign_mismatches_outside_the_dead_band():
     assert swing.sign_mismatches([0.01], [1], 0.0) == 0
     assert swing.sign_mismatches([0.01], [1], 0.02) == 1
     assert swing.sign_mismatches([0.01], [1], -0.02) == 0
+
+
+def test_offset_alignment_of_a_known_drift():
+    transistor = np.linspace(0.01, -0.02, 100)
+    drift = 0.5 * 80e-6 * np.arange(1, 101)
+    assert swing.offset_alignment(transistor + drift, transistor, 0.5) == pytest.approx(-80e-6)
+    assert swing.offset_alignment(transistor - drift, transistor, 0.5) == pytest.approx(80e-6)

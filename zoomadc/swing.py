@@ -64,3 +64,14 @@ def sign_mismatches(w, bits, quantizer_offset, dead_band=DEAD_BAND):
     margin = np.asarray(w) - quantizer_offset
     bits = np.asarray(bits)
     return int(np.sum((margin > dead_band) & (bits == 0)) + np.sum((margin < -dead_band) & (bits == 1)))
+
+
+def offset_alignment(model_y1, transistor_y1, a1):
+    """Input-referred offset that removes the steady drift of the replayed y1 from the transistors'.
+
+    With the bits held, a constant input difference e moves y1 by a1 e every cycle, so the drift is
+    fitted as a line through zero at the replay's start.
+    """
+    difference = np.asarray(model_y1) - np.asarray(transistor_y1)
+    cycles = np.arange(1, len(difference) + 1)
+    return -float(np.sum(difference * cycles) / np.sum(cycles * cycles)) / a1
