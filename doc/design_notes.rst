@@ -1527,7 +1527,82 @@ In model_swing the model replays the transistor run: it takes the sampled input 
 from the deck, drives the controller's comparator and quantiser inputs so that the controller
 repeats the recorded codes and bits, and starts from the deck's y1 and y2 at the INTEG before the
 first sample. Both swings are read at the end of INTEG. A 10 uV shift of every input moves the
-replayed y1 swing by less than 1 % (tests/test_model.py). The same shift moves the y2 swing by
-about 3 %, because with the bits held a constant error is integrated twice, so the y2 comparison is
-sensitive to any constant difference between the model and the transistors. A sign mismatch is a
-cycle whose bit disagrees with w - Vos,q by more than 5 mV, about the quantiser's offset spread.
+replayed y1 swing by less than 1 % (tests/test_model.py).
+
+**Replayed y2 drifts.** The first tt run gave y1 within 1.4 % of the transistors but y2 45 % off and
+25 cycles whose w had the wrong sign. With the bits held, the loop no longer corrects a constant
+error, which y1 integrates once and y2 twice. The replayed y1 fell behind the transistors' by a
+steady 40 uV a cycle, which is an input-referred difference of 79 uV, and y2 followed a parabola
+to 42 mV at cycle 100. The per-cycle steps agree: a fit of the transistors' records gives
+a1 = 0.4976 and a2 = 0.2515, and the model 0.4999 and 0.2493. y1 is still compared as replayed, for
+the locked row. y2 and the signs of w are compared on a second replay whose ota1 offset takes up the
+fitted y1 drift, which does not depend on y2, so a wrong second integrator stays visible. On the
+same records Cs2 halved, doubled or removed gives 51 to 97 % and 100 % y2 error and 8 to 14 flipped
+signs, and w = y1 gives 14. A sign mismatch is a cycle whose bit disagrees with w - Vos,q by more
+than 5 mV, about the quantiser's offset spread. The transistors' own w disagrees with its bits in no
+cycle by that rule.
+
+Results
+~~~~~~~
+
+The figures below come from the schematic, except the extracted ota1, with the characterisation of
+zoomadc/characterise.py in each run. model_dr's dr_db carries kT/C and ota1 noise that are .noise
+estimates. A single 2^20-cycle record estimates the noise of the 100 Hz band with a spread of about
+22 % (about 1 dB), so the three samples of a corner differ by up to 2.7 dB in part from the record
+alone.
+
+========================  =================  =================  =================
+model_dr                  tt                 slow               fast
+========================  =================  =================  =================
+dr_db, 3 samples          109.39 to 112.11   111.54 to 113.30   109.09 to 111.30
+y1 peak (mV), -60 dBFS    116.3 to 129.1     69.3 to 115.5      116.4 to 120.8
+========================  =================  =================  =================
+
+Each is ``signoff sim signoff/zoom_adc.toml model_dr --corner C``. The tt sample 1 splits its
+in-band noise of 2.44e-12 V^2 into kT/C 5.8e-13, ota1 white 1.09e-12 and ota1 flicker
+5.5e-13 V^2, read on each source's own sequence, and 6.0e-13 V^2 with every source off. One run,
+characterisation included, took 73 s of wall time with three sharing the machine.
+
+The planted fault tests/faults/ota2_cint_cmfb_size.patch gives 54.6 and 60.4 dB on two tt samples
+of a patched copy (``signoff sim signoff/zoom_adc.toml model_dr --corner tt --samples 2``), with
+y2 peaks of tens of volts. The model has no output limit, so such peaks only say that the loop has
+lost its stability.
+
+=====================================  ===========  ============================================
+model_swing, tt                        Figure       Note
+=====================================  ===========  ============================================
+swing_error_pct                        1.40 %       y1 138.9 mV transistors, 140.8 mV model
+y2_error_pct                           1.55 %       aligned replay, 41.2 mV and 40.6 mV
+sign_mismatches                        0            aligned replay, 5 mV dead band
+alignment_offset_uv                    79.2         input-referred
+unaligned_y2_error_pct                 45.3 %       for information
+free_y1_swing_mv                       134.1        own decisions on the recorded inputs, 3.5 %
+=====================================  ===========  ============================================
+
+The converter deck of that run (``signoff sim signoff/zoom_adc.toml model_swing --corner tt``) took
+41 minutes of wall time. The run stopped after the deck, before the characterisation was in this
+tree, and the figures above come from its records with the characterisation and the comparison of
+benches/model_swing.py run afterwards on the same folder. Only tt has been run.
+
+``make model-modes`` runs the bench model_modes of benches/extra.toml at tt, nominal, and writes
+runs/model_modes.txt. Each dr_db is a 2^20-cycle run at -60 dBFS, and each peak a 2^14-cycle run of
+the full-scale 10 kHz sine.
+
+=============================  =========  =========  =========
+Mode                           dr_db      y1 peak    y2 peak
+=============================  =========  =========  =========
+M = 1                          110.16     90.1 mV    30.8 mV
+M = 2                          110.55     119.3 mV   46.0 mV
+M = 3                          108.69     160.1 mV   78.6 mV
+=============================  =========  =========  =========
+
+A 0.85 V peak sine, beyond the 0.84 V range, leaves the range at cycle 44 and comes back at cycle
+53. OVR rises at cycle 56, after 16 clipped outward decisions, resets both integrators, and the loop
+runs without a clipped decision and within its in-range y1 peak from cycle 61 on, 8 cycles after the
+input came back. Against the sampling capacitor, with Cint1 scaled with it so that a1 stays 0.5,
+dr_db is 108.46, 109.28, 110.16 and 110.96 dB at 0.5, 1, 2 and 4 pF a side, because ota1's white
+and flicker noise, which do not scale with Cs, hold most of the band's noise at 2 pF. Against the
+loop order at M = 1, dr_db is 83.76 dB for the first-order loop (w = y1), 110.16 dB for the product's
+second order and 111.35 dB for a third order with w = y1 + 1.347 y2 + 0.756 y3 and a3 = 1/4 (ideal third
+integrator). The third order gains little, because the band's noise is thermal and flicker rather
+than quantisation.

@@ -149,6 +149,8 @@ def test_over_range_events_of_a_known_burst():
     assert events["cycles_to_ovr"] == 16
     assert events["input_back_cycle"] == 80
     assert events["recovery_cycles"] == 15
+    assert events["ovr_pulses_first_event"] == 1
+    assert events["ovr_to_recovery_cycles"] == 29
 
 
 def test_over_range_without_ovr_fails():

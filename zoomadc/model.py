@@ -240,8 +240,10 @@ def over_range_events(table, range_v, in_range_peak, m=1, quiet=16):
     if recovered is None:
         raise ModelError("the loop does not recover after the input returns within the range")
     return {"over_range_first_cycle": first_outside, "ovr_first_cycle": int(ovr[0]),
-            "cycles_to_ovr": int(ovr[0]) - first_outside, "ovr_pulses_first_event": int(np.sum(table["ovr"][:back])),
-            "input_back_cycle": back, "recovery_cycles": recovered - back}
+            "cycles_to_ovr": int(ovr[0]) - first_outside,
+            "ovr_pulses_first_event": int(np.sum(table["ovr"][first_outside:recovered])),
+            "input_back_cycle": back, "recovered_cycle": recovered, "recovery_cycles": recovered - back,
+            "ovr_to_recovery_cycles": recovered - int(ovr[0])}
 
 
 def main(argv=None):

@@ -67,7 +67,7 @@ The untrimmed comparator offset has a sigma of 2.29 mV over the 30 samples at tt
 
 ## Set-up
 
-On a machine with the kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog and `signoff`:
+On a machine with the kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog, Verilator 5 and `signoff`:
 
     make converter     # the whole converter at the typical corner
     make test          # the measurement and trim tests (what .ci/run calls)
@@ -75,7 +75,9 @@ On a machine with the kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog and `sig
 `make converter` builds the controller for d_cosim, draws ota1 (`make layout`, whose extraction
 every bench simulates) and runs the transistor-level converter deck. Longer records are make
 targets outside CI: `make time-converter` (runs/converter_time.txt), `make crossings`
-(runs/crossings.txt) and `make converter-trimmed` (runs/converter_trimmed.txt).
+(runs/crossings.txt), `make converter-trimmed` (runs/converter_trimmed.txt) and `make model-modes`
+(runs/model_modes.txt, the real-number model at M = 1, 2 and 3, over range, and against Cs and loop
+order).
 `.ci/run` installs the Python packages in `requirements.txt` into a virtual environment, builds the
 controller and the ota1 layout, runs `make test`, and runs `signoff run` on every configuration in `signoff/`.
 
