@@ -197,17 +197,16 @@ TONE_HALF_WIDTH = 5
 
 
 def inband_noise(values, tone_frequency, rate=SAMPLE_RATE, band=BAND):
-    """Noise power in the band with the tone's bins left out, scaled back to the whole band."""
-    from zoomadc.spectrum import band_power, spectrum
+    """Noise power in the band, the tone's bins left out and the rest scaled to the whole band."""
+    from zoomadc import spectrum
 
-    freqs, power = spectrum(values, rate, window="blackmanharris")
-    step = freqs[1] - freqs[0]
-    tone = (tone_frequency - (TONE_HALF_WIDTH + 0.5) * step, tone_frequency + (TONE_HALF_WIDTH + 0.5) * step)
-    inside = (freqs >= band[0]) & (freqs <= band[1])
-    kept = inside & ~((freqs >= tone[0]) & (freqs <= tone[1]))
-    if not np.any(kept):
-        raise ModelError("no noise bin left in the band")
-    return band_power(freqs, power, band[0], band[1], exclude=[tone]) * inside.sum() / kept.sum()
+    try:
+        freqs, power = spectrum.spectrum(values, rate, window="blackmanharris")
+        step = freqs[1] - freqs[0]
+        tone = (tone_frequency - (TONE_HALF_WIDTH + 0.5) * step, tone_frequency + (TONE_HALF_WIDTH + 0.5) * step)
+        return spectrum.band_power(freqs, power, band[0], band[1], exclude=[tone])
+    except spectrum.SpectrumError as error:
+        raise ModelError(f"spectrum: {error}") from None
 
 
 def dynamic_range_db(noise_power):
