@@ -1554,17 +1554,20 @@ alone.
 ========================  =================  =================  =================
 model_dr                  tt                 slow               fast
 ========================  =================  =================  =================
-dr_db, 3 samples          109.39 to 112.11   111.54 to 113.30   109.09 to 111.30
+dr_db, 3 samples          110.40 to 113.12   112.55 to 114.31   110.10 to 112.32
 y1 peak (mV), -60 dBFS    116.3 to 129.1     69.3 to 115.5      116.4 to 120.8
 ========================  =================  =================  =================
 
-Each is ``signoff sim signoff/zoom_adc.toml model_dr --corner C``. The tt sample 1 splits its
-in-band noise of 2.44e-12 V^2 into kT/C 5.8e-13, ota1 white 1.09e-12 and ota1 flicker
-5.5e-13 V^2, read on each source's own sequence, and 6.0e-13 V^2 with every source off. One run,
-characterisation included, took 73 s of wall time with three sharing the machine.
+All nine come from ``signoff sim signoff/zoom_adc.toml model_dr --corner tt,slow,fast -j 2``. The
+tt sample 1 (112.19 dB) splits its in-band noise of 1.93e-12 V^2 into kT/C 4.6e-13, ota1 white
+8.6e-13 and ota1 flicker 4.4e-13 V^2, read on each source's own sequence, and gives 4.8e-13 V^2
+with every source off. One run, characterisation included, took 66 to 75 s of wall time with two
+running beside the converter deck.
 
 The planted fault tests/faults/ota2_cint_cmfb_size.patch gives 54.6 and 60.4 dB on two tt samples
-of a patched copy (``signoff sim signoff/zoom_adc.toml model_dr --corner tt --samples 2``), with
+of a patched copy (``signoff sim signoff/zoom_adc.toml model_dr --corner tt --samples 2``, before
+the band's excluded tone bins were scaled once rather than twice, which lowered every dr_db by
+1.0 dB), with
 y2 peaks of tens of volts. The model has no output limit, so such peaks only say that the loop has
 lost its stability.
 
@@ -1591,18 +1594,18 @@ the full-scale 10 kHz sine.
 =============================  =========  =========  =========
 Mode                           dr_db      y1 peak    y2 peak
 =============================  =========  =========  =========
-M = 1                          110.16     90.1 mV    30.8 mV
-M = 2                          110.55     119.3 mV   46.0 mV
-M = 3                          108.69     160.1 mV   78.6 mV
+M = 1                          111.18     90.1 mV    30.8 mV
+M = 2                          111.56     119.3 mV   46.0 mV
+M = 3                          109.70     160.1 mV   78.6 mV
 =============================  =========  =========  =========
 
 A 0.85 V peak sine, beyond the 0.84 V range, leaves the range at cycle 44 and comes back at cycle
 53. OVR rises at cycle 56, after 16 clipped outward decisions, resets both integrators, and the loop
 runs without a clipped decision and within its in-range y1 peak from cycle 61 on, 8 cycles after the
 input came back. Against the sampling capacitor, with Cint1 scaled with it so that a1 stays 0.5,
-dr_db is 108.46, 109.28, 110.16 and 110.96 dB at 0.5, 1, 2 and 4 pF a side, because ota1's white
+dr_db is 109.47, 110.29, 111.18 and 111.97 dB at 0.5, 1, 2 and 4 pF a side, because ota1's white
 and flicker noise, which do not scale with Cs, hold most of the band's noise at 2 pF. Against the
-loop order at M = 1, dr_db is 83.76 dB for the first-order loop (w = y1), 110.16 dB for the product's
-second order and 111.35 dB for a third order with w = y1 + 1.347 y2 + 0.756 y3 and a3 = 1/4 (ideal third
+loop order at M = 1, dr_db is 84.77 dB for the first-order loop (w = y1), 111.18 dB for the product's
+second order and 112.36 dB for a third order with w = y1 + 1.347 y2 + 0.756 y3 and a3 = 1/4 (ideal third
 integrator). The third order gains little, because the band's noise is thermal and flicker rather
 than quantisation.
