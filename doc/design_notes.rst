@@ -1529,6 +1529,10 @@ repeats the recorded codes and bits, and starts from the deck's y1 and y2 at the
 first sample. Both swings are read at the end of INTEG. A 10 uV shift of every input moves the
 replayed y1 swing by less than 1 % (tests/test_model.py).
 
+**Tone bins scaled twice.** The first runs of model_dr read about 1 dB low, because the excluded
+tone bins were scaled back to the whole band both in model.py and in band_power. model.py now
+leaves that to band_power.
+
 **Replayed y2 drifts.** The first tt run gave y1 within 1.4 % of the transistors but y2 45 % off and
 25 cycles whose w had the wrong sign. With the bits held, the loop no longer corrects a constant
 error, which y1 integrates once and y2 twice. The replayed y1 fell behind the transistors' by a
@@ -1564,10 +1568,8 @@ tt sample 1 (112.19 dB) splits its in-band noise of 1.93e-12 V^2 into kT/C 4.6e-
 with every source off. One run, characterisation included, took 66 to 75 s of wall time with two
 running beside the converter deck.
 
-The planted fault tests/faults/ota2_cint_cmfb_size.patch gives 54.6 and 60.4 dB on two tt samples
-of a patched copy (``signoff sim signoff/zoom_adc.toml model_dr --corner tt --samples 2``, before
-the band's excluded tone bins were scaled once rather than twice, which lowered every dr_db by
-1.0 dB), with
+The planted fault tests/faults/ota2_cint_cmfb_size.patch gives 55.6 and 61.4 dB on two tt samples
+of a patched copy (``signoff sim signoff/zoom_adc.toml model_dr --corner tt --samples 2``), with
 y2 peaks of tens of volts. The model has no output limit, so such peaks only say that the loop has
 lost its stability.
 
