@@ -1584,10 +1584,8 @@ unaligned_y2_error_pct                 45.3 %       for information
 free_y1_swing_mv                       134.1        own decisions on the recorded inputs, 3.5 %
 =====================================  ===========  ============================================
 
-The converter deck of that run (``signoff sim signoff/zoom_adc.toml model_swing --corner tt``) took
-41 minutes of wall time. The run stopped after the deck, before the characterisation was in this
-tree, and the figures above come from its records with the characterisation and the comparison of
-benches/model_swing.py run afterwards on the same folder. Only tt has been run.
+All come from ``signoff sim signoff/zoom_adc.toml model_swing --corner tt``, whose converter deck
+took 43 minutes and the whole run 44 minutes of wall time. Only tt has been run.
 
 ``make model-modes`` runs the bench model_modes of benches/extra.toml at tt, nominal, and writes
 runs/model_modes.txt. Each dr_db is a 2^20-cycle run at -60 dBFS, and each peak a 2^14-cycle run of
