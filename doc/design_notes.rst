@@ -1689,3 +1689,162 @@ neighbours schematic, phase margins 87.4, 87.0 and 83.0 degrees), whose deck wri
 curve to ota1_loop_integ.txt. The same script draws the first integrator's peak swing per corner
 from the converter runs of a ``signoff run``. No converter run was made for it, so that figure is not
 drawn yet. The script needs matplotlib, listed in doc/requirements.txt and not installed by CI.
+
+Model
+-----
+
+rtl/zoom_adc_model.sv is a real-number model of the converter around the unchanged controller RTL.
+Its testbench top generates CLK16 and CLK2 and answers the controller's strobes. At the fall of
+TRACK the input u is sampled with its noise. At each rise of the comparator clock the SAR decides on
+the controller's trial word through both CDAC arrays and the trimmed comparator offset, and at the
+rise of the quantiser clock the quantiser decides on w. At the end of INTEG both integrators take
+the charge of that cycle, with the thermometer word that the controller holds through INTEG. In
+difference form, with the bit from w[n] = y1[n] + 2 y2[n] - Vos,q:
+
+.. math::
+
+   Q[n] = \sum_i C_{p,i} (V_{CM} + u_e/2 - V_{p,i}) - \sum_i C_{n,i} (V_{CM} - u_e/2 - V_{n,i}),
+   \quad u_e = u[n] + V_{os,1}
+
+   y_1^\infty = \frac{C_{int1} (1 + 1/A_1)\, y_1[n] + Q[n]}{C_{int1} + (C_{s1} + C_{int1})/A_1},
+   \quad y_1[n+1] = y_1[n] + (1 - e^{-t_{int}/\tau_1}) (y_1^\infty - y_1[n])
+
+   y_2^\infty = \frac{C_{int2} (1 + 1/A_2)\, y_2[n] + C_{s2} (y_1[n] + V_{os,2})}{C_{int2} + (C_{s2} + C_{int2})/A_2},
+   \quad y_2[n+1] = y_2[n] + (1 - e^{-t_{int}/\tau_2}) (y_2^\infty - y_2[n])
+
+Unit i of the positive array sits on VREFP when thermometer bit i is set, and unit i of the negative
+array on VREFN when bit 31 - i is set, as in the modulator netlist. With equal units Q reduces to
+Cs1 (u - v) with v = (level - 16) x 52.5 mV, so a1 = Cs1/Cint1 and a2 = Cs2/Cint2. The settled INTEG
+time t_int is 120 ns. An OVR reset clears both integrators at the end of that cycle's INTEG. The
+output word is the level, and the spectrum is taken of (level - 16) x 52.5 mV.
+
+Noise is added to u once a cycle from one seeded xorshift generator, drawn in a fixed order so that a
+run with one source switched off keeps the others' sequences. Every noise figure is a .noise
+estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+==========================  ==================================================================
+Source                      Per-cycle value in the model
+==========================  ==================================================================
+kT/C sampling               Gaussian, variance sampling_noise_v2
+ota1 white                  Gaussian, variance e_w^2 (pi/2) f_cl, folded from the closed-loop
+                            bandwidth f_cl (ota1_unity_hz)
+ota1 flicker                sum of nine first-order sources with corners two a decade from
+                            100 Hz to 1 MHz, each of variance K ln(sqrt(10)), for a one-sided
+                            density K/f with K = e_f^2 x 10 kHz
+==========================  ==================================================================
+
+The flicker noise reaches the input with a gain near 1, because the top plates are reset to VCMX
+every cycle and the OTA's low-frequency noise is not sampled away.
+
+Every parameter comes from characterise() at the run's corner and mismatch sample, through the
+netlist and header that signoff gives the command bench.
+
+=============================  ===================================================
+Model parameter                characterise() key
+=============================  ===================================================
+Cp,i, Cn,i                     cs1_p_f, cs1_n_f (32 units each)
+Cint1, Cs2, Cint2              cint1_f, cs2_f, cint2_f
+A1, A2                         ota1_gain, ota2_gain
+Vos,1, Vos,2                   ota1_offset_v, ota2_offset_v
+tau1, tau2                     ota1_tau_s, ota2_tau_s
+SAR units and dummy            sar_weights_p, sar_weights_n
+comparator offset              comparator_offset_v (trimmed, at the corner)
+Vos,q                          quantizer_offset_v (referred to w)
+noise                          sampling_noise_v2, ota1_white_v_rthz,
+                               ota1_flicker_v_rthz_10k, ota1_unity_hz
+=============================  ===================================================
+
+The model is built with Verilator (``--binary``, one build job). Icarus runs the same source, but
+2^20 cycles take about 400 s there against 7 s in Verilator. ``python3 -m zoomadc.model`` runs 2^20
+cycles at M = 1 from a JSON file of characterise() keys or from ideal values. With ideal values it
+gives dr_db = 120.47 with a y1 peak of 78.8 mV and a y2 peak of 32.8 mV at -60 dBFS, and the test
+tests/test_model.py holds it within 2 dB of the same loop written apart in Python. With the
+hand-written set tests/cases/model_parameters_typical.json, which is no characterisation, it gives
+110.70 dB.
+
+In model_swing the model replays the transistor run: it takes the sampled input of every cycle
+from the deck, drives the controller's comparator and quantiser inputs so that the controller
+repeats the recorded codes and bits, and starts from the deck's y1 and y2 at the INTEG before the
+first sample. Both swings are read at the end of INTEG. A 10 uV shift of every input moves the
+replayed y1 swing by less than 1 % (tests/test_model.py).
+
+**Tone bins scaled twice.** The first runs of model_dr read about 1 dB low, because the excluded
+tone bins were scaled back to the whole band both in model.py and in band_power. model.py now
+leaves that to band_power.
+
+**Replayed y2 drifts.** The first tt run gave y1 within 1.4 % of the transistors but y2 45 % off and
+25 cycles whose w had the wrong sign. With the bits held, the loop no longer corrects a constant
+error, which y1 integrates once and y2 twice. The replayed y1 fell behind the transistors' by a
+steady 40 uV a cycle, which is an input-referred difference of 79 uV, and y2 followed a parabola
+to 42 mV at cycle 100. The per-cycle steps agree: a fit of the transistors' records gives
+a1 = 0.4976 and a2 = 0.2515, and the model 0.4999 and 0.2493. y1 is still compared as replayed, for
+the locked row. y2 and the signs of w are compared on a second replay whose ota1 offset takes up the
+fitted y1 drift, which does not depend on y2, so a wrong second integrator stays visible. On the
+same records Cs2 halved, doubled or removed gives 51 to 97 % and 100 % y2 error and 8 to 14 flipped
+signs, and w = y1 gives 14. A sign mismatch is a cycle whose bit disagrees with w - Vos,q by more
+than 5 mV, about the quantiser's offset spread. The transistors' own w disagrees with its bits in no
+cycle by that rule.
+
+Results
+~~~~~~~
+
+The figures below come from the schematic, except the extracted ota1, with the characterisation of
+zoomadc/characterise.py in each run. model_dr's dr_db carries kT/C and ota1 noise that are .noise
+estimates. A single 2^20-cycle record estimates the noise of the 100 Hz band with a spread of about
+22 % (about 1 dB), so the three samples of a corner differ by up to 2.7 dB in part from the record
+alone.
+
+========================  =================  =================  =================
+model_dr                  tt                 slow               fast
+========================  =================  =================  =================
+dr_db, 3 samples          110.40 to 113.12   112.55 to 114.31   110.10 to 112.32
+y1 peak (mV), -60 dBFS    116.3 to 129.1     69.3 to 115.5      116.4 to 120.8
+========================  =================  =================  =================
+
+All nine come from ``signoff sim signoff/zoom_adc.toml model_dr --corner tt,slow,fast -j 2``. The
+tt sample 1 (112.19 dB) splits its in-band noise of 1.93e-12 V^2 into kT/C 4.6e-13, ota1 white
+8.6e-13 and ota1 flicker 4.4e-13 V^2, read on each source's own sequence, and gives 4.8e-13 V^2
+with every source off. One run, characterisation included, took 66 to 75 s of wall time with two
+running beside the converter deck.
+
+The planted fault tests/faults/ota2_cint_cmfb_size.patch gives 55.6 and 61.4 dB on two tt samples
+of a patched copy (``signoff sim signoff/zoom_adc.toml model_dr --corner tt --samples 2``), with
+y2 peaks of tens of volts. The model has no output limit, so such peaks only say that the loop has
+lost its stability.
+
+=====================================  ===========  ============================================
+model_swing, tt                        Figure       Note
+=====================================  ===========  ============================================
+swing_error_pct                        1.40 %       y1 138.9 mV transistors, 140.8 mV model
+y2_error_pct                           1.55 %       aligned replay, 41.2 mV and 40.6 mV
+sign_mismatches                        0            aligned replay, 5 mV dead band
+alignment_offset_uv                    79.2         input-referred
+unaligned_y2_error_pct                 45.3 %       for information
+free_y1_swing_mv                       134.1        own decisions on the recorded inputs, 3.5 %
+=====================================  ===========  ============================================
+
+All come from ``signoff sim signoff/zoom_adc.toml model_swing --corner tt``, whose converter deck
+took 43 minutes and the whole run 44 minutes of wall time. Only tt has been run.
+
+``make model-modes`` runs the bench model_modes of benches/extra.toml at tt, nominal, and writes
+runs/model_modes.txt. Each dr_db is a 2^20-cycle run at -60 dBFS, and each peak a 2^14-cycle run of
+the full-scale 10 kHz sine.
+
+=============================  =========  =========  =========
+Mode                           dr_db      y1 peak    y2 peak
+=============================  =========  =========  =========
+M = 1                          111.18     90.1 mV    30.8 mV
+M = 2                          111.56     119.3 mV   46.0 mV
+M = 3                          109.70     160.1 mV   78.6 mV
+=============================  =========  =========  =========
+
+A 0.85 V peak sine, beyond the 0.84 V range, leaves the range at cycle 44 and comes back at cycle
+53. OVR rises at cycle 56, after 16 clipped outward decisions, resets both integrators, and the loop
+runs without a clipped decision and within its in-range y1 peak from cycle 61 on, 8 cycles after the
+input came back. Against the sampling capacitor, with Cint1 scaled with it so that a1 stays 0.5,
+dr_db is 109.47, 110.29, 111.18 and 111.97 dB at 0.5, 1, 2 and 4 pF a side, because ota1's white
+and flicker noise, which do not scale with Cs, hold most of the band's noise at 2 pF. Against the
+loop order at M = 1, dr_db is 84.77 dB for the first-order loop (w = y1), 111.18 dB for the product's
+second order and 112.36 dB for a third order with w = y1 + 1.347 y2 + 0.756 y3 and a3 = 1/4 (ideal third
+integrator). The third order gains little, because the band's noise is thermal and flicker rather
+than quantisation.
