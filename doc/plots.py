@@ -5,6 +5,9 @@
     python3 doc/plots.py swing [FOLDER]      first integrator peak swing per corner from the run.log of
                                              every converter and converter_negative run under FOLDER
                                              (default build/signoff/zoom_adc), written to doc/int1_swing.png
+    python3 doc/plots.py model RUN_FOLDER    the model's output spectra and signal-to-noise against level
+                                             from a model_curves run folder, written to doc/model_spectrum.png
+                                             and doc/model_levels.png
 
 Needs matplotlib (doc/requirements.txt).
 """
@@ -25,25 +28,7 @@ class PlotError(Exception):
 
 def read_loop(folder):
     """Frequency, loop gain in dB and phase in degrees from an ota1_loop run folder."""
-    path = Path(folder) / "ota1_loop_integ.txt"
-    if not path.is_file():
-        raise PlotError(f"no {path}")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != ["frequency", "loop_db", "loop_deg"]:
-        raise PlotError(f"{path} does not start with the columns frequency, loop_db, loop_deg")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise PlotError(f"{path}:{number} is not numeric") from None
-        if len(row) != 3 or not all(math.isfinite(value) for value in row):
-            raise PlotError(f"{path}:{number} is not three finite numbers")
-        rows.append(row)
-    if len(rows) < 10:
-        raise PlotError(f"{path} holds {len(rows)} points")
-    return [list(column) for column in zip(*rows)]
+    return read_columns(Path(folder) / "ota1_loop_integ.txt", ("frequency", "loop_db", "loop_deg"), 10)
 
 
 def read_peak(run_log):
@@ -69,6 +54,28 @@ def read_swings(folder):
     if not swings:
         raise PlotError(f"no converter run.log under {folder}/spec")
     return swings
+
+
+def read_columns(path, names, least_rows):
+    """Columns of a whitespace table whose first line names them."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"no {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != list(names):
+        raise PlotError(f"{path} does not start with the columns {', '.join(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise PlotError(f"{path}:{number} is not numeric") from None
+        if len(row) != len(names) or not all(math.isfinite(value) for value in row):
+            raise PlotError(f"{path}:{number} is not {len(names)} finite numbers")
+        rows.append(row)
+    if len(rows) < least_rows:
+        raise PlotError(f"{path} holds {len(rows)} rows")
+    return [list(column) for column in zip(*rows)]
 
 
 def corner_key(corner):
@@ -119,8 +126,40 @@ def plot_swing(folder, png):
     figure.savefig(png)
 
 
+def plot_model(folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for level in (60, 1):
+        frequency, density = read_columns(Path(folder) / f"model_spectrum_{level}dbfs.txt",
+                                          ("frequency", "density_dbfs_hz"), 50)
+        axis.semilogx(frequency, density, linewidth=0.8, label=f"-{level} dBFS")
+    axis.axvspan(9950, 10050, color="grey", alpha=0.3, label="band")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("density (dBFS/Hz)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    spectrum_png = ROOT / "doc" / "model_spectrum.png"
+    figure.savefig(spectrum_png)
+
+    level, snr = read_columns(Path(folder) / "model_levels.txt", ("level_dbfs", "snr_db"), 5)
+    figure, axis = plt.subplots(figsize=(5, 3.5), dpi=100)
+    axis.plot(level, snr, marker="o", markersize=3)
+    axis.axhline(0, color="grey", linewidth=0.8)
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("signal-to-noise in band (dB)")
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    levels_png = ROOT / "doc" / "model_levels.png"
+    figure.savefig(levels_png)
+    return levels_png
+
+
 def main(arguments):
-    if not arguments or arguments[0] not in ("loop", "swing"):
+    if not arguments or arguments[0] not in ("loop", "swing", "model"):
         print(__doc__, file=sys.stderr)
         return 2
     try:
@@ -129,6 +168,10 @@ def main(arguments):
                 raise PlotError("loop needs at least one ota1_loop run folder")
             png = ROOT / "doc" / "ota1_loop_gain.png"
             plot_loop(arguments[1:], png)
+        elif arguments[0] == "model":
+            if len(arguments) != 2:
+                raise PlotError("model needs one model_curves run folder")
+            png = plot_model(arguments[1])
         else:
             png = ROOT / "doc" / "int1_swing.png"
             plot_swing(arguments[1] if len(arguments) > 1 else ROOT / "build" / "signoff" / "zoom_adc", png)

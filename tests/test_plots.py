@@ -45,3 +45,18 @@ def test_loop_table_is_read_and_garbled_fails(tmp_path):
     (tmp_path / "ota1_loop_integ.txt").write_text(" frequency  loop_db  loop_deg\n" + rows.replace("-90.0", "nan", 1))
     with pytest.raises(plots.PlotError):
         plots.read_loop(tmp_path)
+
+
+def test_level_table_is_read_and_short_or_garbled_fails(tmp_path):
+    path = tmp_path / "model_levels.txt"
+    path.write_text("level_dbfs snr_db\n" + "".join(f"{level} {level + 110}\n" for level in range(-100, 0, 10)))
+    level, snr = plots.read_columns(path, ("level_dbfs", "snr_db"), 5)
+    assert level[0] == -100 and snr[-1] == 100
+    path.write_text("level_dbfs snr_db\n-60 50\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_columns(path, ("level_dbfs", "snr_db"), 5)
+    path.write_text("level_dbfs snr_db\n" + "-60 fifty\n" * 6)
+    with pytest.raises(plots.PlotError):
+        plots.read_columns(path, ("level_dbfs", "snr_db"), 5)
+    with pytest.raises(plots.PlotError):
+        plots.read_columns(tmp_path / "missing.txt", ("level_dbfs", "snr_db"), 5)
