@@ -24,7 +24,8 @@ measured on its runs and partly read from its netlists.
      - blocks model agreement
      - The model replays the transistor run's sampled inputs, codes and bits, and both swings are
        read at the end of INTEG. The free-running figure is printed beside it.
-     - Comes with the model (model_swing); listed in signoff/pending.
+     - model_swing at every corner (swing_error_pct, y1 read at the end of INTEG). tests/test_model.py
+       shifts the input by 10 uV and holds the replayed y1 swing within 1 %.
    * - R2
      - AC and noise decks leave nodes that only capacitors and gates touch at whatever level gate
        leakage gives, so gain and margins are taken at a bias the clocked circuit never has.
@@ -88,14 +89,16 @@ measured on its runs and partly read from its netlists.
      - Run time-outs of minutes = 45 on converter and 60 on model_swing. The converter decks now
        have 100, because the Gear deck at reltol = 5e-4 took about an hour a corner with six runs sharing the
        machine.
-     - signoff/zoom_adc.toml (converter now; model_swing with the model).
+     - signoff/zoom_adc.toml. model_swing has the converter's 100 minutes, because its own deck is
+       the same.
    * - R10
      - The noise rule counted OTA flicker noise with a gain of 3.3 and white noise folded 10.9
        times.
      - degrades the stretch margin
      - Allowance stated at 85 C with Cs 10 % low: white at most 50 nV/rtHz folded, flicker at most
        100 nV/rtHz at 10 kHz with gain 1.
-     - Comes with the model (model_dr prints its densities); listed.
+     - model_dr prints the .noise densities that it used (ota1_white_nv_rthz,
+       ota1_flicker_nv_rthz_10k) and the in-band noise of each source, at every corner and sample.
    * - R11
      - No configuration of kind analog was planned, so the drawn OTA1 would escape DRC, LVS and
        extraction.
@@ -108,9 +111,13 @@ measured on its runs and partly read from its netlists.
        because the swing comparison replays the transistors' bits and the DR run uses the model's own
        loop. Real DR would be near 92 dB.
      - hides a wrong second integrator
-     - The replay will also compare y2 with the transistors' y2, and the model's sign of w with
-       each recorded bit outside a small dead band, as project rows at every corner.
-     - Comes with the model; the rule is written into its pending row.
+     - The replay also compares y2 with the transistors' y2, and the model's sign of w with each
+       recorded bit outside a 5 mV dead band. Both are read on a second replay whose ota1 offset
+       takes up the fitted y1 drift, because with the bits held a constant input error is integrated
+       twice into y2.
+     - Project rows model_y2_agreement and model_sign_agreement at every corner. On the tt records,
+       Cs2 halved, doubled or removed gives 51 to 100 % y2 error and 8 to 14 flipped signs, and
+       w = y1 gives 14 (design notes, Model).
    * - C2
      - The first OTA's phase margin is judged on the schematic only, so layout capacitance that costs
        a few degrees goes unseen.
@@ -123,7 +130,7 @@ measured on its runs and partly read from its netlists.
        fault on the low units would pass every row.
      - hides half of the feedback DAC
      - A project row runs the same deck with the input inverted.
-     - converter_negative (see signoff/pending for its state).
+     - converter_negative, with its project rows at every corner.
    * - C4
      - A trim code searched again at every corner hides the drift of a code that production sets
        once.
