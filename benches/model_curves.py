@@ -9,8 +9,8 @@ from zoomadc import model, spectrum  # noqa: E402
 
 CYCLES = 2 ** 20
 FULL_SCALE = 0.8
-LEVELS_DBFS = (-120, -110, -100, -90, -80, -70, -60, -50, -40, -30, -20, -10, -6, -3, -1)
-SPECTRUM_LEVELS_DBFS = (-60, -1)
+LEVELS_DBFS = (-120, -110, -100, -90, -80, -70, -60, -50, -40, -30, -20, -10, -6, -3, -1, 0)
+SPECTRUM_LEVELS_DBFS = (-60, 0)
 PLOT_BINS = 300
 
 

@@ -132,10 +132,10 @@ def plot_model(folder):
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
-    for level in (60, 1):
+    for level in (60, 0):
         frequency, density = read_columns(Path(folder) / f"model_spectrum_{level}dbfs.txt",
                                           ("frequency", "density_dbfs_hz"), 50)
-        axis.semilogx(frequency, density, linewidth=0.8, label=f"-{level} dBFS")
+        axis.semilogx(frequency, density, linewidth=0.8, label=f"{-level} dBFS")
     axis.axvspan(9950, 10050, color="grey", alpha=0.3, label="band")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("density (dBFS/Hz)")
