@@ -1848,3 +1848,21 @@ loop order at M = 1, dr_db is 84.77 dB for the first-order loop (w = y1), 111.18
 second order and 112.36 dB for a third order with w = y1 + 1.347 y2 + 0.756 y3 and a3 = 1/4 (ideal third
 integrator). The third order gains little, because the band's noise is thermal and flicker rather
 than quantisation.
+
+**Replayed y2 drifts at slow and fast.** In the model_swing runs of ``.ci/run`` on commit 049617e
+the locked swing_error_pct held at every corner (1.40, 0.28 and 6.27 %), but the aligned replay's y2
+missed at fast (52.8 %) and its w disagreed with the recorded bit in 9 cycles at slow and 30 at
+fast. A reading of the saved records (y1 and y2 at the end of INTEG, cycle by cycle) gives the
+cause. After the alignment y1 stays within 1.6 mV of the transistors' at fast and 0.8 mV at slow,
+but the difference in y2 grows steadily, by about -0.35 mV a cycle at fast (to -19 mV at cycle 55)
+and +0.1 mV a cycle at slow (to +6 mV), far more than a2 times the y1 difference. The second
+integrator of the transistor circuit therefore takes a charge of its own every cycle, the
+input-referred equivalent of roughly 1.4 mV at fast and 0.4 mV at slow, which the model does not
+have: characterise() reads ota2's offset as the OTA's own input difference (a few nV nominal), not
+as the per-cycle step of the clocked integrator. At slow the y2 swing still agrees (0.03 %), since
+a drift shifts y2 without widening it, but w sits 5 to 11 mV above the transistors' in the nine
+flipped cycles. The transistors' own w of the previous INTEG agrees with every recorded bit at all
+three corners, so the records and the sign rule are sound. The mend, not yet made, is to read each
+integrator's per-cycle step with no signal from the clocked characterisation deck and give it to
+the model as that integrator's offset, in place of fitting the y1 drift. Both rows stay pending
+with these figures.
