@@ -1852,17 +1852,19 @@ than quantisation.
 **Replayed y2 drifts at slow and fast.** In the model_swing runs of ``.ci/run`` on commit 049617e
 the locked swing_error_pct held at every corner (1.40, 0.28 and 6.27 %), but the aligned replay's y2
 missed at fast (52.8 %) and its w disagreed with the recorded bit in 9 cycles at slow and 30 at
-fast. A reading of the saved records (y1 and y2 at the end of INTEG, cycle by cycle) gives the
-cause. After the alignment y1 stays within 1.6 mV of the transistors' at fast and 0.8 mV at slow,
-but the difference in y2 grows steadily, by about -0.35 mV a cycle at fast (to -19 mV at cycle 55)
-and +0.1 mV a cycle at slow (to +6 mV), far more than a2 times the y1 difference. The second
-integrator of the transistor circuit therefore takes a charge of its own every cycle, the
-input-referred equivalent of roughly 1.4 mV at fast and 0.4 mV at slow, which the model does not
-have: characterise() reads ota2's offset as the OTA's own input difference (a few nV nominal), not
-as the per-cycle step of the clocked integrator. At slow the y2 swing still agrees (0.03 %), since
-a drift shifts y2 without widening it, but w sits 5 to 11 mV above the transistors' in the nine
-flipped cycles. The transistors' own w of the previous INTEG agrees with every recorded bit at all
-three corners, so the records and the sign rule are sound. The mend, not yet made, is to read each
-integrator's per-cycle step with no signal from the clocked characterisation deck and give it to
-the model as that integrator's offset, in place of fitting the y1 drift. Both rows stay pending
-with these figures.
+fast. The saved records (y1 and y2 at the end of INTEG, cycle by cycle) were read again. The
+difference in y2 grows steadily, by -0.40 mV a cycle at fast over cycles 1 to 55 (to -19 mV) and by
++0.12 mV a cycle at slow (to +6 mV). Most of it is a2 times a y1 difference that the alignment
+leaves nearly constant: the replayed y1 sits 1.03 mV below the transistors' on average over those
+cycles at fast and 0.43 mV above at slow, a difference that appears within the first one to four
+cycles, while the alignment fits only a line through zero. That accounts for -0.26 and +0.11 mV a
+cycle. At fast the transistors' y1 also moves by 0.38 mV on average between the end of INTEG and the
+start of the next, where Cs2 takes it, and the model takes y1 at the end of INTEG. The second
+integrator's own step was ruled out: the clocked characterisation deck, with its y2 read one cycle
+apart and run once at fast on the same netlist (outside the project, not committed), gives it as
+-8.8 uV referred to its input. At slow the y2 swing still agrees (0.03 %), since a drift shifts y2
+without widening it, but w sits 5 to 11 mV above the transistors' in the nine flipped cycles. The
+transistors' own w of the previous INTEG agrees with every recorded bit at all three corners, so the
+records and the sign rule are sound. The mend, not yet made, is an alignment that also takes the
+first cycles' constant y1 difference, and y1 sampled for Cs2 where the circuit samples it. The
+source of the first cycles' difference is not yet traced. Both rows stay pending with these figures.
