@@ -1856,7 +1856,7 @@ fast. The saved records (y1 and y2 at the end of INTEG, cycle by cycle) were rea
 difference in y2 grows steadily, by -0.40 mV a cycle at fast over cycles 1 to 55 (to -19 mV) and by
 +0.12 mV a cycle at slow (to +6 mV). Most of it is a2 times a y1 difference that the alignment
 leaves nearly constant: the replayed y1 sits 1.03 mV below the transistors' on average over those
-cycles at fast and 0.43 mV above at slow, a difference that appears within the first one to four
+cycles at fast and 0.43 mV above at slow, a difference that appears within the first five
 cycles, while the alignment fits only a line through zero. That accounts for -0.26 and +0.11 mV a
 cycle. At fast the transistors' y1 also moves by 0.38 mV on average between the end of INTEG and the
 start of the next, where Cs2 takes it, and the model takes y1 at the end of INTEG. The second
