@@ -1868,3 +1868,26 @@ transistors' own w of the previous INTEG agrees with every recorded bit at all t
 records and the sign rule are sound. The mend, not yet made, is an alignment that also takes the
 first cycles' constant y1 difference, and y1 sampled for Cs2 where the circuit samples it. The
 source of the first cycles' difference is not yet traced. Both rows stay pending with these figures.
+
+Two mends were then tried on the same records, outside the bench, by running the model binary of
+each model_swing run folder again with its replay file and edited parameters (scripts kept outside
+the project). Neither is in benches/model_swing.py yet, so the rows stay pending.
+
+================================================  ==============  ==============  ==============
+Replay of the run-I records                       tt              slow            fast
+================================================  ==============  ==============  ==============
+as in the bench: y2 error, sign mismatches        1.55 %, 0       0.03 %, 9       52.8 %, 30
+fit of a constant and a slope to the y1           1.18 %, 0       0.03 %, 0       24.3 %, 11
+difference (start y1 and ota1 offset)
+the same, with the mean y1 change from the end    1.10 %, 0       0.31 %, 1       7.07 %, 0
+of INTEG to the next INTEG added to ota2's
+offset (-0.18, +0.13 and +0.38 mV)
+================================================  ==============  ==============  ==============
+
+The constant fitted to the y1 difference is 0.24, 0.65 and -1.37 mV, and the slope corresponds to
+86, 37 and -194 uV at the input. Both mends take figures from the transistor run that is replayed,
+as the first alignment does, and neither can absorb a mis-weighted second integrator, whose error
+follows the pattern of y1 rather than a constant. The y1 change between the end of INTEG and the
+Cs2 sample is the circuit's own (OTA1's output moves in HOLD while the summing switches and the
+quantiser's stored offset load it) and belongs in the model as a characterised figure rather than as
+a fit.
