@@ -1850,31 +1850,32 @@ integrator). The third order gains little, because the band's noise is thermal a
 than quantisation.
 
 **Replayed y2 drifts at slow and fast.** In the model_swing runs of ``.ci/run`` on commit 049617e
-the locked swing_error_pct held at every corner (1.40, 0.28 and 6.27 %), but the aligned replay's y2
+(run I, which was stopped after those runs had ended, so that the two rows could be listed) the
+locked swing_error_pct held at every corner (1.40, 0.28 and 6.27 %), but the aligned replay's y2
 missed at fast (52.8 %) and its w disagreed with the recorded bit in 9 cycles at slow and 30 at
 fast. The saved records (y1 and y2 at the end of INTEG, cycle by cycle) were read again. The
 difference in y2 grows steadily, by -0.40 mV a cycle at fast over cycles 1 to 55 (to -19 mV) and by
 +0.12 mV a cycle at slow (to +6 mV). Most of it is a2 times a y1 difference that the alignment
 leaves nearly constant: the replayed y1 sits 1.03 mV below the transistors' on average over those
-cycles at fast and 0.43 mV above at slow, a difference that appears within the first five
-cycles, while the alignment fits only a line through zero. That accounts for -0.26 and +0.11 mV a
-cycle. At fast the transistors' y1 also moves by 0.38 mV on average between the end of INTEG and the
-start of the next, where Cs2 takes it, and the model takes y1 at the end of INTEG. The second
-integrator's own step was ruled out: the clocked characterisation deck, with its y2 read one cycle
-apart and run once at fast on the same netlist (outside the project, not committed), gives it as
--8.8 uV referred to its input. At slow the y2 swing still agrees (0.03 %), since a drift shifts y2
-without widening it, but w sits 5 to 11 mV above the transistors' in the nine flipped cycles. The
-transistors' own w of the previous INTEG agrees with every recorded bit at all three corners, so the
-records and the sign rule are sound. The mend, not yet made, is an alignment that also takes the
-first cycles' constant y1 difference, and y1 sampled for Cs2 where the circuit samples it. The
-source of the first cycles' difference is not yet traced. Both rows stay pending with these figures.
+cycles at fast and 0.43 mV above at slow, a difference that appears within the first five cycles,
+while the alignment fits only a line through zero. That accounts for -0.26 and +0.11 mV a cycle. At
+fast the transistors' y1 also moves by 0.38 mV on average between the end of INTEG and the start of
+the next, where Cs2 takes it, and the model takes y1 at the end of INTEG. The second integrator's
+own step was ruled out: the clocked characterisation deck, with its y2 read one cycle apart and run
+once at fast on the same netlist (outside the project, not committed), gives it as -8.8 uV referred
+to its input. At slow the y2 swing still agrees (0.03 %), since a drift shifts y2 without widening
+it, but w sits 5 to 11 mV above the transistors' in the nine flipped cycles. The transistors' own w
+of the previous INTEG agrees with every recorded bit at all three corners, so the records and the
+sign rule are sound. The mend, not yet made, is an alignment that also takes the first cycles'
+constant y1 difference, and y1 sampled for Cs2 where the circuit samples it. The source of the first
+cycles' difference is not yet traced. Both rows stay pending with these figures.
 
 Two mends were then tried on the same records, outside the bench, by running the model binary of
 each model_swing run folder again with its replay file and edited parameters (scripts kept outside
 the project). Neither is in benches/model_swing.py yet, so the rows stay pending.
 
 ================================================  ==============  ==============  ==============
-Replay of the run-I records                       tt              slow            fast
+Replay of the run I records                       tt              slow            fast
 ================================================  ==============  ==============  ==============
 as in the bench: y2 error, sign mismatches        1.55 %, 0       0.03 %, 9       52.8 %, 30
 fit of a constant and a slope to the y1           1.18 %, 0       0.03 %, 0       24.3 %, 11
