@@ -82,7 +82,8 @@ measured on its runs and partly read from its netlists.
      - Deck time recorded by a make target at the slow corner; start-up without the SAR and arrays'
        logic; one ngspice session a trim sample; faults only on short benches.
      - make time-converter, whose record is runs/converter_time.txt. The Gear deck misses the
-       aim: 42 minutes at slow with the machine shared (D1).
+       aim: 42 minutes at slow with the machine shared (D1). With model_swing's three decks, run J
+       (.ci/run of commit 1aca86c) took 91 minutes of wall time and 493 CPU minutes on 8 cores.
    * - R9
      - model_swing would meet signoff's 30-minute run limit first.
      - blocks model agreement on a slow day
