@@ -1,11 +1,24 @@
-PYTHON ?= python3
 RTL := rtl/zoom_clock_gate.sv rtl/zoom_controller.sv rtl/zoom_controller_cosim.sv
 COSIM := build/rtl/zoom_controller_cosim.vvp
 CONFIG := signoff/zoom_adc.toml
 
-.PHONY: all rtl converter test signoff layout layout-png time-converter clean crossings converter-trimmed controller-flow model-modes
+# python packages of requirements.txt in a virtual environment, first on the path of every recipe,
+# so that signoff's command benches run with them too
+BASE_PYTHON ?= /usr/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv rtl converter test signoff layout layout-png time-converter clean crossings converter-trimmed controller-flow model-modes
 
 all: rtl
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 rtl: $(COSIM)
 
@@ -13,13 +26,13 @@ $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s zoom_controller_cosim $(RTL)
 
-converter: rtl layout
+converter: venv rtl layout
 	signoff sim $(CONFIG) converter --corner tt
 
-test: rtl
+test: venv rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: venv rtl
 	signoff run $(CONFIG)
 
 # the klayout python module with the kit's pcells
@@ -38,7 +51,7 @@ clean:
 	rm -rf build
 
 # deck time at the slow corner, recorded with the load it ran under
-time-converter: rtl layout
+time-converter: venv rtl layout
 	mkdir -p runs
 	{ echo "written by make time-converter"; \
 	  echo "converter deck, slow corner, $$(nproc) cores, load before the run: $$(cut -d' ' -f1-3 /proc/loadavg)"; \
@@ -46,23 +59,23 @@ time-converter: rtl layout
 	  echo "load after the run: $$(cut -d' ' -f1-3 /proc/loadavg)"; } | tee runs/converter_time.txt
 
 # block benches at the corner crossings, recorded in runs/crossings.txt
-crossings: rtl layout
+crossings: venv rtl layout
 	benches/crossings.sh 2
 
 # trim search and the converter on the same mismatch sample, three seeds at the slow corner
 TRIMMED := signoff sim benches/extra.toml converter_trimmed --corner slow --samples 3 -j 3 --out build/converter-trimmed
-converter-trimmed: rtl layout
+converter-trimmed: venv rtl layout
 	mkdir -p runs
 	$(TRIMMED); status=$$?; \
 	  $(PYTHON) benches/converter_trimmed.py record build/converter-trimmed runs/converter_trimmed.txt "$(TRIMMED)" && exit $$status
 
 # the controller through the stock flow, timed at slow and fast, in build/controller_flow
-controller-flow:
+controller-flow: venv
 	$(PYTHON) flow/controller/run.py
 
 # model at M = 1, 2 and 3, an over-range sine, and dynamic range against Cs and loop order, at tt
 MODES := signoff sim benches/extra.toml model_modes --corner tt --out build/model-modes
-model-modes: rtl layout
+model-modes: venv rtl layout
 	mkdir -p runs
 	$(MODES) > build/model-modes.log 2>&1; status=$$?; \
 	  { echo "written by make model-modes; every line comes from: $(MODES)"; \

@@ -69,8 +69,8 @@ Cload_ovr ovr 0 20f
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(vdda) i(vvdda) v(k4) v(k3) v(k2) v(k1) v(k0) v(valid)
-+ v(xdut.ptop) v(xdut.hold) v(xdut.xmod.y1p) v(xdut.xmod.y1n)
+save v(inp) v(inn) v(vdda) i(vvdda) v(k4) v(k3) v(k2) v(k1) v(k0) v(valid) v(bit)
++ v(xdut.ptop) v(xdut.hold) v(xdut.xmod.y1p) v(xdut.xmod.y1n) v(xdut.xmod.y2p) v(xdut.xmod.y2n)
 + v(xdut.xsar.gate_p) v(xdut.xsar.gate_n) v(xdut.xsar.sample_p) v(xdut.xsar.sample_n)
 + v(xdut.xsar.xdac.rpp) v(xdut.xsar.xdac.rnp) v(xdut.xsar.xdac.rpn) v(xdut.xsar.xdac.rnn)
 + v(xdut.xmod.xint1.gate_p) v(xdut.xmod.xint1.gate_n)
@@ -217,11 +217,14 @@ else
   echo "trial order: $&missing cycles without a ptop or steering edge"
 end
 
-* coarse code record for the post
+* per-cycle record for the coarse code and the model replay
 let vin = v(inp) - v(inn)
 let kval = 16 * (v(k4) gt half) + 8 * (v(k3) gt half) + 4 * (v(k2) gt half) + 2 * (v(k1) gt half) + (v(k0) gt half)
 let ptop = v(xdut.ptop)
 let valid = v(valid)
-linearize vin ptop kval valid
-wrdata converter.dat vin ptop kval valid
+let bitval = v(bit)
+let y2 = v(xdut.xmod.y2p) - v(xdut.xmod.y2n)
+let integ = v(xdut.integ)
+linearize vin ptop kval valid bitval y1 y2 integ
+wrdata converter.dat vin ptop kval valid bitval y1 y2 integ
 .endc

@@ -115,7 +115,8 @@ def test_garbled_file_fails():
 
 def test_file_round_trip(tmp_path):
     path = tmp_path / "run.dat"
-    path.write_text("time vin ptop kval valid\n0 0.1 1.2 3 0\n1e-9 0.2 0 3 1.2\n")
+    path.write_text("time vin ptop kval valid bitval y1 y2 integ\n0 0.1 1.2 3 0 0 0.01 0.02 0\n"
+                    "1e-9 0.2 0 3 1.2 1.2 0.011 0.021 1.2\n")
     table = converter.read_table(path)
     assert table["vin"] == pytest.approx([0.1, 0.2])
     assert table["kval"][1] == 3

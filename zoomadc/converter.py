@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 LSB = 1.68 / 32
-COLUMNS = ("vin", "ptop", "kval", "valid")
+COLUMNS = ("vin", "ptop", "kval", "valid", "bitval", "y1", "y2", "integ")
 
 
 class MeasurementError(Exception):
