@@ -52,3 +52,19 @@ def test_garbled_or_missing_values_fail(tmp_path):
         spec_table.read_values(path)
     with pytest.raises(spec_table.TableError):
         spec_table.read_values(tmp_path / "none.csv")
+
+
+UNTRIMMED = {"name": "comparator_offset_untrimmed", "figure": "comparator_trim.offset_untrimmed_mv", "stretch": True,
+             "samples": 30, "statistic": "sigma", "unit": "mV"}
+
+
+def test_statistic_row_is_shown_with_its_statistic(tmp_path):
+    path = write_values(tmp_path, ['comparator_offset_untrimmed,"tt, sigma of 30 samples",2.2911,mV,schematic'])
+    qualifiers = {}
+    values = spec_table.read_values(path, qualifiers)
+    assert values["comparator_offset_untrimmed"] == {"tt": [2.2911]}
+    text = spec_table.cell(values["comparator_offset_untrimmed"]["tt"], UNTRIMMED,
+                           qualifiers["comparator_offset_untrimmed"]["tt"])
+    assert text == "2.291 (sigma of 30 samples)"
+    with pytest.raises(spec_table.TableError):
+        spec_table.cell([2.2911], UNTRIMMED)
