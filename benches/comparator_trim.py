@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from zoomadc import trim  # noqa: E402
+from zoomadc import reading, trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONVERTER_COMPARATOR = "xdut.xsar.xcmp"
@@ -21,7 +21,8 @@ DRAWN = {
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 NOMINAL_STEP_MV = 2.2
-INPUT_CM = 0.3
+# the top plates sit at VCMX when the comparator decides
+INPUT_CM = reading.references(trim.TrimError)["vcmx_level"]
 
 DECK = """comparator trim
 .include "{header}"
@@ -173,7 +174,7 @@ def parse_print(text, device, names):
     for line in text.splitlines():
         match = re.match(r"^\s*@(\S+)\[(\w+)\]\s*=\s*(\S+)\s*$", line)
         if match and match[1].lower() == device.lower():
-            values[match[2].lower()] = trim._number(match[3], f"{device} {match[2]}")
+            values[match[2].lower()] = reading.number(match[3], f"{device} {match[2]}", trim.TrimError)
     missing = [name for name in names if name not in values]
     if missing:
         raise trim.TrimError(f"ngspice printed no {missing} for {device}")

@@ -11,13 +11,13 @@ Rinp sine_p inp 500
 Rinn sine_n inn 500
 
 * references
-Vrefp refp_source 0 pwl(0 0 {ramp} 1.02)
+Vrefp refp_source 0 pwl(0 0 {ramp} {vrefp_level})
 Rrefp refp_source vrefp 50
-Vrefn refn_source 0 pwl(0 0 {ramp} 0.18)
+Vrefn refn_source 0 pwl(0 0 {ramp} {vrefn_level})
 Rrefn refn_source vrefn 50
-Vvcm vcm_source 0 pwl(0 0 {ramp} 0.6)
+Vvcm vcm_source 0 pwl(0 0 {ramp} {vcm_level})
 Rvcm vcm_source vcm 50
-Vvcmx vcmx_source 0 pwl(0 0 {ramp} 0.3)
+Vvcmx vcmx_source 0 pwl(0 0 {ramp} {vcmx_level})
 Rvcmx vcmx_source vcmx 50
 
 * bias current with the output resistance of a real source

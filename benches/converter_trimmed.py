@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import comparator_trim  # noqa: E402
-from zoomadc import trim  # noqa: E402
+from zoomadc import reading, trim  # noqa: E402
 
 ROOT = comparator_trim.ROOT
 INPUT_DEVICE = f"n.{comparator_trim.CONVERTER_COMPARATOR}.xminp.nsg13_lv_pmos"
@@ -35,7 +35,7 @@ def read_values(text, names=None):
     for line in text.splitlines():
         match = _VALUE.match(line)
         if match and (names is None or match[1] in names):
-            values[match[1]] = trim._number(match[2], match[1])
+            values[match[1]] = reading.number(match[2], match[1], trim.TrimError)
     return values
 
 

@@ -1,4 +1,5 @@
 ota1 loop gain in the first integrator, integ and hold phases
+.include $ROOT/spice/references.param
 
 * a shunt of 1 Tohm on every node lets the ac operating points converge with
 * the 1 Gohm holds, and is a thousand times weaker than the holds
@@ -6,9 +7,9 @@ ota1 loop gain in the first integrator, integ and hold phases
 
 * supplies, references and bias
 vdda VDDA 0 {vdd}
-vcm_source vcm_source 0 0.6
+vcm_source vcm_source 0 {vcm_level}
 rcm vcm_source VCM 50
-vcmx_source vcmx_source 0 0.3
+vcmx_source vcmx_source 0 {vcmx_level}
 rcmx vcmx_source VCMX 50
 ibias VDDA ibias 5u
 rbias VDDA ibias 100meg
@@ -70,17 +71,17 @@ rhold5 xdut.cmfb hold_cmfb 1g
 rhold6 xint2.sum_p hold_vg2 1g
 rhold7 xint2.sum_n hold_vg2 1g
 rhold8 xint2.xota.cmfb hold_cmfb2 1g
-vhold_vg hold_vg 0 0.3
-vhold_top hold_top 0 0.3
+vhold_vg hold_vg 0 {vcmx_level}
+vhold_top hold_top 0 {vcmx_level}
 vhold_cmfb hold_cmfb 0 0.25
-vhold_vg2 hold_vg2 0 0.3
+vhold_vg2 hold_vg2 0 {vcmx_level}
 vhold_cmfb2 hold_cmfb2 0 0.25
 
 * injection ports, open until the ac runs
-vport_gp port_gp 0 0.3
-vport_gn port_gn 0 0.3
-vport_op port_op 0 0.6
-vport_on port_on 0 0.6
+vport_gp port_gp 0 {vcmx_level}
+vport_gn port_gn 0 {vcmx_level}
+vport_op port_op 0 {vcm_level}
+vport_on port_on 0 {vcm_level}
 vport_c port_c 0 0.25
 rport_gp port_gp inp 1e12
 rport_gn port_gn inn 1e12
@@ -102,7 +103,7 @@ let ocm = (v(y1p) + v(y1n))/2
 meas tran cm_cycle19 avg ocm from=9.28u to=9.33u
 meas tran cm_cycle20 avg ocm from=9.78u to=9.83u
 let cm_step_mv = 1000*abs(cm_cycle20 - cm_cycle19)
-let cm_error_mv = 1000*abs(cm_cycle20 - 0.6)
+let cm_error_mv = 1000*abs(cm_cycle20 - @vcm_source[dc])
 echo "cm_step_mv = $&cm_step_mv"
 echo "cm_error_mv = $&cm_error_mv"
 

@@ -1,4 +1,5 @@
 ota1 input-referred offset in the first integrator, clocked with no input charge
+.include $ROOT/spice/references.param
 
 * the 1 Gohm holds set the operating point of the plates that only capacitors and gates touch
 * a few mV from their levels, they move a 4 pF plate by well under a microvolt a cycle
@@ -6,9 +7,9 @@ ota1 input-referred offset in the first integrator, clocked with no input charge
 
 * supplies, references and bias
 vdda VDDA 0 {vdd}
-vcm_source vcm_source 0 0.6
+vcm_source vcm_source 0 {vcm_level}
 rcm vcm_source VCM 50
-vcmx_source vcmx_source 0 0.3
+vcmx_source vcmx_source 0 {vcmx_level}
 rcmx vcmx_source VCMX 50
 ibias VDDA ibias 5u
 rbias VDDA ibias 100meg
@@ -82,10 +83,10 @@ rhold5 xdut.cmfb hold_cmfb 1g
 rhold6 xint2.sum_p hold_vg2 1g
 rhold7 xint2.sum_n hold_vg2 1g
 rhold8 xint2.xota.cmfb hold_cmfb2 1g
-vhold_vg hold_vg 0 0.3
-vhold_top hold_top 0 0.3
+vhold_vg hold_vg 0 {vcmx_level}
+vhold_top hold_top 0 {vcmx_level}
 vhold_cmfb hold_cmfb 0 0.25
-vhold_vg2 hold_vg2 0 0.3
+vhold_vg2 hold_vg2 0 {vcmx_level}
 vhold_cmfb2 hold_cmfb2 0 0.25
 
 .control

@@ -1,4 +1,5 @@
 quantizer decisions for both signs of w
+.include $ROOT/spice/references.param
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
@@ -12,7 +13,7 @@ ry1p y1p_source y1p 1k
 ry1n y1n_source y1n 1k
 ry2p y2p_source y2p 1k
 ry2n y2n_source y2n 1k
-vvcm vcm_source 0 0.6
+vvcm vcm_source 0 {vcm_level}
 rvcm vcm_source vcm 50
 
 * bias block stand-in

@@ -1,17 +1,18 @@
 zoom dac charge per cycle for two thermometer words
+.include $ROOT/spice/references.param
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * input and references through their source impedances
 vin in_source 0 pwl(0 0.83 300n 0.83 301n 0.27)
 rin in_source in 500
-vrefp refp_source 0 1.02
+vrefp refp_source 0 {vrefp_level}
 rrefp refp_source vrefp 50
-vrefn refn_source 0 0.18
+vrefn refn_source 0 {vrefn_level}
 rrefn refn_source vrefn 50
 
 * virtual ground stand-in
-vvcmx vcmx 0 0.3
+vvcmx vcmx 0 {vcmx_level}
 rtop vcmx top 10
 
 * charge meter, 1 V per pC into the top plates
@@ -60,8 +61,10 @@ meas tran unit_end find v(unit_charge) at=200n
 let cu = -unit_end*1e-12
 let unit_ff = cu*1e15
 let unit_error_pct = 100*(cu/62.5e-15 - 1)
-let expected_a = cu*(20*(0.83-0.18) + 12*(0.83-1.02))
-let expected_b = cu*(7*(0.27-0.18) + 25*(0.27-1.02))
+let refp = @vrefp[dc]
+let refn = @vrefn[dc]
+let expected_a = cu*(20*(0.83-refn) + 12*(0.83-refp))
+let expected_b = cu*(7*(0.27-refn) + 25*(0.27-refp))
 meas tran q_a_start find v(charge) at=45n
 meas tran q_a_end find v(charge) at=518.5n
 meas tran q_a_early find v(charge) at=403.75n

@@ -1,19 +1,20 @@
 quantizer offset referred to w, bisection on one decision a run
 .param w_start=0
+.include $ROOT/spice/references.param
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * integrator outputs through their output resistance, w = y1 + 2 y2 set on y1 alone
-vy1p y1p_source 0 {0.6 + w_start/2}
-vy1n y1n_source 0 {0.6 - w_start/2}
-vy2p y2p_source 0 0.6
-vy2n y2n_source 0 0.6
+vy1p y1p_source 0 {vcm_level + w_start/2}
+vy1n y1n_source 0 {vcm_level - w_start/2}
+vy2p y2p_source 0 {vcm_level}
+vy2n y2n_source 0 {vcm_level}
 ry1p y1p_source y1p 1k
 ry1n y1n_source y1n 1k
 ry2p y2p_source y2p 1k
 ry2n y2n_source y2n 1k
-vvcm vcm_source 0 0.6
+vvcm vcm_source 0 {vcm_level}
 rvcm vcm_source vcm 50
 
 * bias block stand-in
@@ -42,6 +43,7 @@ xcoutb out_b 0 cap_cmim w=2.6u l=2.6u
 .control
 save out vdda
 let level = @vdda[dc]
+let common = @vvcm[dc]
 let low = -0.02
 let high = 0.02
 let steps = 10
@@ -51,8 +53,8 @@ while window < 2
   let step = 0
   while step < steps
     let middle = 0.5 * (low + high)
-    let plus = 0.6 + 0.5 * middle
-    let minus = 0.6 - 0.5 * middle
+    let plus = common + 0.5 * middle
+    let minus = common - 0.5 * middle
     alter vy1p dc = $&plus
     alter vy1n dc = $&minus
     * the 1 ns step limit avoids a timestep failure at the integ edge

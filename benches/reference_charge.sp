@@ -7,6 +7,7 @@ bounded-zoom converter, charge drawn from each reference and input pin in every 
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/modulator.spice
 .include $ROOT/spice/zoom_adc.spice
+.include $ROOT/spice/references.param
 
 .model zoom_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/zoom_controller_cosim.vvp"] delay=100p
 

@@ -1,18 +1,19 @@
 sar adc transfer, every code edge by bisection on the first decision
-.param vin=5m code=16 vref_p=1.02 vref_n=0.18
+.param vin=5m code=16
+.include $ROOT/spice/references.param
 .include $ROOT/spice/sar_adc.spice
 
 vdda vdda 0 {vdd}
 iib ib_cmp 0 5u
 
 * references through their buffers' impedance
-vrefp refp_source 0 {vref_p}
+vrefp refp_source 0 {vrefp_level}
 rrefp refp_source vrefp 50
 crefp vrefp 0 20p
-vrefn refn_source 0 {vref_n}
+vrefn refn_source 0 {vrefn_level}
 rrefn refn_source vrefn 50
 crefn vrefn 0 20p
-vcmx cmx_source 0 0.3
+vcmx cmx_source 0 {vcmx_level}
 rcmx cmx_source vcmx 500
 ccmx vcmx 0 5p
 

@@ -2,19 +2,20 @@ bounded-zoom start-up, bias, clock phases and both integrators from a supply ram
 
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
+.include $ROOT/spice/references.param
 
 .param ramp = 2u
 
 * supplies and references ramp together from zero
 Vvdda vdda 0 pwl(0 0 {ramp} {vdd})
 Vvddd vddd 0 pwl(0 0 {ramp} {vddd})
-Vrefp refp_source 0 pwl(0 0 {ramp} 1.02)
+Vrefp refp_source 0 pwl(0 0 {ramp} {vrefp_level})
 Rrefp refp_source vrefp 50
-Vrefn refn_source 0 pwl(0 0 {ramp} 0.18)
+Vrefn refn_source 0 pwl(0 0 {ramp} {vrefn_level})
 Rrefn refn_source vrefn 50
-Vvcm vcm_source 0 pwl(0 0 {ramp} 0.6)
+Vvcm vcm_source 0 pwl(0 0 {ramp} {vcm_level})
 Rvcm vcm_source vcm 50
-Vvcmx vcmx_source 0 pwl(0 0 {ramp} 0.3)
+Vvcmx vcmx_source 0 pwl(0 0 {ramp} {vcmx_level})
 Rvcmx vcmx_source vcmx 50
 
 * input at mid-scale

@@ -12,12 +12,14 @@
 Needs matplotlib (doc/requirements.txt).
 """
 
-import math
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from zoomadc import reading  # noqa: E402
+
 SWING_LIMIT_MV = 300.0
 CORNER_ORDER = ("tt", "slow", "fast")
 
@@ -36,11 +38,8 @@ def read_peak(run_log):
     values = re.findall(r"(?m)^int1_peak_mv = (\S+)\s*$", Path(run_log).read_text())
     if len(values) != 1:
         raise PlotError(f"{run_log} prints int1_peak_mv {len(values)} times")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise PlotError(f"{run_log} prints int1_peak_mv = {values[0]!r}") from None
-    if not math.isfinite(value) or value <= 0:
+    value = reading.number(values[0], f"{run_log} int1_peak_mv", PlotError)
+    if value <= 0:
         raise PlotError(f"{run_log} prints int1_peak_mv = {values[0]!r}")
     return value
 
@@ -66,11 +65,8 @@ def read_columns(path, names, least_rows):
         raise PlotError(f"{path} does not start with the columns {', '.join(names)}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise PlotError(f"{path}:{number} is not numeric") from None
-        if len(row) != len(names) or not all(math.isfinite(value) for value in row):
+        row = [reading.number(word, f"{path}:{number}", PlotError) for word in line.split()]
+        if len(row) != len(names):
             raise PlotError(f"{path}:{number} is not {len(names)} finite numbers")
         rows.append(row)
     if len(rows) < least_rows:

@@ -1,5 +1,6 @@
-import math
 import re
+
+from zoomadc import reading
 
 CODES = range(16)
 ZERO_CODE = 8
@@ -16,16 +17,6 @@ class Unresolved(TrimError):
     pass
 
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise TrimError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise TrimError(f"{what} is not finite: {text!r}")
-    return value
-
-
 def parse_sweep(text):
     """Trip points in mV by code, from lines 'trip_code_N = X'. Every code must appear once."""
     trips = {}
@@ -38,7 +29,7 @@ def parse_sweep(text):
             raise TrimError(f"trim code {code} is out of range")
         if code in trips:
             raise TrimError(f"trim code {code} appears twice")
-        trips[code] = _number(match[2], f"trip point of code {code}")
+        trips[code] = reading.number(match[2], f"trip point of code {code}", TrimError)
     missing = [code for code in CODES if code not in trips]
     if missing:
         raise TrimError(f"no trip point for codes {missing}")
@@ -53,7 +44,7 @@ def check_sweep(trips, reversal_mv=0.3, least_span_mv=10.0):
     """The trip points must move one way with the code; returns +1 or -1 for that way."""
     if len(trips) != len(CODES):
         raise TrimError(f"a sweep has {len(CODES)} trip points, not {len(trips)}")
-    trips = [_number(str(trip), "trip point") for trip in trips]
+    trips = [reading.number(str(trip), "trip point", TrimError) for trip in trips]
     span = trips[-1] - trips[0]
     if abs(span) < least_span_mv:
         raise TrimError(f"the trim moves the trip point by only {span:.3f} mV")
@@ -79,8 +70,8 @@ def parse_decision(text, vdd):
     matches = [match for match in matches if match]
     if len(matches) != 1:
         raise TrimError(f"expected one decision line, found {len(matches)}")
-    out = _number(matches[0][1], "comparator output")
-    out_b = _number(matches[0][2], "comparator complement output")
+    out = reading.number(matches[0][1], "comparator output", TrimError)
+    out_b = reading.number(matches[0][2], "comparator complement output", TrimError)
     high, low = 0.8 * vdd, 0.2 * vdd
     if out > high and out_b < low:
         return True
