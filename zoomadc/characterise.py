@@ -11,11 +11,12 @@ from pathlib import Path
 import numpy as np
 
 from zoomadc import characterise_decks as decks
+from zoomadc import reading
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 CELLS = ("bias", "bootstrap_switch", "sar_cdac", "sar_comparator", "zoom_dac", "ota1", "ota2", "quantizer",
-         "logic_buffer")
+         "logic_buffer", "clock_phases")
 
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                      r"Timestep too small|Transient op|no such command|Unable to open|Undefined parameter|"
@@ -27,13 +28,7 @@ class CharacteriseError(Exception):
 
 
 def number(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise CharacteriseError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise CharacteriseError(f"{what} is not finite: {text!r}")
-    return value
+    return reading.number(text, what, CharacteriseError)
 
 
 def parse_results(text, names, prefix="result "):
@@ -159,8 +154,33 @@ def check_log(log, name, settled_optran=False):
         raise CharacteriseError(f"ngspice failed on {name}: {failure.group(0).strip()}")
 
 
-def integrators(folder, header, netlist_path):
-    """Offsets, settling, gain, loop bandwidth and noise of both integrators, and their capacitors."""
+def integrator_times():
+    """Instants and windows of the integrators deck in seconds, by the name of their template mark."""
+    cycle = decks.CYCLE
+    step = decks.STEP_TIME
+    y1_integ = step - step % cycle + decks.INTEG_START
+    y2_integ = y1_integ + cycle
+    seconds = {
+        "RESET_END": decks.RESET_END, "RESET_OFF": decks.RESET_END + 1e-9, "STEP": step, "STEP_END": step + 1e-9,
+        "QUANTIZER_CLOCK": decks.QUANTIZER_CLOCK_CYCLE * cycle + 218.75e-9,
+        "OFFSET_FROM": decks.OFFSET_WINDOW[0], "OFFSET_TO": decks.OFFSET_WINDOW[1],
+        "Y1_BEFORE_FROM": y1_integ - 40e-9, "Y1_BEFORE_TO": y1_integ - 10e-9,
+        "Y1_AFTER_FROM": y1_integ + 80e-9, "Y1_AFTER_TO": y1_integ + 115e-9,
+        "Y1_INTEG": y1_integ,
+        "Y2_BEFORE_FROM": y2_integ - 40e-9, "Y2_BEFORE_TO": y2_integ - 10e-9,
+        "Y2_AFTER_FROM": y2_integ + 80e-9, "Y2_AFTER_TO": y2_integ + 115e-9,
+        "Y2_INTEG": y2_integ, "STOP": y2_integ + 130e-9,
+    }
+    for label, cycle_index in zip("AB", decks.HOLD_CYCLES):
+        integ_end = cycle_index * cycle + decks.INTEG_END
+        hold_end = (cycle_index + 1) * cycle + decks.HOLD_END
+        seconds.update({f"INTEG_{label}_FROM": integ_end - decks.LEVEL_WINDOW, f"INTEG_{label}_TO": integ_end,
+                        f"HOLD_{label}_FROM": hold_end - decks.LEVEL_WINDOW, f"HOLD_{label}_TO": hold_end})
+    return seconds
+
+
+def integrators(folder, header, netlist_path, levels):
+    """Offsets, settling, gain, loop bandwidth and noise of both integrators, y1 in hold, and their capacitors."""
     netlist = Path(netlist_path).read_text()
     integrator2 = (ROOT / "spice" / "integrator2.spice").read_text()
     cint1 = capacitors_between(netlist, "ota1", ("inn", "outp")) + capacitors_between(netlist, "ota1", ("inp", "outn"))
@@ -171,29 +191,31 @@ def integrators(folder, header, netlist_path):
     groups += [(f"cint2_{index}", f"xint2.xota.{name}") for index, name in enumerate(cint2)]
     groups += [(f"cs2_{index}", f"xint2.{name}") for index, name in enumerate(cs2)]
 
-    cycle = decks.CYCLE
-    step = decks.STEP_TIME
-    y1_integ = step - step % cycle + decks.INTEG_START
-    y2_integ = y1_integ + cycle
-    seconds = {
-        "STEP": step, "STEP_END": step + 1e-9,
-        "OFFSET_FROM": decks.OFFSET_WINDOW[0], "OFFSET_TO": decks.OFFSET_WINDOW[1],
-        "Y1_BEFORE_FROM": y1_integ - 40e-9, "Y1_BEFORE_TO": y1_integ - 10e-9,
-        "Y1_AFTER_FROM": y1_integ + 80e-9, "Y1_AFTER_TO": y1_integ + 115e-9,
-        "Y1_INTEG": y1_integ,
-        "Y2_BEFORE_FROM": y2_integ - 40e-9, "Y2_BEFORE_TO": y2_integ - 10e-9,
-        "Y2_AFTER_FROM": y2_integ + 80e-9, "Y2_AFTER_TO": y2_integ + 115e-9,
-        "Y2_INTEG": y2_integ, "STOP": y2_integ + 130e-9,
-    }
-    values = {key: f"{value * 1e9:.3f}n" for key, value in seconds.items()}
-    values.update(HEADER=header, NETLIST=netlist_path, ROOT=ROOT, NOISE_FILE="ota1_noise.txt",
-                  BOTTOM_P=f"{0.6 + decks.STEP_V / 2:.4f}", BOTTOM_N=f"{0.6 - decks.STEP_V / 2:.4f}",
+    values = {key: f"{value * 1e9:.3f}n" for key, value in integrator_times().items()}
+    common = levels["vcm_level"]
+    values.update(HEADER=header, NETLIST=netlist_path, ROOT=ROOT, NOISE_FILE="ota1_noise.txt", BOTTOM=f"{common:.4f}",
+                  BOTTOM_P=f"{common + decks.STEP_V / 2:.4f}", BOTTOM_N=f"{common - decks.STEP_V / 2:.4f}",
                   CAPACITORS=capacitor_lines(groups))
     log = ngspice(folder, "integrators", fill(decks.INTEGRATORS, values), settled_optran=True)
-    names = ["vg1", "vg2", "y1", "y2", "y1_step", "y2_step", "tau1", "tau2", "gain1", "unity1", "gain2"]
+    names = ["vg1", "vg2", "y1", "y2", "y1_step", "y2_step", "tau1", "tau2", "gain1", "unity1", "gain2",
+             "y1_integ_a", "y1_hold_a", "y1_integ_b", "y1_hold_b"]
     found = parse_results(log, names + [name for name, _ in groups])
     noise = read_table(Path(folder) / "ota1_noise.txt")
     return found, noise
+
+
+def hold_line(found, least_span=0.01):
+    """Gain and offset of y1 where Cs2 takes it, at the end of hold, against y1 at the end of the integ before it.
+
+    The line runs through two such pairs, before the deck's bottom-plate step and after it.
+    """
+    span = found["y1_integ_b"] - found["y1_integ_a"]
+    if abs(span) < least_span:
+        raise CharacteriseError(f"y1 moves by only {span * 1e3:.3f} mV between the two integ levels")
+    gain = (found["y1_hold_b"] - found["y1_hold_a"]) / span
+    if not 0.8 < gain < 1.25:
+        raise CharacteriseError(f"y1 in hold follows y1 at the end of integ with a gain of {gain:.4f}")
+    return gain, found["y1_hold_a"] - gain * found["y1_integ_a"]
 
 
 def white_and_flicker(table, low=1e3, high=3e6):
@@ -224,7 +246,8 @@ def sampling(folder, header, netlist_path):
     """Sampled noise variance of one zoom array in track, and the noise of the kit's poly resistors."""
     steering = " ".join(["vdda"] * 16 + ["0"] * 16)
     bottoms = " + ".join(f"v(xarray.bottom{unit})" for unit in range(32))
-    text = fill(decks.SAMPLING, {"HEADER": header, "NETLIST": netlist_path, "STEERING": steering, "BOTTOMS": bottoms})
+    text = fill(decks.SAMPLING, {"HEADER": header, "NETLIST": netlist_path, "ROOT": ROOT, "STEERING": steering,
+                                 "BOTTOMS": bottoms})
     log = ngspice(folder, "sampling", text, settled_optran=True)
     return parse_results(log, ["boost", "variance", "rppd_ohm", "rhigh_ohm", "rppd_density", "rhigh_density"])
 
@@ -312,12 +335,43 @@ def unit_size(netlist, subckt, instance):
 
 def quantizer(folder, header, netlist_path):
     """Quantiser trip point referred to w = y1 + 2 y2, from the quantizer_offset bisection deck."""
-    source = (ROOT / "benches" / "quantizer_offset.sp").read_text().splitlines()
+    source = (ROOT / "benches" / "quantizer_offset.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
     text = "\n".join([source[0], f'.include "{header}"', f'.include "{netlist_path}"'] + source[1:]) + "\n"
     log = ngspice(folder, "quantizer", text)
     if "trip point outside" in log:
         raise CharacteriseError("quantiser trip point lies outside +-200 mV")
     return parse_results(log, ["offset_mv"], prefix="")["offset_mv"] * 1e-3
+
+
+def quantizer_weight(folder, header, netlist_path, offset):
+    """Weight of y2 in the quantiser's w = y1 + weight y2, from its trip point against y2 with y1 held apart."""
+    low, high = decks.WEIGHT_WINDOW
+    text = fill(decks.QUANTIZER_WEIGHT, {"HEADER": header, "NETLIST": netlist_path, "ROOT": ROOT,
+                                         "Y1": decks.WEIGHT_Y1, "LOW": low, "HIGH": high, "STEPS": decks.WEIGHT_STEPS})
+    found = parse_results(ngspice(folder, "quantizer_weight", text), ["y2_trip", "pinned"])
+    if found["pinned"]:
+        raise CharacteriseError(f"quantiser y2 trip point lies outside {low * 1e3:g} to {high * 1e3:g} mV")
+    return weight(offset, decks.WEIGHT_Y1, found["y2_trip"])
+
+
+def weight(offset, y1, y2_trip):
+    """y2's weight from the trip point offset at y2 = 0 and the y2 trip point with y1 held at y1."""
+    if y2_trip == 0:
+        raise CharacteriseError("the quantiser trips at y2 = 0 with y1 held apart")
+    found = (offset - y1) / y2_trip
+    if found <= 0:
+        raise CharacteriseError(f"the quantiser weighs y2 by {found:.4f}")
+    return found
+
+
+def integ_width(folder, header, netlist_path):
+    """Width of INTEG from the clock phases, read at the summing switches' turn-off level."""
+    text = fill(decks.PHASES, {"HEADER": header, "NETLIST": netlist_path, "ROOT": ROOT})
+    found = parse_results(ngspice(folder, "phases", text), ["turn_off", "integ_width"])
+    if not 0 < found["integ_width"] < decks.CYCLE / 2:
+        raise CharacteriseError(f"INTEG lasts {found['integ_width'] * 1e9:.3f} ns at its turn-off level "
+                                f"{found['turn_off']:.3f} V")
+    return found["integ_width"]
 
 
 def comparator(folder, header, netlist_path, temp, vdd):
@@ -365,9 +419,11 @@ def characterise(folder, header, netlist):
     seed = os.environ.get("SIGNOFF_SEED", "").strip()
     temperature = temp + 273.15
 
-    found, noise = integrators(folder, header, netlist)
+    levels = reading.references(CharacteriseError)
+    found, noise = integrators(folder, header, netlist, levels)
     cpu = [("integrators", child_cpu())]
     white, flicker = white_and_flicker(noise)
+    hold_gain, hold_offset = hold_line(found)
     sampled = sampling(folder, header, netlist)
     check_resistor_noise(sampled, temperature)
     cpu.append(("sampling", child_cpu()))
@@ -377,6 +433,10 @@ def characterise(folder, header, netlist):
     cpu.append(("comparator", child_cpu()))
     quantizer_offset = quantizer(folder, header, netlist)
     cpu.append(("quantizer", child_cpu()))
+    weight_y2 = quantizer_weight(folder, header, netlist, quantizer_offset)
+    cpu.append(("quantizer weight", child_cpu()))
+    width = integ_width(folder, header, netlist)
+    cpu.append(("phases", child_cpu()))
     steps = ", ".join(f"{name} {now - before:.1f} s" for (name, now), (_, before) in zip(cpu, [("", 0.0)] + cpu))
     print(f"characterise: ngspice cpu by step: {steps}", file=sys.stderr)
 
@@ -405,8 +465,16 @@ def characterise(folder, header, netlist):
         "ota1_unity_hz": found["unity1"],
         "sampling_noise_v2": 2 * sampled["variance"],
         "temperature_k": temperature,
+        "weight_y2": weight_y2,
+        "integ_width_s": width,
+        "vrefp_v": levels["vrefp_level"],
+        "vrefn_v": levels["vrefn_level"],
+        "vcm_v": levels["vcm_level"],
+        "hold_y1_gain": hold_gain,
+        "hold_y1_offset_v": hold_offset,
     }
-    drawn = [name for name in parameters if name.startswith(("ota", "cs", "cint", "sar", "comparator", "quantizer"))
+    drawn = [name for name in parameters
+             if name.startswith(("ota", "cs", "cint", "sar", "comparator", "quantizer", "weight", "integ", "hold"))
              and not name.endswith(("_rthz", "_10k", "_unity_hz"))]
     parameters["labels"] = {
         "noise_estimate": ["ota1_white_v_rthz", "ota1_flicker_v_rthz_10k", "sampling_noise_v2"],
