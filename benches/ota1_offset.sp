@@ -7,6 +7,7 @@ ota1 input-referred offset in the first integrator, clocked with no input charge
 
 * supplies, references and bias
 vdda VDDA 0 {vdd}
+vddd VDDD 0 {vddd}
 vcm_source vcm_source 0 {vcm_level}
 rcm vcm_source VCM 50
 vcmx_source vcmx_source 0 {vcmx_level}
@@ -15,9 +16,8 @@ ibias VDDA ibias 5u
 rbias VDDA ibias 100meg
 xbias ibias VDDA 0 vbp vbpc vbnc vbn ib_cmp ib_q bias
 
-* comparator and quantiser bias diodes
+* comparator bias diode
 XM1 ib_cmp ib_cmp VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM2 ib_q ib_q VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * phases, hold from s0 to s5 and integ from s5 mid to s7 mid
 * the run starts in hold so that no capacitor plate floats at the operating point
@@ -49,30 +49,45 @@ XMrst_out_np y1n rst1_b VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36
 vptop_source ptop_source 0 dc 0 pulse(0 {vdd} 470n 1n 1n 28n 500n)
 rptop ptop_source ptop 100
 
+* quantiser clock in the low half of slot 3, through the logic supply's buffer as in the converter
+* it starts in cycle 16, four cycles before the figures are read: from the start, it added a quarter
+* to the run time and moved the ota1_offset figures by less than 0.1 uV
+vq_clk_source q_clk_source 0 dc 0 pulse(0 {vddd} 8218.75n 200p 200p 31.05n 500n)
+rq_clk q_clk_source q_clk_in 100
+xq_clk q_clk_in q_clk q_clk_b VDDD 0 logic_buffer
+
 * sampling arrays, lumped, bottom plates on the reference common mode
 XC1 top_p bottom_p cap_cmim w=36.45u l=36.45u
 XC2 top_n bottom_n cap_cmim w=36.45u l=36.45u
 rbottom_p vcm_source bottom_p 50
 rbottom_n vcm_source bottom_n 50
-XM3 top_p integ inn 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM4 top_n integ inp 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* summing switches of the first integrator's size
+XM3 top_p integ inn 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM4 top_n integ inp 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM5 top_p ptop VCMX 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM6 top_n ptop VCMX 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* first integrator amplifier and its loads
+* first integrator amplifier, the second integrator and the quantiser, wired as in the modulator
 xdut inp inn y1p y1n VCM vbp vbpc vbnc vbn integ integ_b hold hold_b VDDA 0 ota1
 .include $ROOT/spice/integrator2.spice
 xint2 y1p y1n y2p y2n VCM VCMX vbp vbpc vbnc vbn hold hold_b integ integ_b rst rst_b VDDA 0 integrator2
-XC3 VCM y1p cap_cmim w=14.1u l=14.1u
-XC4 VCM y1n cap_cmim w=14.1u l=14.1u
-XC5 VCM y2p cap_cmim w=19.9u l=19.9u
-XC6 VCM y2n cap_cmim w=19.9u l=19.9u
+xquant y1p y1n y2p y2n q_clk integ integ_b qout qout_b ib_q VCM VDDA 0 quantizer
+.nodeset v(xquant.hold_p)=0 v(xquant.hold_n)={vdd}
 
-* wire loads
-c1 inp 0 30f
-c2 inn 0 30f
-c3 y1p 0 20f
-c4 y1n 0 20f
+* the output bridge's input
+XCqout qout 0 cap_cmim w=2.6u l=2.6u
+XCqout_b qout_b 0 cap_cmim w=2.6u l=2.6u
+
+* wire loads of the first integrator and the modulator
+c1 inp 0 10f
+c2 inn 0 10f
+c3 top_p 0 20f
+c4 top_n 0 20f
+c5 y1p 0 15f
+c6 y1n 0 15f
+c7 y2p 0 10f
+c8 y2n 0 10f
+c9 q_clk 0 10f
 
 * dc holds on nodes that only capacitors and gates touch
 rhold1 inp hold_vg 1g
@@ -83,11 +98,14 @@ rhold5 xdut.cmfb hold_cmfb 1g
 rhold6 xint2.sum_p hold_vg2 1g
 rhold7 xint2.sum_n hold_vg2 1g
 rhold8 xint2.xota.cmfb hold_cmfb2 1g
+rhold9 xquant.top_p hold_quantizer 1g
+rhold10 xquant.top_n hold_quantizer 1g
 vhold_vg hold_vg 0 {vcmx_level}
 vhold_top hold_top 0 {vcmx_level}
 vhold_cmfb hold_cmfb 0 0.25
 vhold_vg2 hold_vg2 0 {vcmx_level}
 vhold_cmfb2 hold_cmfb2 0 0.25
+vhold_quantizer hold_quantizer 0 0.25
 
 .control
 save v(vdda) v(y1p) v(y1n) v(inp) v(inn) v(y2p) v(y2n)

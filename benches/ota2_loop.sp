@@ -7,6 +7,7 @@ ota2 loop gain in the second integrator, integ and hold phases
 
 * supplies, references and bias
 vdda VDDA 0 {vdd}
+vddd VDDD 0 {vddd}
 vcm_source vcm_source 0 {vcm_level}
 rcm vcm_source VCM 50
 vcmx_source vcmx_source 0 {vcmx_level}
@@ -15,9 +16,8 @@ ibias VDDA ibias 5u
 rbias VDDA ibias 100meg
 xbias ibias VDDA 0 vbp vbpc vbnc vbn ib_cmp ib_q bias
 
-* comparator and quantiser bias diodes
+* comparator bias diode
 XM1 ib_cmp ib_cmp VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM2 ib_q ib_q VDDA VDDA sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * phases, hold from s0 to s5 and integ from s5 mid to s7 mid
 * the run starts in hold so that no capacitor plate floats at the operating point
@@ -34,26 +34,41 @@ rrst rst_source rst 100
 vrst_b rst_b_source 0 {vdd}
 rrst_b rst_b_source rst_b 100
 
+* quantiser clock in the low half of slot 3, through the logic supply's buffer as in the converter
+* it starts in cycle 16, four cycles before the figures are read: from the start, it added a quarter
+* to the run time and moved the ota1_offset figures by less than 0.1 uV
+vq_clk_source q_clk_source 0 dc 0 pulse(0 {vddd} 8218.75n 200p 200p 31.05n 500n)
+rq_clk q_clk_source q_clk_in 100
+xq_clk q_clk_in q_clk q_clk_b VDDD 0 logic_buffer
+
 * first integrator outputs, through an amplifier-like source impedance
 ry1p vcm_source y1p 2k
 ry1n vcm_source y1n 2k
 
-* second integrator and the quantiser's y2 branch
+* second integrator and the quantiser, wired as in the modulator
 .include $ROOT/spice/integrator2.spice
 xdut y1p y1n y2p y2n VCM VCMX vbp vbpc vbnc vbn hold hold_b integ integ_b rst rst_b VDDA 0 integrator2
-XC1 VCM y2p cap_cmim w=19.9u l=19.9u
-XC2 VCM y2n cap_cmim w=19.9u l=19.9u
+xquant y1p y1n y2p y2n q_clk integ integ_b qout qout_b ib_q VCM VDDA 0 quantizer
+.nodeset v(xquant.hold_p)=0 v(xquant.hold_n)={vdd}
 
-* wire loads
-c1 y2p 0 20f
-c2 y2n 0 20f
+* the output bridge's input
+XCqout qout 0 cap_cmim w=2.6u l=2.6u
+XCqout_b qout_b 0 cap_cmim w=2.6u l=2.6u
+
+* wire loads of the modulator
+c1 y2p 0 10f
+c2 y2n 0 10f
+c3 q_clk 0 10f
 
 * dc holds on nodes that only capacitors and gates touch
 rhold1 xdut.sum_p hold_vg 1g
 rhold2 xdut.sum_n hold_vg 1g
 rhold3 xdut.xota.cmfb hold_cmfb 1g
+rhold4 xquant.top_p hold_quantizer 1g
+rhold5 xquant.top_n hold_quantizer 1g
 vhold_vg hold_vg 0 {vcmx_level}
 vhold_cmfb hold_cmfb 0 0.25
+vhold_quantizer hold_quantizer 0 0.25
 
 * injection ports, open until the ac runs
 vport_gp port_gp 0 {vcmx_level}
@@ -68,7 +83,7 @@ rport_on port_on y2n 1e12
 rport_c port_c xdut.xota.cmfb 1e12
 
 .control
-save v(vdda) v(y2p) v(y2n) v(xdut.sum_p) v(xdut.xota.cmfb) i(vport_gp) i(vport_gn) i(vport_op) i(vport_on) i(vport_c)
+save v(vdda) v(y2p) v(y2n) v(xdut.sum_p) v(xdut.xota.cmfb) v(xquant.top_p) i(vport_gp) i(vport_gn) i(vport_op) i(vport_on) i(vport_c)
 
 * clocked transient, twenty cycles, long enough for the cmfb to recover from
 * the operating point, where the outputs sit at a rail
@@ -89,17 +104,21 @@ echo "cm_error_mv = $&cm_error_mv"
 meas tran i_vg avg v(xdut.sum_p) from=9.92u to=9.96u
 meas tran i_out avg v(y2p) from=9.92u to=9.96u
 meas tran i_cmfb avg v(xdut.xota.cmfb) from=9.92u to=9.96u
+meas tran i_quantizer avg v(xquant.top_p) from=9.92u to=9.96u
 set i_vg = "$&i_vg"
 set i_out = "$&i_out"
 set i_cmfb = "$&i_cmfb"
+set i_quantizer = "$&i_quantizer"
 meas tran h_vg avg v(xdut.sum_p) from=9.78u to=9.83u
 meas tran h_out avg v(y2p) from=9.78u to=9.83u
 meas tran h_cmfb avg v(xdut.xota.cmfb) from=9.78u to=9.83u
+meas tran h_quantizer avg v(xquant.top_p) from=9.78u to=9.83u
 set h_vg = "$&h_vg"
 set h_out = "$&h_out"
 set h_cmfb = "$&h_cmfb"
+set h_quantizer = "$&h_quantizer"
 
-* integ: cs on the virtual grounds, cs2 away from y1
+* integ: cs2 on the virtual grounds, the quantiser away from y1 and y2
 alter vhold_source dc = 0
 alter @vhold_source[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter vhold_b_source dc = $vdd_level
@@ -110,6 +129,7 @@ alter vinteg_b_source dc = 0
 alter @vinteg_b_source[pulse] = [ 0 0 0 1n 1n 1u 2u ]
 alter vhold_vg dc = $i_vg
 alter vhold_cmfb dc = $i_cmfb
+alter vhold_quantizer dc = $i_quantizer
 alter vport_gp dc = $i_vg
 alter vport_gn dc = $i_vg
 alter vport_op dc = $i_out
@@ -179,7 +199,7 @@ alter rport_op r = 1e12
 alter rport_on r = 1e12
 alter rport_c r = 1e12
 
-* hold: cs off the virtual grounds, cs2 sampling y1
+* hold: cs2 sampling y1, the quantiser's summing units on y1 and y2
 alter vhold_source dc = $vdd_level
 alter @vhold_source[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1u 2u ]
 alter vhold_b_source dc = 0
@@ -190,6 +210,7 @@ alter vinteg_b_source dc = $vdd_level
 alter @vinteg_b_source[pulse] = [ $vdd_level $vdd_level 0 1n 1n 1u 2u ]
 alter vhold_vg dc = $h_vg
 alter vhold_cmfb dc = $h_cmfb
+alter vhold_quantizer dc = $h_quantizer
 alter vport_gp dc = $h_vg
 alter vport_gn dc = $h_vg
 alter vport_op dc = $h_out

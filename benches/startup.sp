@@ -31,6 +31,8 @@ Vtrack track_source 0 pulse(0 {vddd} 468.75n 200p 200p 31.05n 500n)
 Vinteg integ_source 0 pulse(0 {vddd} 343.75n 200p 200p 124.8n 500n)
 Xbuf_track track_source track_req track_req_b vddd 0 logic_buffer
 Xbuf_integ integ_source integ_req integ_req_b vddd 0 logic_buffer
+Vq_clk q_clk_source 0 pulse(0 {vddd} 218.75n 200p 200p 31.05n 500n)
+Xbuf_q_clk q_clk_source q_clk q_clk_b vddd 0 logic_buffer
 
 * level 16 on both arrays, reset released
 Vsteer_low steer_low 0 0
@@ -42,7 +44,6 @@ Cload_ib_q ib_q 0 50f
 
 Xbias ibias vdda 0 vbp vbpc vbnc vbn ib_cmp ib_q bias
 Rload_ib_cmp vdda ib_cmp 100k
-Rload_ib_q vdda ib_q 100k
 Xphases track_req integ_req ptop trk trk_b hold hold_b integ integ_b eq eq_b vdda 0 clock_phases
 
 Xint1 inp inn y1p y1n vrefp vrefn vcm vcmx steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high
@@ -50,13 +51,14 @@ Xint1 inp inn y1p y1n vrefp vrefn vcm vcmx steer_low steer_low steer_low steer_l
 + ptop trk trk_b integ integ_b hold hold_b eq eq_b rst rst_b vbp vbpc vbnc vbn vdda 0 integrator1
 Xint2 y1p y1n y2p y2n vcm vcmx vbp vbpc vbnc vbn hold hold_b integ integ_b rst rst_b vdda 0 integrator2
 
-* quantiser summing units as the next stage's load, one on y1 and two on y2 a side
-XCload_y1p y1p 0 cap_cmim w=6.4u l=6.405u
-XCload_y1n y1n 0 cap_cmim w=6.4u l=6.405u
-XCload_y2p_0 y2p 0 cap_cmim w=6.4u l=6.405u
-XCload_y2p_1 y2p 0 cap_cmim w=6.4u l=6.405u
-XCload_y2n_0 y2n 0 cap_cmim w=6.4u l=6.405u
-XCload_y2n_1 y2n 0 cap_cmim w=6.4u l=6.405u
+Xquant y1p y1n y2p y2n q_clk integ integ_b qout qout_b ib_q vcm vdda 0 quantizer
+
+* the output bridge's input, and the modulator's wire loads
+XCqout qout 0 cap_cmim w=2.6u l=2.6u
+XCqout_b qout_b 0 cap_cmim w=2.6u l=2.6u
+Cwire_y2p y2p 0 10f
+Cwire_y2n y2n 0 10f
+Cwire_q_clk q_clk 0 10f
 
 .option klu reltol=1e-3
 
