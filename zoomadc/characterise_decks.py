@@ -103,11 +103,6 @@ rrst_b rst_b_source rst_b 100
 vptop_source ptop_source 0 dc 0 pulse(0 {vdd} 470n 1n 1n 28n 500n)
 rptop ptop_source ptop 100
 
-* quantiser clock in the low half of slot 3, through the logic supply's buffer as in the converter
-vq_clk_source q_clk_source 0 dc 0 pulse(0 {vddd} @QUANTIZER_CLOCK@ 200p 200p 31.05n 500n)
-rq_clk q_clk_source q_clk_in 100
-xq_clk q_clk_in q_clk q_clk_b VDDD 0 logic_buffer
-
 * first integrator reset, as in the converter
 vrst1 rst1_source 0 pwl(0 {vdd} @RESET_END@ {vdd} @RESET_OFF@ 0)
 rrst1 rst1_source rst1 100
@@ -119,6 +114,12 @@ XMrst_out_pn y1p rst1 VCM 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=
 XMrst_out_pp y1p rst1_b VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMrst_out_nn y1n rst1 VCM 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMrst_out_np y1n rst1_b VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* quantiser clock in the low half of slot 3, through the logic supply's buffer as in the converter
+* it follows the reset switches, so that the mismatch draws come in the ota1_offset bench's order
+vq_clk_source q_clk_source 0 dc 0 pulse(0 {vddd} @QUANTIZER_CLOCK@ 200p 200p 31.05n 500n)
+rq_clk q_clk_source q_clk_in 100
+xq_clk q_clk_in q_clk q_clk_b VDDD 0 logic_buffer
 
 * sampling arrays, lumped, bottom plates stepped apart in the hold of one cycle
 XC1 top_p bottom_p cap_cmim w=36.45u l=36.45u
@@ -143,14 +144,16 @@ xquant y1p y1n y2p y2n q_clk integ integ_b qout qout_b ib_q VCM VDDA 0 quantizer
 XCqout qout 0 cap_cmim w=2.6u l=2.6u
 XCqout_b qout_b 0 cap_cmim w=2.6u l=2.6u
 
-* wire loads
-c1 inp 0 30f
-c2 inn 0 30f
-c3 y1p 0 20f
-c4 y1n 0 20f
-c5 y2p 0 10f
-c6 y2n 0 10f
-c7 q_clk 0 10f
+* wire loads of the first integrator and the modulator
+c1 inp 0 10f
+c2 inn 0 10f
+c3 top_p 0 20f
+c4 top_n 0 20f
+c5 y1p 0 15f
+c6 y1n 0 15f
+c7 y2p 0 10f
+c8 y2n 0 10f
+c9 q_clk 0 10f
 
 * dc holds on nodes that only capacitors and gates touch
 rhold1 inp hold_vg 1g noisy=0
