@@ -334,3 +334,12 @@ def test_ports_open_on_their_nodes():
     assert "rport2_gn port2_gn b 1e12 noisy=0" in lines
     assert "rport2_on port2_on d 1e12 noisy=0" in lines
     assert "vport2_op port2_op 0 {vcm_level}" in lines
+
+
+def test_weight_deck_clocks_the_quantiser_as_late_after_integ_as_the_converter():
+    deck = characterise_decks.QUANTIZER_WEIGHT
+    integ_fall = float(re.search(r"(?m)^vinteg integ_source 0 pwl\(0 \{vdd\} ([\d.]+)n", deck)[1])
+    clock = float(re.search(r"(?m)^vclk clk_source 0 pwl\(0 0 ([\d.]+)n", deck)[1])
+    converter_delay = characterise_decks.CYCLE - characterise_decks.INTEG_END + characterise_decks.QUANTIZER_CLOCK
+    assert (clock - integ_fall) * 1e-9 == pytest.approx(converter_delay)
+    assert converter_delay == pytest.approx(252.75e-9)

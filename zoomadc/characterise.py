@@ -162,7 +162,7 @@ def integrator_times():
     y2_integ = y1_integ + cycle
     seconds = {
         "RESET_END": decks.RESET_END, "RESET_OFF": decks.RESET_END + 1e-9, "STEP": step, "STEP_END": step + 1e-9,
-        "QUANTIZER_CLOCK": decks.QUANTIZER_CLOCK_CYCLE * cycle + 218.75e-9,
+        "QUANTIZER_CLOCK": decks.QUANTIZER_CLOCK_CYCLE * cycle + decks.QUANTIZER_CLOCK,
         "OFFSET_FROM": decks.OFFSET_WINDOW[0], "OFFSET_TO": decks.OFFSET_WINDOW[1],
         "Y1_BEFORE_FROM": y1_integ - 40e-9, "Y1_BEFORE_TO": y1_integ - 10e-9,
         "Y1_AFTER_FROM": y1_integ + 80e-9, "Y1_AFTER_TO": y1_integ + 115e-9,

@@ -1,6 +1,7 @@
 """ngspice decks of the characterisation; @NAME@ marks what characterise fills in."""
 
 CYCLE = 500e-9
+QUANTIZER_CLOCK = 218.75e-9
 HOLD_END = 341e-9
 INTEG_START = 346e-9
 INTEG_END = 466e-9
@@ -24,10 +25,11 @@ HOLD_CYCLES = (OFFSET_CYCLE - 1, OFFSET_CYCLE + 1)
 # added a sixth to the deck's time
 QUANTIZER_CLOCK_CYCLE = OFFSET_CYCLE - 3
 
-# the quantiser weight deck holds y1 here and looks for the y2 trip point in this window
+# the quantiser weight deck holds y1 here and looks for the y2 trip point in this window, 19.5 uV wide at
+# the end, which gives the weight within 0.04 %
 WEIGHT_Y1 = 0.1
-WEIGHT_WINDOW = (-0.06, -0.04)
-WEIGHT_STEPS = 10
+WEIGHT_WINDOW = (-0.0525, -0.0475)
+WEIGHT_STEPS = 8
 
 SIDES = ("gp", "gn", "op", "on")
 
@@ -329,8 +331,10 @@ vintegb integb_source 0 pwl(0 0 20n 0 20.5n {vdd})
 rinteg integ_source integ 100
 rintegb integb_source integ_b 100
 
-* one comparator clock 40 ns into hold
-vclk clk_source 0 pwl(0 0 60n 0 60.2n {vddd})
+* one comparator clock 252.75 ns after integ, as in the converter
+* 40 ns after integ, as in the quantizer_offset bench, the two y2 units had not settled through their
+* bottom-plate gates at slow, and the weight read 1.983
+vclk clk_source 0 pwl(0 0 272.75n 0 272.95n {vddd})
 rclk clk_source clk_in 100
 xclk clk_in clk clk_b vddd 0 logic_buffer
 
@@ -358,8 +362,8 @@ while step < @STEPS@
   alter vy2p dc = $&plus
   alter vy2n dc = $&minus
   * the 1 ns step limit avoids a timestep failure at the integ edge
-  tran 100p 90n 0 1n
-  meas tran decision find v(out) at=90n
+  tran 100p 303n 0 1n
+  meas tran decision find v(out) at=303n
   if decision > 0.5 * level
     let high = middle
     let ones = ones + 1
