@@ -358,10 +358,10 @@ def weight(offset, y1, y2_trip):
     """y2's weight from the trip point offset at y2 = 0 and the y2 trip point with y1 held at y1."""
     if y2_trip == 0:
         raise CharacteriseError("the quantiser trips at y2 = 0 with y1 held apart")
-    found = (offset - y1) / y2_trip
-    if found <= 0:
-        raise CharacteriseError(f"the quantiser weighs y2 by {found:.4f}")
-    return found
+    ratio = (offset - y1) / y2_trip
+    if ratio <= 0:
+        raise CharacteriseError(f"the quantiser weighs y2 by {ratio:.4f}")
+    return ratio
 
 
 def integ_width(folder, header, netlist_path):
