@@ -162,7 +162,7 @@ def integrator_times():
     y2_integ = y1_integ + cycle
     seconds = {
         "RESET_END": decks.RESET_END, "RESET_OFF": decks.RESET_END + 1e-9, "STEP": step, "STEP_END": step + 1e-9,
-        "QUANTIZER_CLOCK": decks.QUANTIZER_CLOCK_CYCLE * cycle + 218.75e-9,
+        "QUANTIZER_CLOCK": decks.QUANTIZER_CLOCK_CYCLE * cycle + decks.QUANTIZER_CLOCK,
         "OFFSET_FROM": decks.OFFSET_WINDOW[0], "OFFSET_TO": decks.OFFSET_WINDOW[1],
         "Y1_BEFORE_FROM": y1_integ - 40e-9, "Y1_BEFORE_TO": y1_integ - 10e-9,
         "Y1_AFTER_FROM": y1_integ + 80e-9, "Y1_AFTER_TO": y1_integ + 115e-9,
@@ -358,10 +358,10 @@ def weight(offset, y1, y2_trip):
     """y2's weight from the trip point offset at y2 = 0 and the y2 trip point with y1 held at y1."""
     if y2_trip == 0:
         raise CharacteriseError("the quantiser trips at y2 = 0 with y1 held apart")
-    found = (offset - y1) / y2_trip
-    if found <= 0:
-        raise CharacteriseError(f"the quantiser weighs y2 by {found:.4f}")
-    return found
+    ratio = (offset - y1) / y2_trip
+    if ratio <= 0:
+        raise CharacteriseError(f"the quantiser weighs y2 by {ratio:.4f}")
+    return ratio
 
 
 def integ_width(folder, header, netlist_path):

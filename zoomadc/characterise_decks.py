@@ -1,6 +1,7 @@
 """ngspice decks of the characterisation; @NAME@ marks what characterise fills in."""
 
 CYCLE = 500e-9
+QUANTIZER_CLOCK = 218.75e-9
 HOLD_END = 341e-9
 INTEG_START = 346e-9
 INTEG_END = 466e-9
@@ -24,10 +25,11 @@ HOLD_CYCLES = (OFFSET_CYCLE - 1, OFFSET_CYCLE + 1)
 # added a sixth to the deck's time
 QUANTIZER_CLOCK_CYCLE = OFFSET_CYCLE - 3
 
-# the quantiser weight deck holds y1 here and looks for the y2 trip point in this window
+# the quantiser weight deck holds y1 here and looks for the y2 trip point in this window, 19.5 uV wide at
+# the end, which gives the weight within 0.04 %
 WEIGHT_Y1 = 0.1
-WEIGHT_WINDOW = (-0.06, -0.04)
-WEIGHT_STEPS = 10
+WEIGHT_WINDOW = (-0.0525, -0.0475)
+WEIGHT_STEPS = 8
 
 SIDES = ("gp", "gn", "op", "on")
 
@@ -103,11 +105,6 @@ rrst_b rst_b_source rst_b 100
 vptop_source ptop_source 0 dc 0 pulse(0 {vdd} 470n 1n 1n 28n 500n)
 rptop ptop_source ptop 100
 
-* quantiser clock in the low half of slot 3, through the logic supply's buffer as in the converter
-vq_clk_source q_clk_source 0 dc 0 pulse(0 {vddd} @QUANTIZER_CLOCK@ 200p 200p 31.05n 500n)
-rq_clk q_clk_source q_clk_in 100
-xq_clk q_clk_in q_clk q_clk_b VDDD 0 logic_buffer
-
 * first integrator reset, as in the converter
 vrst1 rst1_source 0 pwl(0 {vdd} @RESET_END@ {vdd} @RESET_OFF@ 0)
 rrst1 rst1_source rst1 100
@@ -119,6 +116,12 @@ XMrst_out_pn y1p rst1 VCM 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=
 XMrst_out_pp y1p rst1_b VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMrst_out_nn y1n rst1 VCM 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMrst_out_np y1n rst1_b VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* quantiser clock in the low half of slot 3, through the logic supply's buffer as in the converter
+* it follows the reset switches, so that the mismatch draws come in the ota1_offset bench's order
+vq_clk_source q_clk_source 0 dc 0 pulse(0 {vddd} @QUANTIZER_CLOCK@ 200p 200p 31.05n 500n)
+rq_clk q_clk_source q_clk_in 100
+xq_clk q_clk_in q_clk q_clk_b VDDD 0 logic_buffer
 
 * sampling arrays, lumped, bottom plates stepped apart in the hold of one cycle
 XC1 top_p bottom_p cap_cmim w=36.45u l=36.45u
@@ -143,14 +146,16 @@ xquant y1p y1n y2p y2n q_clk integ integ_b qout qout_b ib_q VCM VDDA 0 quantizer
 XCqout qout 0 cap_cmim w=2.6u l=2.6u
 XCqout_b qout_b 0 cap_cmim w=2.6u l=2.6u
 
-* wire loads
-c1 inp 0 30f
-c2 inn 0 30f
-c3 y1p 0 20f
-c4 y1n 0 20f
-c5 y2p 0 10f
-c6 y2n 0 10f
-c7 q_clk 0 10f
+* wire loads of the first integrator and the modulator
+c1 inp 0 10f
+c2 inn 0 10f
+c3 top_p 0 20f
+c4 top_n 0 20f
+c5 y1p 0 15f
+c6 y1n 0 15f
+c7 y2p 0 10f
+c8 y2n 0 10f
+c9 q_clk 0 10f
 
 * dc holds on nodes that only capacitors and gates touch
 rhold1 inp hold_vg 1g noisy=0
@@ -326,8 +331,10 @@ vintegb integb_source 0 pwl(0 0 20n 0 20.5n {vdd})
 rinteg integ_source integ 100
 rintegb integb_source integ_b 100
 
-* one comparator clock 40 ns into hold
-vclk clk_source 0 pwl(0 0 60n 0 60.2n {vddd})
+* one comparator clock 252.75 ns after integ, as in the converter
+* 40 ns after integ, as in the quantizer_offset bench, the two y2 units had not settled through their
+* bottom-plate gates at slow, and the weight read 1.983
+vclk clk_source 0 pwl(0 0 272.75n 0 272.95n {vddd})
 rclk clk_source clk_in 100
 xclk clk_in clk clk_b vddd 0 logic_buffer
 
@@ -355,8 +362,8 @@ while step < @STEPS@
   alter vy2p dc = $&plus
   alter vy2n dc = $&minus
   * the 1 ns step limit avoids a timestep failure at the integ edge
-  tran 100p 90n 0 1n
-  meas tran decision find v(out) at=90n
+  tran 100p 303n 0 1n
+  meas tran decision find v(out) at=303n
   if decision > 0.5 * level
     let high = middle
     let ones = ones + 1
