@@ -15,10 +15,8 @@ PLOT_BINS = 300
 
 
 def tone_snr_db(values, frequency):
-    """Tone power over the in-band noise, the tone's bins left out of the noise."""
-    freqs, power = spectrum.spectrum(values, model.SAMPLE_RATE)
-    tone = spectrum.tone_power(freqs, power, frequency, model.TONE_HALF_WIDTH)
-    return 10 * math.log10(tone / model.inband_noise(values, frequency))
+    noise, tone = model.inband_powers(values, frequency)
+    return model.decibels(tone, noise)
 
 
 def log_binned(freqs, power, low=100.0, high=1e6):
@@ -59,8 +57,8 @@ def main():
                 curve.write("frequency density_dbfs_hz\n")
                 for centre, density in log_binned(freqs, power):
                     curve.write(f"{centre:.6g} {density:.3f}\n")
-            noise = model.inband_noise(model.output_voltage(table), frequency)
-            print(f"dr_db_m{-level}_dbfs = {model.dynamic_range_db(noise):.2f}")
+            noise, _ = model.inband_powers(model.output_voltage(table), frequency)
+            print(f"dr_db_m{-level}_dbfs = {model.decibels(model.FULL_SCALE_POWER, noise):.2f}")
     except (model.ModelError, spectrum.SpectrumError) as error:
         print(f"model_curves: {error}", file=sys.stderr)
         return 1

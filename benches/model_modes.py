@@ -14,9 +14,8 @@ OVER_RANGE = 0.85
 RANGE = 0.84
 
 
-def dynamic_range(folder, settings, frequency, m=1, name="dr"):
-    table = model.run_model(folder, settings, CYCLES, m=m, amplitude=SMALL, frequency=frequency, name=name)
-    return model.dynamic_range_db(model.inband_noise(model.output_voltage(table), frequency))
+def dynamic_range(folder, settings, m=1, name="dr"):
+    return model.dynamic_range(folder, settings, (1,), cycles=CYCLES, amplitude=SMALL, m=m, name=name)["dr_db"]
 
 
 def full_scale_peaks(folder, settings, m, amplitude=FULL_SCALE, name="swing"):
@@ -25,7 +24,6 @@ def full_scale_peaks(folder, settings, m, amplitude=FULL_SCALE, name="swing"):
 
 
 def main():
-    frequency = model.coherent_frequency(10e3, CYCLES)
     try:
         folder, characterised = model.characterise_run()
         settings = model.settings_from(characterised)
@@ -33,7 +31,7 @@ def main():
         # zoom over-range pins
         peaks = {}
         for m in (1, 2, 3):
-            print(f"dr_db_m{m} = {dynamic_range(folder, settings, frequency, m=m):.2f}")
+            print(f"dr_db_m{m} = {dynamic_range(folder, settings, m=m):.2f}")
             _, peak_y1, peak_y2 = full_scale_peaks(folder, settings, m)
             peaks[m] = peak_y1
             print(f"y1_peak_full_scale_mv_m{m} = {peak_y1 * 1e3:.1f}")
@@ -48,12 +46,12 @@ def main():
         # sampling capacitor, a1 kept
         for size in (0.5, 1, 2, 4):
             scaled = model.settings_from(characterised, sampling_scale=size / 2)
-            print(f"dr_db_cs_{size:g}p = {dynamic_range(folder, scaled, frequency, name='cs'):.2f}")
+            print(f"dr_db_cs_{size:g}p = {dynamic_range(folder, scaled, name='cs'):.2f}")
 
         # loop order
         for order in (1, 2, 3):
             ordered = model.settings_from(characterised, order=order)
-            print(f"dr_db_order_{order} = {dynamic_range(folder, ordered, frequency, name='order'):.2f}")
+            print(f"dr_db_order_{order} = {dynamic_range(folder, ordered, name='order'):.2f}")
             _, peak_y1, _ = full_scale_peaks(folder, ordered, 1, name="order_swing")
             print(f"y1_peak_full_scale_mv_order_{order} = {peak_y1 * 1e3:.1f}")
     except model.ModelError as error:

@@ -19,13 +19,15 @@ def reference_loop(values, m=1):
     """The ideal loop's difference equations, written apart from the model."""
     y1 = y2 = 0.0
     levels = np.empty(len(values), dtype=int)
+    states = np.empty((len(values), 2))
     for index, value in enumerate(values):
         code = min(max(math.floor(value / model.LSB) + 16, 0), 31)
         bit = y1 + 2 * y2 > 0
         level = min(code + 1 + m, 32) if bit else max(code - m, 0)
         y1, y2 = y1 + 0.5 * (value - (level - 16) * model.LSB), y2 + 0.25 * y1
         levels[index] = level
-    return levels
+        states[index] = y1, y2
+    return levels, states
 
 
 @pytest.fixture(scope="module")
@@ -33,16 +35,32 @@ def folder(tmp_path_factory):
     return tmp_path_factory.mktemp("model")
 
 
-def test_ideal_run_meets_the_ideal_loop(folder):
-    frequency = model.coherent_frequency(10e3, CYCLES)
+@pytest.mark.parametrize("amplitude", [0.8e-3, 0.8])
+def test_ideal_run_meets_the_reference_loop_every_cycle(folder, amplitude):
+    # the phase keeps every sample off a code edge, where rounding alone would decide the code
     settings = model.settings_from(model.ideal_characterisation())
-    table = model.run_model(folder, settings, CYCLES, amplitude=0.8e-3, frequency=frequency)
-    measured = model.dynamic_range_db(model.inband_noise(model.output_voltage(table), frequency))
+    table = model.run_model(folder, settings, 2 ** 14, amplitude=amplitude, frequency=10e3, phase=0.1, name="ideal")
+    levels, states = reference_loop(table["input"])
+    assert np.count_nonzero(table["level"] != levels) == 0
+    assert np.max(np.abs(table["y1"] - states[:, 0])) < 1e-6
+    assert np.max(np.abs(table["y2"] - states[:, 1])) < 1e-6
 
-    levels = reference_loop(table["input"])
-    expected = model.dynamic_range_db(model.inband_noise((levels - 16) * model.LSB, frequency))
-    assert expected > 115
-    assert abs(measured - expected) < 2
+
+# kT/C alone at a known sigma; the noise reaches the output with unit gain in the band
+def test_sampling_noise_sets_the_scale(folder):
+    sigma = 1e-3
+    characterised = dict(model.ideal_characterisation(), sampling_noise_v2=sigma ** 2)
+    settings = model.settings_from(characterised)
+    figures = model.dynamic_range(folder, settings, (1, 2, 3, 4), name="scale")
+    expected = sigma ** 2 * (model.BAND[1] - model.BAND[0]) / (model.SAMPLE_RATE / 2)
+    assert figures["noise_v2"] == pytest.approx(expected, rel=0.25)
+    assert figures["dr_db"] == pytest.approx(10 * math.log10(0.32 / expected), abs=1.0)
+    assert figures["tone_dbfs"] == pytest.approx(-60, abs=1.0)
+
+
+def test_ideal_run_without_noise_passes_115_db(folder):
+    figures = model.dynamic_range(folder, model.settings_from(model.ideal_characterisation()), (1,), name="quiet")
+    assert figures["dr_db"] > 115
 
 
 def test_output_follows_a_positive_input(folder):
@@ -97,7 +115,9 @@ def test_inband_noise_of_known_white_noise():
     sigma = 1e-4
     values = 0.1 * np.sin(2 * np.pi * frequency * time) + sigma * generator.standard_normal(CYCLES)
     expected = sigma ** 2 * (model.BAND[1] - model.BAND[0]) / (model.SAMPLE_RATE / 2)
-    assert model.inband_noise(values, frequency) == pytest.approx(expected, rel=0.25)
+    noise, tone = model.inband_powers(values, frequency)
+    assert noise == pytest.approx(expected, rel=0.25)
+    assert tone == pytest.approx(0.1 ** 2 / 2, rel=0.01)
 
 
 def test_white_noise_folds_over_the_closed_loop_bandwidth():

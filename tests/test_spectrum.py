@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,7 +6,6 @@ import pytest
 from zoomadc import spectrum
 from zoomadc.spectrum import SpectrumError
 
-CASES = Path(__file__).resolve().parent / "cases"
 RATE = 1.0e6
 LENGTH = 2 ** 16
 STEP = RATE / LENGTH
@@ -90,22 +88,43 @@ def test_band_counts_its_bins_half_open():
     assert spectrum.band_power(freqs, power, 2, 5, exclude=[(3, 3)]) == pytest.approx(3)
 
 
-# dynamic range
-def test_dynamic_range_of_a_small_tone_in_known_noise():
+# in-band noise and tone
+def test_inband_noise_and_tone_of_a_small_tone_in_known_noise():
     density = 1e-12
-    full_scale = 0.5
-    tone = 1e-3 * math.sqrt(2 * full_scale)
+    tone = 1e-3
     x = record([(tone, 400.4 * STEP)], density) + 16.0
     band = (300 * STEP, 10300 * STEP)
-    expected = 10 * math.log10(full_scale / (density * 10000 * STEP))
-    assert spectrum.dynamic_range_db(x, RATE, band, 400.4 * STEP, full_scale) == pytest.approx(expected, abs=0.3)
+    noise, power = spectrum.inband_powers(x, RATE, band, 400.4 * STEP)
+    assert noise == pytest.approx(density * 10000 * STEP, rel=0.05)
+    assert power == pytest.approx(tone ** 2 / 2, rel=0.05)
 
 
-def test_dynamic_range_falls_3_db_with_twice_the_noise():
+def test_inband_noise_doubles_with_twice_the_density():
     band = (300 * STEP, 500 * STEP)
-    quiet = spectrum.dynamic_range_db(record([(1e-3, 400 * STEP)], 1e-12), RATE, band, 400 * STEP, 0.5)
-    loud = spectrum.dynamic_range_db(record([(1e-3, 400 * STEP)], 2e-12), RATE, band, 400 * STEP, 0.5)
-    assert quiet - loud == pytest.approx(3.01, abs=0.4)
+    quiet, _ = spectrum.inband_powers(record([(1e-3, 400 * STEP)], 1e-12), RATE, band, 400 * STEP)
+    loud, _ = spectrum.inband_powers(record([(1e-3, 400 * STEP)], 2e-12), RATE, band, 400 * STEP)
+    assert loud / quiet == pytest.approx(2.0, rel=0.15)
+
+
+# a second tone beyond the lobe and guard bins counts as noise, and in turn
+def test_tone_lobe_and_guard_are_left_out_of_the_noise():
+    band = (300 * STEP, 500 * STEP)
+    x = record([(1e-3, 400 * STEP), (1e-4, 410 * STEP)], 1e-14)
+    rescale = 200 / 189
+    noise, power = spectrum.inband_powers(x, RATE, band, 400 * STEP)
+    assert power == pytest.approx(0.5e-6, rel=0.01)
+    assert noise == pytest.approx(0.5e-8 * rescale, rel=0.02)
+    noise, power = spectrum.inband_powers(x, RATE, band, 410 * STEP)
+    assert power == pytest.approx(0.5e-8, rel=0.01)
+    assert noise == pytest.approx(0.5e-6 * rescale, rel=0.02)
+
+
+def test_decibels_both_ways():
+    assert spectrum.decibels(0.32, 3.2e-12) == pytest.approx(110.0)
+    assert spectrum.decibels(3.2e-12, 0.32) == pytest.approx(-110.0)
+    for power, reference in [(0.0, 1.0), (1.0, 0.0), (-1.0, 1.0), (float("nan"), 1.0)]:
+        with pytest.raises(SpectrumError):
+            spectrum.decibels(power, reference)
 
 
 # missing or garbled input
@@ -152,13 +171,3 @@ def test_garbled_spectrum_fails():
         spectrum.tone_power(freqs, power, 3, -1)
     with pytest.raises(SpectrumError):
         spectrum.tone_power(freqs, power, 3, 1.5)
-
-
-def test_levels_file_is_read():
-    assert list(spectrum.read_levels(CASES / "levels_short.txt")) == [16, 17, 16, 15]
-
-
-@pytest.mark.parametrize("name", ["levels_garbled.txt", "levels_empty.txt", "levels_missing.txt"])
-def test_bad_levels_file_fails(name):
-    with pytest.raises(SpectrumError):
-        spectrum.read_levels(CASES / name)

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from zoomadc import spectrum
+
 ROOT = Path(__file__).resolve().parent.parent
 # the controller with whatever cells it instantiates, without the d_cosim wrapper
 SOURCES = tuple(path for path in sorted((ROOT / "rtl").glob("*.sv")) if path.name != "zoom_controller_cosim.sv")
@@ -193,26 +195,51 @@ def ideal_characterisation():
 
 
 BAND = (9950.0, 10050.0)
-TONE_HALF_WIDTH = 5
+SMALL_AMPLITUDE = 0.8e-3
+RECORD_CYCLES = 2 ** 20
 
 
-def inband_noise(values, tone_frequency, rate=SAMPLE_RATE, band=BAND):
-    """Noise power in the band, the tone's bins left out and the rest scaled to the whole band."""
-    from zoomadc import spectrum
-
+def inband_powers(values, frequency):
+    """In-band noise and tone power (V^2) of one record of output values."""
     try:
-        freqs, power = spectrum.spectrum(values, rate, window="blackmanharris")
-        step = freqs[1] - freqs[0]
-        tone = (tone_frequency - (TONE_HALF_WIDTH + 0.5) * step, tone_frequency + (TONE_HALF_WIDTH + 0.5) * step)
-        return spectrum.band_power(freqs, power, band[0], band[1], exclude=[tone])
+        return spectrum.inband_powers(values, SAMPLE_RATE, BAND, frequency)
     except spectrum.SpectrumError as error:
         raise ModelError(f"spectrum: {error}") from None
 
 
-def dynamic_range_db(noise_power):
-    if not noise_power > 0:
-        raise ModelError(f"in-band noise {noise_power} is not positive")
-    return 10 * math.log10(FULL_SCALE_POWER / noise_power)
+def decibels(power, reference):
+    try:
+        return spectrum.decibels(power, reference)
+    except spectrum.SpectrumError as error:
+        raise ModelError(f"spectrum: {error}") from None
+
+
+def dynamic_range(folder, settings, seeds, cycles=RECORD_CYCLES, amplitude=SMALL_AMPLITUDE, m=1, columns=(), name="dr"):
+    """Dynamic range and tone level over one record a seed, each a tone of the given amplitude.
+
+    Noise and tone powers are averaged over the records before they are put in decibels. The in-band
+    noise of each table column in columns is averaged the same way, under the column's name.
+    """
+    if not seeds:
+        raise ModelError("no noise seeds")
+    frequency = coherent_frequency(10e3, cycles)
+    sums = dict.fromkeys(("noise_v2", "tone_v2", *columns), 0.0)
+    records, peaks = [], [0.0, 0.0]
+    for seed in seeds:
+        table = run_model(folder, settings, cycles, m=m, amplitude=amplitude, frequency=frequency, seed=seed, name=name)
+        noise, tone = inband_powers(output_voltage(table), frequency)
+        records.append(decibels(FULL_SCALE_POWER, noise))
+        sums["noise_v2"] += noise
+        sums["tone_v2"] += tone
+        for column in columns:
+            sums[column] += inband_powers(table[column], frequency)[0]
+        peaks = [max(peaks[0], float(np.max(np.abs(table["y1"])))), max(peaks[1], float(np.max(np.abs(table["y2"]))))]
+
+    result = {key: value / len(seeds) for key, value in sums.items()}
+    result.update({"dr_db": decibels(FULL_SCALE_POWER, result["noise_v2"]),
+                   "tone_dbfs": decibels(result["tone_v2"], FULL_SCALE_POWER),
+                   "frequency_hz": frequency, "record_dr_db": records, "y1_peak_v": peaks[0], "y2_peak_v": peaks[1]})
+    return result
 
 
 def over_range_events(table, range_v, in_range_peak, m=1, quiet=16):
@@ -260,16 +287,14 @@ def main(argv=None):
             characterised = json.loads(Path(arguments.parameters).read_text())
         else:
             characterised = ideal_characterisation()
-        frequency = coherent_frequency(10e3, arguments.cycles)
-        table = run_model(arguments.folder, settings_from(characterised), arguments.cycles, amplitude=0.8e-3,
-                          frequency=frequency)
-        noise = inband_noise(output_voltage(table), frequency)
-        print(f"dr_db = {dynamic_range_db(noise):.2f}")
+        figures = dynamic_range(arguments.folder, settings_from(characterised), (1,), cycles=arguments.cycles)
     except (ModelError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print(f"y1_peak_mv = {np.max(np.abs(table['y1'])) * 1e3:.4g}")
-    print(f"y2_peak_mv = {np.max(np.abs(table['y2'])) * 1e3:.4g}")
+    print(f"dr_db = {figures['dr_db']:.2f}")
+    print(f"tone_dbfs = {figures['tone_dbfs']:.2f}")
+    print(f"y1_peak_mv = {figures['y1_peak_v'] * 1e3:.4g}")
+    print(f"y2_peak_mv = {figures['y2_peak_v'] * 1e3:.4g}")
     return 0
 
 

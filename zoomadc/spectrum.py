@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 
@@ -134,39 +133,22 @@ def tone_power(freqs, power, f0, half_width_bins):
     return float(np.sum(power[first:last + 1]))
 
 
-def dynamic_range_db(levels_or_samples, fs, band, tone_hz, full_scale_power, window="blackmanharris", guard_bins=1):
-    """Full-scale sine power over the in-band noise, the tone's lobe left out and its bins rescaled.
+def inband_powers(samples, fs, band, tone_hz, window="blackmanharris", guard_bins=1):
+    """Noise power in band and the power of the tone at tone_hz.
 
-    full_scale_power is in the square of the samples' unit (A^2/2 for a full-scale amplitude A).
+    The tone's lobe and guard bins are summed as the tone and left out of the noise, whose kept bins
+    are rescaled to the whole band.
     """
-    samples = _samples(levels_or_samples)
-    full_scale = _positive(full_scale_power, "full-scale power")
+    samples = _samples(samples)
     low, high = band
     freqs, power = spectrum(samples - np.mean(samples), fs, window)
     first, last = tone_bins(freqs, tone_hz, LOBE_BINS[window] + guard_bins)
     noise = band_power(freqs, power, low, high, exclude=[(freqs[first], freqs[last])])
-    if noise <= 0:
-        raise SpectrumError("no noise in the band")
-    return 10 * math.log10(full_scale / noise)
+    return noise, float(np.sum(power[first:last + 1]))
 
 
-def read_levels(path):
-    """One number a line from a text file; blank lines and lines starting with # are skipped."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpectrumError(f"no file {path}")
-    values = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise SpectrumError(f"{path}:{number} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise SpectrumError(f"{path}:{number} is not finite: {text!r}")
-        values.append(value)
-    if not values:
-        raise SpectrumError(f"{path} holds no numbers")
-    return np.array(values)
+def decibels(power, reference):
+    """10 log10(power / reference); dynamic range is decibels(full-scale power, noise)."""
+    power = _positive(power, "power")
+    reference = _positive(reference, "reference power")
+    return 10 * math.log10(power / reference)
