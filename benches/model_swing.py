@@ -5,8 +5,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import comparator_trim  # noqa: E402
@@ -62,42 +60,6 @@ def run_converter(folder, header, netlist, supply):
     return read_table(folder / "swing.dat", swing.COLUMNS)
 
 
-def compare(folder, records, characterised):
-    """Replay the transistor run in the model and compare the two.
-
-    y1 is compared as replayed. With the bits held, y2 integrates any constant input difference twice
-    (79 uV gave 45 % at tt), so y2 and the signs of w are compared on a second replay whose ota1 offset
-    takes up the steady drift of y1, which does not depend on y2.
-    """
-    settings = model.settings_from(characterised)
-    replay = list(zip(records["input"], records["code"], records["bit"]))
-    replayed = model.run_model(folder, settings, CYCLES, replay=replay, start=records["start"], name="replay")
-    if list(replayed["code"]) != list(records["code"]) or list(replayed["bit"]) != list(records["bit"]):
-        raise MeasurementError("the replay did not reproduce the recorded codes and bits")
-
-    a1 = sum(settings["cs1_p"]) / settings["cint1"]
-    alignment = swing.offset_alignment(replayed["y1"], records["y1"], a1)
-    aligned_settings = dict(settings, ota1_offset=settings["ota1_offset"] + alignment)
-    aligned = model.run_model(folder, aligned_settings, CYCLES, replay=replay, start=records["start"], name="aligned")
-
-    free = model.run_model(folder, settings, CYCLES, replay=replay, start=records["start"], own_decisions=True,
-                           name="free")
-    return {
-        "swing_error_pct": swing.swing_error_pct(replayed["y1"], records["y1"]),
-        "y2_error_pct": swing.swing_error_pct(aligned["y2"], records["y2"]),
-        "sign_mismatches": swing.sign_mismatches(aligned["w"], records["bit"], settings["quantizer_offset"]),
-        "alignment_offset_uv": alignment * 1e6,
-        "aligned_swing_error_pct": swing.swing_error_pct(aligned["y1"], records["y1"]),
-        "unaligned_y2_error_pct": swing.swing_error_pct(replayed["y2"], records["y2"]),
-        "transistor_y1_swing_mv": np.ptp(records["y1"]) * 1e3,
-        "model_y1_swing_mv": np.ptp(replayed["y1"]) * 1e3,
-        "transistor_y2_swing_mv": np.ptp(records["y2"]) * 1e3,
-        "model_y2_swing_mv": np.ptp(aligned["y2"]) * 1e3,
-        "free_y1_swing_mv": np.ptp(free["y1"]) * 1e3,
-        "free_swing_error_pct": swing.swing_error_pct(free["y1"], records["y1"]),
-    }
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     supply = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -106,7 +68,7 @@ def main():
         table = run_converter(folder, header, netlist, supply)
         records = swing.cycle_records(table, supply, START, CYCLES)
         characterised = characterise(folder / "characterise", header, netlist)
-        figures = compare(folder, records, characterised)
+        figures = swing.compare(folder, records, characterised)
     except KeyError as error:
         print(f"model_swing: {error} is not set", file=sys.stderr)
         return 1

@@ -85,6 +85,8 @@ module zoom_adc_model;
   integer replay_code;
   integer replay_bit;
   real replay_input;
+  real replay_y1;
+  real replay_y2;
   logic [63:0] rng;
 
   // clocks and controller
@@ -278,12 +280,17 @@ module zoom_adc_model;
     white_noise = white_sigma * gaussian();
     flicker_noise = flicker_sample();
     if (replay != 0) begin
-      status = $fscanf(replay_file, "%f %d %d\n", replay_input, replay_code, replay_bit);
-      if (status != 3) begin
+      status = $fscanf(replay_file, "%f %d %d %f %f\n", replay_input, replay_code, replay_bit, replay_y1, replay_y2);
+      if (status != 5) begin
         $display("model: replay record %0d unreadable", cycle);
         $finish(1);
       end
       u = replay_input;
+      if (replay == 3) begin
+        y1 = replay_y1;
+        y2 = replay_y2;
+        y3 = 0.0;
+      end
     end else
       u = input_at($realtime * 1e-9) + sampling_noise + white_noise + flicker_noise;
     decision = 0;
@@ -291,9 +298,10 @@ module zoom_adc_model;
   end
 
   // sar comparator, mid-slot
-  // replay 1 takes the recorded codes and bits, replay 2 only the inputs
+  // replay 1 takes the recorded codes and bits, replay 2 only the inputs, and replay 3 the codes, bits
+  // and the integrator states that the cycle starts from
   always @(posedge cmp_clk) begin
-    if (replay == 1)
+    if (replay == 1 || replay == 3)
       cmp <= replay_code[4 - decision];
     else
       cmp <= sar_decision(trial, vcm + 0.5 * u, vcm - 0.5 * u);
@@ -303,7 +311,7 @@ module zoom_adc_model;
   // quantiser on w from the last integration
   always @(posedge q_clk) begin
     w = y1 + weight_y2 * y2 + weight_y3 * y3;
-    if (replay == 1)
+    if (replay == 1 || replay == 3)
       qbit <= replay_bit[0];
     else
       qbit <= w - quantizer_offset > 0.0;

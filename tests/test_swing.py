@@ -1,8 +1,13 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from zoomadc import swing
+from zoomadc import model, swing
 from zoomadc.converter import MeasurementError
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 SUPPLY = 1.2
 STEP = 0.5e-9
@@ -72,3 +77,89 @@ def test_offset_alignment_of_a_known_drift():
     drift = 0.5 * 80e-6 * np.arange(1, 101)
     assert swing.offset_alignment(transistor + drift, transistor, 0.5) == pytest.approx(-80e-6)
     assert swing.offset_alignment(transistor - drift, transistor, 0.5) == pytest.approx(80e-6)
+
+
+def test_step_error_of_known_steps():
+    starts = np.array([0.0, 0.01, -0.01, 0.02])
+    transistor = starts + np.array([0.02, -0.02, 0.02, -0.02])
+    assert swing.step_error_pct(starts + 1.1 * (transistor - starts), transistor, starts) == pytest.approx(10.0)
+    assert swing.step_error_pct(starts + 0.9 * (transistor - starts), transistor, starts) == pytest.approx(10.0)
+    assert swing.step_error_pct(starts - (transistor - starts), transistor, starts) == pytest.approx(200.0)
+    assert swing.step_error_pct(transistor + 0.002, transistor, starts) == pytest.approx(10.0)
+    with pytest.raises(MeasurementError):
+        swing.step_error_pct(transistor, starts, starts)
+
+
+# records made by the model itself stand in for a transistor run
+def model_records(folder, characterised, name):
+    settings = model.settings_from(characterised, noise=())
+    table = model.run_model(folder, settings, 100, amplitude=0.8, frequency=10e3, name=name)
+    return {"input": table["input"], "code": table["code"], "bit": table["bit"], "y1": table["y1"], "y2": table["y2"],
+            "start": (0.0, 0.0)}
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("swing")
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return json.loads((CASES / "model_parameters_typical.json").read_text())
+
+
+def test_model_agrees_with_its_own_records(folder, typical):
+    figures = swing.compare(folder, model_records(folder, typical, "own"), typical)
+    assert figures["swing_error_pct"] < 1e-3
+    assert figures["y2_error_pct"] < 1e-3
+    assert figures["step_y1_error_pct"] < 1e-3
+    assert figures["step_y2_error_pct"] < 1e-3
+    assert figures["sign_mismatches"] == 0
+    assert figures["step_sign_mismatches"] == 0
+    assert figures["free_code_mismatches"] == 0
+    assert figures["transistor_y1_swing_mv"] == pytest.approx(figures["model_y1_swing_mv"])
+
+
+def test_half_the_second_sampling_capacitor_is_seen_one_step_at_a_time(folder, typical):
+    halved = dict(typical, cs2_f=typical["cs2_f"] / 2)
+    figures = swing.compare(folder, model_records(folder, halved, "halved"), typical)
+    assert figures["step_y2_error_pct"] == pytest.approx(100, rel=0.05)
+    assert figures["step_y1_error_pct"] < 1e-3
+    figures = swing.compare(folder, model_records(folder, typical, "full"), halved)
+    assert figures["step_y2_error_pct"] == pytest.approx(50, rel=0.05)
+
+
+def test_a_quantiser_on_y1_alone_is_seen_in_the_signs(folder, typical):
+    settings = model.settings_from(typical, order=1, noise=())
+    table = model.run_model(folder, settings, 100, amplitude=0.8, frequency=10e3, name="first_order")
+    records = {"input": table["input"], "code": table["code"], "bit": table["bit"], "y1": table["y1"],
+               "y2": table["y2"], "start": (0.0, 0.0)}
+    figures = swing.compare(folder, records, typical)
+    assert figures["step_sign_mismatches"] > 2
+    assert figures["step_y1_error_pct"] < 1e-3
+
+
+def test_a_shifted_comparator_is_seen_in_the_free_codes(folder, typical):
+    shifted = dict(typical, comparator_offset_v=typical["comparator_offset_v"] + 0.5 * model.LSB)
+    figures = swing.compare(folder, model_records(folder, shifted, "shifted"), typical)
+    assert figures["free_code_mismatches"] > 10
+
+
+@pytest.mark.parametrize("field, value", [("code", 32), ("code", -1), ("bit", 2), ("y1", float("nan")),
+                                          ("input", None)])
+def test_garbled_records_fail(folder, typical, field, value):
+    records = model_records(folder, typical, "garbled")
+    if value is None:
+        del records[field]
+    else:
+        records[field] = np.array(records[field], dtype=float if field == "y1" else int)
+        records[field][50] = value
+    with pytest.raises(MeasurementError):
+        swing.compare(folder, records, typical)
+
+
+def test_short_records_fail(folder, typical):
+    records = model_records(folder, typical, "short")
+    records["y2"] = records["y2"][:-1]
+    with pytest.raises(MeasurementError):
+        swing.compare(folder, records, typical)

@@ -138,12 +138,17 @@ def read_output(path, cycles):
     return table
 
 
+REPLAY_MODES = {"held": 1, "free": 2, "step": 3}
+
+
 def run_model(folder, settings, cycles, m=1, amplitude=0.0, frequency=10e3, phase=0.0, offset=0.0, seed=1, replay=None,
-              start=(0.0, 0.0), own_decisions=False, name="model"):
+              mode="held", start=(0.0, 0.0), name="model"):
     """Run the model and return its per-cycle table.
 
-    replay is a sequence of (input, code, bit) for every cycle, of which own_decisions keeps only the
-    inputs; start holds y1 and y2 before the first.
+    replay holds a record for every cycle: (input, code, bit), with the integrator states (y1, y2)
+    that the cycle starts from added for mode step. Mode held drives the recorded codes and bits from
+    start, mode free keeps only the inputs, and mode step also starts each cycle from its recorded
+    state.
     """
     folder = Path(folder)
     image = compile_model(folder)
@@ -151,18 +156,27 @@ def run_model(folder, settings, cycles, m=1, amplitude=0.0, frequency=10e3, phas
     output = folder / f"{name}.out"
     log = folder / f"{name}.log"
     output.unlink(missing_ok=True)
+    if mode not in REPLAY_MODES:
+        raise ModelError(f"unknown replay mode {mode!r}")
 
     run = dict(settings)
     run.update({"cycles": cycles, "m": m, "seed": seed, "input_amplitude": amplitude, "input_frequency": frequency,
-                "input_phase": phase, "input_offset": offset, "replay": 0 if replay is None else 2 if own_decisions else 1,
+                "input_phase": phase, "input_offset": offset, "replay": 0 if replay is None else REPLAY_MODES[mode],
                 "y1_start": start[0], "y2_start": start[1]})
     write_parameters(parameters, run)
     arguments = [str(image), f"+parameters={parameters}", f"+output={output}"]
     if replay is not None:
-        records = folder / f"{name}.replay"
-        records.write_text("".join(f"{float(value)!r} {int(code)} {int(bit)}\n" for value, code, bit in replay))
         if len(replay) < cycles:
             raise ModelError(f"{len(replay)} replay records for {cycles} cycles")
+        width = 5 if mode == "step" else 3
+        if any(len(record) != width for record in replay):
+            raise ModelError(f"mode {mode} needs replay records of {width} values")
+        lines = []
+        for record in replay:
+            state = record[3:] if width == 5 else (0.0, 0.0)
+            lines.append(f"{float(record[0])!r} {int(record[1])} {int(record[2])} {float(state[0])!r} {float(state[1])!r}\n")
+        records = folder / f"{name}.replay"
+        records.write_text("".join(lines))
         arguments.append(f"+replay={records}")
     result = subprocess.run(arguments, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
