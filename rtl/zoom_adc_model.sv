@@ -59,9 +59,15 @@ module zoom_adc_model;
   longint unsigned seed;
 
   // parameter file
+  string SCALARS[] = '{
+      "cycles", "replay", "m", "loop_order", "seed", "input_amplitude", "input_frequency", "input_phase",
+      "input_offset", "vrefp", "vrefn", "vcm", "cint1", "ota1_gain", "ota1_offset", "ota1_tau", "cs2", "cint2",
+      "ota2_gain", "ota2_offset", "ota2_tau", "a3", "weight_y2", "weight_y3", "t_integ", "quantizer_offset",
+      "comparator_offset", "sampling_sigma", "white_sigma", "flicker_k", "y1_start", "y2_start"};
   integer parameter_file;
   integer status;
-  reg [8*40:1] key;
+  string key;
+  int given[string];
   integer index;
   real value;
   reg [8*256:1] parameter_path;
@@ -171,6 +177,7 @@ module zoom_adc_model;
           $finish(1);
         end
       end else begin
+        given[key] = given.exists(key) ? given[key] + 1 : 1;
         case (key)
           "cycles": cycles = int'(value);
           "replay": replay = int'(value);
@@ -216,21 +223,26 @@ module zoom_adc_model;
       end
     end
     $fclose(parameter_file);
+    foreach (SCALARS[name_index]) require(SCALARS[name_index], 1);
+    require("cs1_p", UNITS);
+    require("cs1_n", UNITS);
+    require("sar_p", 6);
+    require("sar_n", 6);
+  endtask
+
+  // every parameter exactly once, each array entry once, so that nothing runs on a default
+  task automatic require(input string name, input int count);
+    if (!given.exists(name) || given[name] != count) begin
+      $display("model: parameter %0s given %0d times, expected %0d", name, given.exists(name) ? given[name] : 0, count);
+      $finish(1);
+    end
   endtask
 
   initial begin
-    cycles = 0;
-    replay = 0;
-    m_pins = 1;
-    loop_order = 2;
-    seed = 1;
     y1 = 0.0;
     y2 = 0.0;
     y3 = 0.0;
     w = 0.0;
-    a3 = 0.25;
-    weight_y2 = 2.0;
-    weight_y3 = 0.0;
     cycle = 0;
     decision = 0;
     if (!$value$plusargs("parameters=%s", parameter_path)) begin

@@ -133,6 +133,17 @@ def test_missing_characterisation_key_fails():
         model.settings_from(parameters)
 
 
+@pytest.mark.parametrize("name", ["cint2", "weight_y2", "cs1_p"])
+def test_model_refuses_a_missing_parameter(folder, name):
+    settings = model.settings_from(model.ideal_characterisation())
+    if name == "cs1_p":
+        settings[name] = settings[name][:31]
+    else:
+        del settings[name]
+    with pytest.raises(model.ModelError):
+        model.run_model(folder, settings, 100, name="missing")
+
+
 def test_garbled_output_fails():
     with pytest.raises(model.ModelError):
         model.read_output(CASES / "model_output_garbled.txt", 3)
