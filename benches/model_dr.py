@@ -1,4 +1,6 @@
+import json
 import os
+import statistics
 import sys
 import zlib
 from pathlib import Path
@@ -20,6 +22,27 @@ def noise_seeds(corner, sample, count=RECORDS):
     return [zlib.crc32(f"{corner} {sample} {record}".encode()) for record in range(count)]
 
 
+def spread(folder, groups):
+    """dr_db of single records and of groups of RECORDS, on the characterisation that a model_dr run saved."""
+    folder = Path(folder)
+    characterised = json.loads((folder / "characterised.json").read_text())
+    settings = model.settings_from(characterised)
+    seeds = noise_seeds("spread", folder.name, groups * RECORDS)
+    figures = model.dynamic_range(folder / "spread", settings, seeds, name="spread")
+    singles = figures["record_dr_db"]
+    noise = [model.FULL_SCALE_POWER / 10 ** (value / 10) for value in singles]
+    grouped = [model.decibels(model.FULL_SCALE_POWER, statistics.fmean(noise[index:index + RECORDS]))
+               for index in range(0, len(noise), RECORDS)]
+    print(f"folder: {folder}")
+    print(f"single records: {len(singles)}, dr_db {min(singles):.2f} to {max(singles):.2f}, "
+          f"standard deviation {statistics.stdev(singles):.2f} dB")
+    print(f"groups of {RECORDS}: {len(grouped)}, dr_db {min(grouped):.2f} to {max(grouped):.2f}, "
+          f"standard deviation {statistics.stdev(grouped):.2f} dB")
+    print(f"all {len(singles)} records: dr_db {figures['dr_db']:.2f}, tone {figures['tone_dbfs']:.2f} dBFS")
+    print("group dr_db: " + " ".join(f"{value:.2f}" for value in grouped))
+    return 0
+
+
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "").strip()
     sample = os.environ.get("SIGNOFF_SEED", "").strip() or "nominal"
@@ -29,6 +52,7 @@ def main():
     seeds = noise_seeds(corner, sample)
     try:
         folder, characterised = model.characterise_run()
+        (folder / "characterised.json").write_text(json.dumps(characterised, indent=1) + "\n")
         settings = model.settings_from(characterised)
         figures = model.dynamic_range(folder, settings, seeds, columns=COLUMNS)
         quiet = model.dynamic_range(folder, model.settings_from(characterised, noise=()), seeds[:1], name="quiet")
@@ -57,4 +81,6 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["spread"] and len(sys.argv) == 4:
+        sys.exit(spread(sys.argv[2], int(sys.argv[3])))
     sys.exit(main())
