@@ -47,6 +47,10 @@ module zoom_adc_model;
   real t_integ;
   real quantizer_offset;
 
+  // y1 at the end of hold, where cs2 samples it, against y1 at the end of the integ before
+  real hold_y1_gain;
+  real hold_y1_offset;
+
   // sar
   real sar_p[6];
   real sar_n[6];
@@ -63,7 +67,8 @@ module zoom_adc_model;
       "cycles", "replay", "m", "loop_order", "seed", "input_amplitude", "input_frequency", "input_phase",
       "input_offset", "vrefp", "vrefn", "vcm", "cint1", "ota1_gain", "ota1_offset", "ota1_tau", "cs2", "cint2",
       "ota2_gain", "ota2_offset", "ota2_tau", "a3", "weight_y2", "weight_y3", "t_integ", "quantizer_offset",
-      "comparator_offset", "sampling_sigma", "white_sigma", "flicker_k", "y1_start", "y2_start"};
+      "comparator_offset", "sampling_sigma", "white_sigma", "flicker_k", "y1_start", "y2_start", "hold_y1_gain",
+      "hold_y1_offset"};
   integer parameter_file;
   integer status;
   string key;
@@ -207,6 +212,8 @@ module zoom_adc_model;
           "weight_y3": weight_y3 = value;
           "t_integ": t_integ = value;
           "quantizer_offset": quantizer_offset = value;
+          "hold_y1_gain": hold_y1_gain = value;
+          "hold_y1_offset": hold_y1_offset = value;
           "sar_p": sar_p[index] = value;
           "sar_n": sar_n[index] = value;
           "comparator_offset": comparator_offset = value;
@@ -331,7 +338,7 @@ module zoom_adc_model;
 
   // integration, applied at the end of integ with the level held through it
   always @(negedge integ_req) if (sampled) begin
-    real charge, total_p, total_n, side_p, side_n, target1, target2, effective;
+    real charge, total_p, total_n, side_p, side_n, target1, target2, effective, held;
     effective = u + ota1_offset;
     charge = 0.0;
     total_p = 0.0;
@@ -345,7 +352,8 @@ module zoom_adc_model;
     end
     target1 = (cint1 * (1.0 + 1.0 / ota1_gain) * y1 + charge)
         / (cint1 + (0.5 * (total_p + total_n) + cint1) / ota1_gain);
-    target2 = (cint2 * (1.0 + 1.0 / ota2_gain) * y2 + cs2 * (y1 + ota2_offset))
+    held = hold_y1_gain * y1 + hold_y1_offset;
+    target2 = (cint2 * (1.0 + 1.0 / ota2_gain) * y2 + cs2 * (held + ota2_offset))
         / (cint2 + (cs2 + cint2) / ota2_gain);
     if (loop_order >= 3)
       y3 = y3 + a3 * y2;

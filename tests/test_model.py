@@ -108,6 +108,45 @@ def test_replay_y2_moves_little_with_a_10_uv_shift(folder):
     assert abs(model.swing(moved["y2"]) - model.swing(base["y2"])) < 0.01 * model.swing(base["y2"])
 
 
+def one_step(folder, changes, state=(0.0, 0.0), value=0.0, code=16, bit=0):
+    """y1 and y2 after one cycle of the ideal model started from state, with the level of code and bit."""
+    settings = model.settings_from(dict(model.ideal_characterisation(), **changes))
+    table = model.run_model(folder, settings, 1, replay=[(value, code, bit, *state)], mode="step", name="step")
+    return table["y1"][0], table["y2"][0]
+
+
+# level 15 feeds back -1 LSB, so y1 steps by a1 LSB from zero; y2 takes a2 times the held y1
+def test_step_of_the_ideal_model(folder):
+    y1, y2 = one_step(folder, {}, state=(0.1, 0.02))
+    assert y1 == pytest.approx(0.1 + 0.5 * model.LSB, rel=1e-6)
+    assert y2 == pytest.approx(0.02 + 0.25 * 0.1, rel=1e-6)
+
+
+def test_references_set_the_step(folder):
+    y1, _ = one_step(folder, {"vrefp_v": 1.1, "vrefn_v": 0.1})
+    assert y1 == pytest.approx(0.5 * 2.0 / 32, rel=1e-6)
+
+
+def test_integ_width_sets_the_settled_share(folder):
+    y1, _ = one_step(folder, {"integ_width_s": 30e-9, "ota1_tau_s": 30e-9})
+    assert y1 == pytest.approx((1 - math.exp(-1)) * 0.5 * model.LSB, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain, offset", [(0.9, 0.0), (1.0, 0.01), (0.8, -0.004)])
+def test_held_y1_feeds_the_second_integrator(folder, gain, offset):
+    _, y2 = one_step(folder, {"hold_y1_gain": gain, "hold_y1_offset_v": offset}, state=(0.1, 0.0))
+    assert y2 == pytest.approx(0.25 * (gain * 0.1 + offset), rel=1e-6)
+
+
+def test_quantiser_weight_sets_the_bit(folder):
+    settings = model.settings_from(dict(model.ideal_characterisation(), weight_y2=1.0))
+    table = model.run_model(folder, settings, 1, replay=[(0.0, 16, 0, 0.03, -0.02)], mode="step", name="weight")
+    assert table["w"][0] == pytest.approx(0.01, rel=1e-9)
+    settings = model.settings_from(model.ideal_characterisation())
+    table = model.run_model(folder, settings, 1, replay=[(0.0, 16, 0, 0.03, -0.02)], mode="step", name="weight")
+    assert table["w"][0] == pytest.approx(-0.01, rel=1e-9)
+
+
 def test_inband_noise_of_known_white_noise():
     generator = np.random.default_rng(3)
     frequency = model.coherent_frequency(10e3, CYCLES)
@@ -126,9 +165,11 @@ def test_white_noise_folds_over_the_closed_loop_bandwidth():
     assert settings["sampling_sigma"] == 0 and settings["flicker_k"] == 0
 
 
-def test_missing_characterisation_key_fails():
+@pytest.mark.parametrize("key", ["cint1_f", "weight_y2", "integ_width_s", "vrefp_v", "vrefn_v", "vcm_v", "hold_y1_gain",
+                                 "hold_y1_offset_v"])
+def test_missing_characterisation_key_fails(key):
     parameters = typical()
-    del parameters["cint1_f"]
+    del parameters[key]
     with pytest.raises(model.ModelError):
         model.settings_from(parameters)
 

@@ -17,12 +17,12 @@ LSB = 1.68 / 32
 FULL_SCALE_POWER = 0.8 ** 2 / 2
 COLUMNS = ("cycle", "input", "code", "level", "bit", "y1", "y2", "w", "ovr", "sampling_noise", "white_noise",
            "flicker_noise")
-T_INTEG = 120e-9
 
-# quantiser weights and third integrator of each loop order
+# quantiser weights and third integrator of each loop order; the product's order 2 takes its y2 weight
+# from the characterisation
 LOOP_ORDERS = {
     1: {"weight_y2": 0.0, "weight_y3": 0.0, "a3": 0.0},
-    2: {"weight_y2": 2.0, "weight_y3": 0.0, "a3": 0.0},
+    2: {"weight_y3": 0.0, "a3": 0.0},
     3: {"weight_y2": 1.347, "weight_y3": 0.756, "a3": 0.25},
 }
 
@@ -43,7 +43,7 @@ def characterise_run():
     return folder, characterise(folder / "characterise", header, netlist)
 
 
-def settings_from(characterised, temperature_scale=1.0, sampling_scale=1.0, order=2, noise=("sampling", "white", "flicker")):
+def settings_from(characterised, sampling_scale=1.0, order=2, noise=("sampling", "white", "flicker")):
     """Model parameters from a characterise() result.
 
     sampling_scale multiplies both zoom arrays and Cint1, so a1 stays and the kT/C variance
@@ -53,14 +53,16 @@ def settings_from(characterised, temperature_scale=1.0, sampling_scale=1.0, orde
     try:
         white = c["ota1_white_v_rthz"] * math.sqrt(math.pi / 2 * c["ota1_unity_hz"])
         settings = {
-            "vrefp": 1.02, "vrefn": 0.18, "vcm": 0.6,
+            "vrefp": c["vrefp_v"], "vrefn": c["vrefn_v"], "vcm": c["vcm_v"],
             "cs1_p": [value * sampling_scale for value in c["cs1_p_f"]],
             "cs1_n": [value * sampling_scale for value in c["cs1_n_f"]],
             "cint1": c["cint1_f"] * sampling_scale,
             "ota1_gain": c["ota1_gain"], "ota1_offset": c["ota1_offset_v"], "ota1_tau": c["ota1_tau_s"],
             "cs2": c["cs2_f"], "cint2": c["cint2_f"],
             "ota2_gain": c["ota2_gain"], "ota2_offset": c["ota2_offset_v"], "ota2_tau": c["ota2_tau_s"],
-            "t_integ": T_INTEG,
+            "t_integ": c["integ_width_s"],
+            "hold_y1_gain": c["hold_y1_gain"], "hold_y1_offset": c["hold_y1_offset_v"],
+            "weight_y2": c["weight_y2"],
             "quantizer_offset": c["quantizer_offset_v"],
             "sar_p": list(c["sar_weights_p"]), "sar_n": list(c["sar_weights_n"]),
             "comparator_offset": c["comparator_offset_v"],
@@ -204,6 +206,8 @@ def ideal_characterisation():
         "sar_weights_n": [16 * unit, 8 * unit, 4 * unit, 2 * unit, unit, unit],
         "comparator_offset_v": 0.0, "comparator_offset_untrimmed_v": 0.0, "quantizer_offset_v": 0.0,
         "ota1_white_v_rthz": 0.0, "ota1_flicker_v_rthz_10k": 0.0, "ota1_unity_hz": 1e7, "sampling_noise_v2": 0.0,
+        "weight_y2": 2.0, "integ_width_s": 120e-9, "vrefp_v": 1.02, "vrefn_v": 0.18, "vcm_v": 0.6,
+        "hold_y1_gain": 1.0, "hold_y1_offset_v": 0.0,
         "temperature_k": 300.15, "labels": {},
     }
 
