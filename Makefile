@@ -3,7 +3,7 @@ RTL := rtl/zoom_clock_gate.sv rtl/zoom_controller.sv rtl/zoom_controller_cosim.s
 COSIM := build/rtl/zoom_controller_cosim.vvp
 CONFIG := signoff/zoom_adc.toml
 
-.PHONY: all rtl converter test signoff layout layout-png time-converter clean crossings converter-trimmed controller-flow model-modes
+.PHONY: all rtl converter test signoff layout layout-png time-converter clean crossings converter-trimmed controller-flow model-modes model-slips
 
 all: rtl
 
@@ -69,3 +69,14 @@ model-modes: rtl layout
 	    sed 's#^#$(MODES) | #' build/model-modes/spec/model_modes/tt/command.log; \
 	    echo "$(MODES) | exit status $$status"; } > runs/model_modes.txt; \
 	  cat runs/model_modes.txt; exit $$status
+
+# the model's step rows with Cs2 halved and with w = y1, on the records of a converter run folder
+SLIPS := $(PYTHON) benches/model_slips.py $(RUN) build/model-slips
+model-slips: rtl
+	@test -n "$(RUN)" || { echo "make model-slips RUN=FOLDER, the folder of a converter run" >&2; exit 2; }
+	mkdir -p runs build
+	$(SLIPS) > build/model-slips.log 2>&1; status=$$?; \
+	  { echo "written by make model-slips; every line comes from: $(SLIPS)"; \
+	    sed 's#^#$(SLIPS) | #' build/model-slips.log; \
+	    echo "$(SLIPS) | exit status $$status"; } > runs/model_slips.txt; \
+	  cat runs/model_slips.txt; exit $$status
