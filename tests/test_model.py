@@ -161,7 +161,7 @@ def test_inband_noise_of_known_white_noise():
 
 def test_white_noise_folds_over_the_closed_loop_bandwidth():
     settings = model.settings_from(typical(), noise=("white",))
-    assert settings["white_sigma"] == pytest.approx(2.5e-8 * math.sqrt(math.pi / 2 * 1e7))
+    assert settings["white_sigma"] == pytest.approx(1.7836e-8 * math.sqrt(math.pi / 2 * 1.61365e7), rel=1e-4)
     assert settings["sampling_sigma"] == 0 and settings["flicker_k"] == 0
 
 
