@@ -1,5 +1,6 @@
 import json
 import os
+import resource
 import statistics
 import sys
 import zlib
@@ -8,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from zoomadc import model  # noqa: E402
 
-RECORDS = 6
+RECORDS = 10
 SOURCES = ("sampling", "white", "flicker")
 COLUMNS = tuple(f"{source}_noise" for source in SOURCES)
 ESTIMATE = "(ngspice has no periodic noise analysis)"
@@ -20,6 +21,13 @@ def noise_seeds(corner, sample, count=RECORDS):
     crc32 rather than hash(), whose value for a string changes from one Python process to the next.
     """
     return [zlib.crc32(f"{corner} {sample} {record}".encode()) for record in range(count)]
+
+
+def cpu_seconds():
+    """Processor time of this bench and every program it ran, characterisation included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def spread(folder, groups):
@@ -73,6 +81,7 @@ def main():
     print(f"ota1_flicker_nv_rthz_10k = {characterised['ota1_flicker_v_rthz_10k'] * 1e9:.4g}")
     print(f"y1_peak_mv = {figures['y1_peak_v'] * 1e3:.4g}")
     print(f"y2_peak_mv = {figures['y2_peak_v'] * 1e3:.4g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"note: {len(seeds)} records of {model.RECORD_CYCLES} cycles, noise seeds {', '.join(map(str, seeds))} "
           f"from corner {corner} and sample {sample}")
     print(f"note: dr_db, inband_noise_v2, noise_sampling_v2, noise_white_v2, noise_flicker_v2 and the ota1 densities "

@@ -79,6 +79,7 @@ module zoom_adc_model;
   reg [8*256:1] output_path;
   reg [8*256:1] replay_path;
   integer output_file;
+  logic [12*64-1:0] row;
   integer replay_file;
 
   // state
@@ -285,7 +286,7 @@ module zoom_adc_model;
         $finish(1);
       end
     end
-    output_file = $fopen(output_path, "w");
+    output_file = $fopen(output_path, "wb");
     if (output_file == 0) begin
       $display("model: cannot write %0s", output_path);
       $finish(1);
@@ -364,8 +365,12 @@ module zoom_adc_model;
       y2 = 0.0;
       y3 = 0.0;
     end
-    $fwrite(output_file, "%0d %.9e %0d %0d %0d %.9e %.9e %.9e %0d %.6e %.6e %.6e\n", cycle, u, k, level, bitstream,
-            y1, y2, w, ovr, sampling_noise, white_noise, flicker_noise);
+    // one row of little-endian doubles a cycle, the first column in the lowest bits; binary, because
+    // formatting and parsing text took longer than the simulation
+    row = {$realtobits(flicker_noise), $realtobits(white_noise), $realtobits(sampling_noise), $realtobits(real'(ovr)),
+           $realtobits(w), $realtobits(y2), $realtobits(y1), $realtobits(real'(bitstream)), $realtobits(real'(level)),
+           $realtobits(real'(k)), $realtobits(u), $realtobits(real'(cycle))};
+    $fwrite(output_file, "%u", row);
     cycle = cycle + 1;
     if (cycle == cycles) begin
       $fclose(output_file);

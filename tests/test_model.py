@@ -185,14 +185,36 @@ def test_model_refuses_a_missing_parameter(folder, name):
         model.run_model(folder, settings, 100, name="missing")
 
 
-def test_garbled_output_fails():
+def output_rows(cycles=3):
+    rows = np.zeros((cycles, len(model.COLUMNS)))
+    rows[:, 0] = np.arange(cycles)
+    rows[:, 2:5] = [15, 17, 1]
+    rows[:, 5] = 0.01 * np.arange(cycles)
+    return rows
+
+
+def test_output_is_read(tmp_path):
+    path = tmp_path / "model.out"
+    output_rows().astype("<f8").tofile(path)
+    table = model.read_output(path, 3)
+    assert table["level"].tolist() == [17, 17, 17]
+    assert table["y1"].tolist() == pytest.approx([0.0, 0.01, 0.02])
+
+
+@pytest.mark.parametrize("row, column, value", [(1, 5, float("nan")), (2, 0, 5.0), (1, 3, 16.5)])
+def test_garbled_output_fails(tmp_path, row, column, value):
+    rows = output_rows()
+    rows[row, column] = value
+    path = tmp_path / "model.out"
+    rows.astype("<f8").tofile(path)
     with pytest.raises(model.ModelError):
-        model.read_output(CASES / "model_output_garbled.txt", 3)
+        model.read_output(path, 3)
 
 
 def test_short_output_fails(tmp_path):
-    path = tmp_path / "short.out"
-    path.write_text((CASES / "model_output_garbled.txt").read_text().splitlines()[0] + "\n")
+    path = tmp_path / "model.out"
+    output_rows().astype("<f8").tofile(path)
+    path.write_bytes(path.read_bytes()[:-8])
     with pytest.raises(model.ModelError):
         model.read_output(path, 3)
 
