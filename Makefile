@@ -3,7 +3,7 @@ RTL := rtl/zoom_clock_gate.sv rtl/zoom_controller.sv rtl/zoom_controller_cosim.s
 COSIM := build/rtl/zoom_controller_cosim.vvp
 CONFIG := signoff/zoom_adc.toml
 
-.PHONY: all rtl converter test signoff layout layout-png time-converter clean crossings converter-trimmed controller-flow model-modes model-slips
+.PHONY: all rtl converter test signoff layout layout-png time-converter clean crossings converter-trimmed controller-flow model-modes model-slips model-dr-spread
 
 all: rtl
 
@@ -80,3 +80,14 @@ model-slips: rtl
 	    sed 's#^#$(SLIPS) | #' build/model-slips.log; \
 	    echo "$(SLIPS) | exit status $$status"; } > runs/model_slips.txt; \
 	  cat runs/model_slips.txt; exit $$status
+
+# spread of model_dr's dynamic range over records, on the characterisation that a model_dr run folder saved
+SPREAD := $(PYTHON) benches/model_dr.py spread $(RUN) $(or $(GROUPS),6)
+model-dr-spread: rtl
+	@test -n "$(RUN)" || { echo "make model-dr-spread RUN=FOLDER, the folder of one model_dr run" >&2; exit 2; }
+	mkdir -p runs build
+	$(SPREAD) > build/model-dr-spread.log 2>&1; status=$$?; \
+	  { echo "written by make model-dr-spread; every line comes from: $(SPREAD)"; \
+	    sed 's#^#$(SPREAD) | #' build/model-dr-spread.log; \
+	    echo "$(SPREAD) | exit status $$status"; } > runs/model_dr_spread.txt; \
+	  cat runs/model_dr_spread.txt; exit $$status
