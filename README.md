@@ -99,9 +99,12 @@ On a machine with the kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog, Verilat
 `make converter` builds the controller for d_cosim, draws ota1 (`make layout`, whose extraction
 every bench simulates) and runs the transistor-level converter deck. Longer records are make
 targets outside CI: `make time-converter` (runs/converter_time.txt), `make crossings`
-(runs/crossings.txt), `make converter-trimmed` (runs/converter_trimmed.txt) and `make model-modes`
+(runs/crossings.txt), `make converter-trimmed` (runs/converter_trimmed.txt), `make model-modes`
 (runs/model_modes.txt, the real-number model at M = 1, 2 and 3, over range, and against Cs and loop
-order).
+order). Two read a run folder named by RUN=FOLDER: `make model-slips` (runs/model_slips.txt, the
+model's step comparison on a converter run's records with Cs2 halved and with w = y1) and
+`make model-dr-spread` (runs/model_dr_spread.txt, the spread of model_dr's dynamic range over
+records on the characterisation of one model_dr run).
 The datasheet, doc/datasheet.rst, takes its table from `doc/spec_table.py` and its plots from
 `doc/plots.py`, each run on the run folders that the datasheet names. The plots need matplotlib
 (doc/requirements.txt), which CI does not install.
