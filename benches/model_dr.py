@@ -90,6 +90,8 @@ def main():
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["spread"] and len(sys.argv) == 4:
+    if sys.argv[1:2] == ["spread"]:
+        if len(sys.argv) != 4 or not sys.argv[3].isdigit() or int(sys.argv[3]) < 2:
+            sys.exit("usage: model_dr.py spread MODEL_DR_RUN_FOLDER GROUPS (at least 2)")
         sys.exit(spread(sys.argv[2], int(sys.argv[3])))
     sys.exit(main())
