@@ -47,6 +47,10 @@ module zoom_adc_model;
   real t_integ;
   real quantizer_offset;
 
+  // y1 at the end of hold, where cs2 samples it, against y1 at the end of the integ before
+  real hold_y1_gain;
+  real hold_y1_offset;
+
   // sar
   real sar_p[6];
   real sar_n[6];
@@ -59,15 +63,23 @@ module zoom_adc_model;
   longint unsigned seed;
 
   // parameter file
+  string SCALARS[] = '{
+      "cycles", "replay", "m", "loop_order", "seed", "input_amplitude", "input_frequency", "input_phase",
+      "input_offset", "vrefp", "vrefn", "vcm", "cint1", "ota1_gain", "ota1_offset", "ota1_tau", "cs2", "cint2",
+      "ota2_gain", "ota2_offset", "ota2_tau", "a3", "weight_y2", "weight_y3", "t_integ", "quantizer_offset",
+      "comparator_offset", "sampling_sigma", "white_sigma", "flicker_k", "y1_start", "y2_start", "hold_y1_gain",
+      "hold_y1_offset"};
   integer parameter_file;
   integer status;
-  reg [8*40:1] key;
+  string key;
+  int given[string];
   integer index;
   real value;
   reg [8*256:1] parameter_path;
   reg [8*256:1] output_path;
   reg [8*256:1] replay_path;
   integer output_file;
+  logic [12*64-1:0] row;
   integer replay_file;
 
   // state
@@ -85,6 +97,8 @@ module zoom_adc_model;
   integer replay_code;
   integer replay_bit;
   real replay_input;
+  real replay_y1;
+  real replay_y2;
   logic [63:0] rng;
 
   // clocks and controller
@@ -169,6 +183,7 @@ module zoom_adc_model;
           $finish(1);
         end
       end else begin
+        given[key] = given.exists(key) ? given[key] + 1 : 1;
         case (key)
           "cycles": cycles = int'(value);
           "replay": replay = int'(value);
@@ -198,6 +213,8 @@ module zoom_adc_model;
           "weight_y3": weight_y3 = value;
           "t_integ": t_integ = value;
           "quantizer_offset": quantizer_offset = value;
+          "hold_y1_gain": hold_y1_gain = value;
+          "hold_y1_offset": hold_y1_offset = value;
           "sar_p": sar_p[index] = value;
           "sar_n": sar_n[index] = value;
           "comparator_offset": comparator_offset = value;
@@ -214,21 +231,26 @@ module zoom_adc_model;
       end
     end
     $fclose(parameter_file);
+    foreach (SCALARS[name_index]) require(SCALARS[name_index], 1);
+    require("cs1_p", UNITS);
+    require("cs1_n", UNITS);
+    require("sar_p", 6);
+    require("sar_n", 6);
+  endtask
+
+  // every parameter exactly once, each array entry once, so that nothing runs on a default
+  task automatic require(input string name, input int count);
+    if (!given.exists(name) || given[name] != count) begin
+      $display("model: parameter %0s given %0d times, expected %0d", name, given.exists(name) ? given[name] : 0, count);
+      $finish(1);
+    end
   endtask
 
   initial begin
-    cycles = 0;
-    replay = 0;
-    m_pins = 1;
-    loop_order = 2;
-    seed = 1;
     y1 = 0.0;
     y2 = 0.0;
     y3 = 0.0;
     w = 0.0;
-    a3 = 0.25;
-    weight_y2 = 2.0;
-    weight_y3 = 0.0;
     cycle = 0;
     decision = 0;
     if (!$value$plusargs("parameters=%s", parameter_path)) begin
@@ -264,7 +286,7 @@ module zoom_adc_model;
         $finish(1);
       end
     end
-    output_file = $fopen(output_path, "w");
+    output_file = $fopen(output_path, "wb");
     if (output_file == 0) begin
       $display("model: cannot write %0s", output_path);
       $finish(1);
@@ -278,12 +300,17 @@ module zoom_adc_model;
     white_noise = white_sigma * gaussian();
     flicker_noise = flicker_sample();
     if (replay != 0) begin
-      status = $fscanf(replay_file, "%f %d %d\n", replay_input, replay_code, replay_bit);
-      if (status != 3) begin
+      status = $fscanf(replay_file, "%f %d %d %f %f\n", replay_input, replay_code, replay_bit, replay_y1, replay_y2);
+      if (status != 5) begin
         $display("model: replay record %0d unreadable", cycle);
         $finish(1);
       end
       u = replay_input;
+      if (replay == 3) begin
+        y1 = replay_y1;
+        y2 = replay_y2;
+        y3 = 0.0;
+      end
     end else
       u = input_at($realtime * 1e-9) + sampling_noise + white_noise + flicker_noise;
     decision = 0;
@@ -291,9 +318,10 @@ module zoom_adc_model;
   end
 
   // sar comparator, mid-slot
-  // replay 1 takes the recorded codes and bits, replay 2 only the inputs
+  // replay 1 takes the recorded codes and bits, replay 2 only the inputs, and replay 3 the codes, bits
+  // and the integrator states that the cycle starts from
   always @(posedge cmp_clk) begin
-    if (replay == 1)
+    if (replay == 1 || replay == 3)
       cmp <= replay_code[4 - decision];
     else
       cmp <= sar_decision(trial, vcm + 0.5 * u, vcm - 0.5 * u);
@@ -303,7 +331,7 @@ module zoom_adc_model;
   // quantiser on w from the last integration
   always @(posedge q_clk) begin
     w = y1 + weight_y2 * y2 + weight_y3 * y3;
-    if (replay == 1)
+    if (replay == 1 || replay == 3)
       qbit <= replay_bit[0];
     else
       qbit <= w - quantizer_offset > 0.0;
@@ -311,7 +339,7 @@ module zoom_adc_model;
 
   // integration, applied at the end of integ with the level held through it
   always @(negedge integ_req) if (sampled) begin
-    real charge, total_p, total_n, side_p, side_n, target1, target2, effective;
+    real charge, total_p, total_n, side_p, side_n, target1, target2, effective, held;
     effective = u + ota1_offset;
     charge = 0.0;
     total_p = 0.0;
@@ -325,7 +353,8 @@ module zoom_adc_model;
     end
     target1 = (cint1 * (1.0 + 1.0 / ota1_gain) * y1 + charge)
         / (cint1 + (0.5 * (total_p + total_n) + cint1) / ota1_gain);
-    target2 = (cint2 * (1.0 + 1.0 / ota2_gain) * y2 + cs2 * (y1 + ota2_offset))
+    held = hold_y1_gain * y1 + hold_y1_offset;
+    target2 = (cint2 * (1.0 + 1.0 / ota2_gain) * y2 + cs2 * (held + ota2_offset))
         / (cint2 + (cs2 + cint2) / ota2_gain);
     if (loop_order >= 3)
       y3 = y3 + a3 * y2;
@@ -336,8 +365,12 @@ module zoom_adc_model;
       y2 = 0.0;
       y3 = 0.0;
     end
-    $fwrite(output_file, "%0d %.9e %0d %0d %0d %.9e %.9e %.9e %0d %.6e %.6e %.6e\n", cycle, u, k, level, bitstream,
-            y1, y2, w, ovr, sampling_noise, white_noise, flicker_noise);
+    // one row of little-endian doubles a cycle, the first column in the lowest bits; binary, because
+    // formatting and parsing text took longer than the simulation
+    row = {$realtobits(flicker_noise), $realtobits(white_noise), $realtobits(sampling_noise), $realtobits(real'(ovr)),
+           $realtobits(w), $realtobits(y2), $realtobits(y1), $realtobits(real'(bitstream)), $realtobits(real'(level)),
+           $realtobits(real'(k)), $realtobits(u), $realtobits(real'(cycle))};
+    $fwrite(output_file, "%u", row);
     cycle = cycle + 1;
     if (cycle == cycles) begin
       $fclose(output_file);
