@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl converter test signoff layout layout-png time-converter clean crossings converter-trimmed controller-flow model-modes
+.PHONY: all venv rtl converter test signoff layout layout-png time-converter clean crossings converter-trimmed controller-flow model-modes model-slips model-dr-spread
 
 all: rtl
 
@@ -82,3 +82,25 @@ model-modes: venv rtl layout
 	    sed 's#^#$(MODES) | #' build/model-modes/spec/model_modes/tt/command.log; \
 	    echo "$(MODES) | exit status $$status"; } > runs/model_modes.txt; \
 	  cat runs/model_modes.txt; exit $$status
+
+# the model's step rows with Cs2 halved and with w = y1, on the records of a converter run folder
+SLIPS := $(PYTHON) benches/model_slips.py $(RUN) build/model-slips
+model-slips: venv rtl
+	@test -n "$(RUN)" || { echo "make model-slips RUN=FOLDER, the folder of a converter run" >&2; exit 2; }
+	mkdir -p runs build
+	$(SLIPS) > build/model-slips.log 2>&1; status=$$?; \
+	  { echo "written by make model-slips; every line comes from: $(SLIPS)"; \
+	    sed 's#^#$(SLIPS) | #' build/model-slips.log; \
+	    echo "$(SLIPS) | exit status $$status"; } > runs/model_slips.txt; \
+	  cat runs/model_slips.txt; exit $$status
+
+# spread of model_dr's dynamic range over records, on the characterisation that a model_dr run folder saved
+SPREAD := $(PYTHON) benches/model_dr.py spread $(RUN) $(or $(GROUPS),6)
+model-dr-spread: venv rtl
+	@test -n "$(RUN)" || { echo "make model-dr-spread RUN=FOLDER, the folder of one model_dr run" >&2; exit 2; }
+	mkdir -p runs build
+	$(SPREAD) > build/model-dr-spread.log 2>&1; status=$$?; \
+	  { echo "written by make model-dr-spread; every line comes from: $(SPREAD)"; \
+	    sed 's#^#$(SPREAD) | #' build/model-dr-spread.log; \
+	    echo "$(SPREAD) | exit status $$status"; } > runs/model_dr_spread.txt; \
+	  cat runs/model_dr_spread.txt; exit $$status

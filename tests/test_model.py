@@ -19,13 +19,15 @@ def reference_loop(values, m=1):
     """The ideal loop's difference equations, written apart from the model."""
     y1 = y2 = 0.0
     levels = np.empty(len(values), dtype=int)
+    states = np.empty((len(values), 2))
     for index, value in enumerate(values):
         code = min(max(math.floor(value / model.LSB) + 16, 0), 31)
         bit = y1 + 2 * y2 > 0
         level = min(code + 1 + m, 32) if bit else max(code - m, 0)
         y1, y2 = y1 + 0.5 * (value - (level - 16) * model.LSB), y2 + 0.25 * y1
         levels[index] = level
-    return levels
+        states[index] = y1, y2
+    return levels, states
 
 
 @pytest.fixture(scope="module")
@@ -33,16 +35,32 @@ def folder(tmp_path_factory):
     return tmp_path_factory.mktemp("model")
 
 
-def test_ideal_run_meets_the_ideal_loop(folder):
-    frequency = model.coherent_frequency(10e3, CYCLES)
+@pytest.mark.parametrize("amplitude", [0.8e-3, 0.8])
+def test_ideal_run_meets_the_reference_loop_every_cycle(folder, amplitude):
+    # the phase keeps every sample off a code edge, where rounding alone would decide the code
     settings = model.settings_from(model.ideal_characterisation())
-    table = model.run_model(folder, settings, CYCLES, amplitude=0.8e-3, frequency=frequency)
-    measured = model.dynamic_range_db(model.inband_noise(model.output_voltage(table), frequency))
+    table = model.run_model(folder, settings, 2 ** 14, amplitude=amplitude, frequency=10e3, phase=0.1, name="ideal")
+    levels, states = reference_loop(table["input"])
+    assert np.count_nonzero(table["level"] != levels) == 0
+    assert np.max(np.abs(table["y1"] - states[:, 0])) < 1e-6
+    assert np.max(np.abs(table["y2"] - states[:, 1])) < 1e-6
 
-    levels = reference_loop(table["input"])
-    expected = model.dynamic_range_db(model.inband_noise((levels - 16) * model.LSB, frequency))
-    assert expected > 115
-    assert abs(measured - expected) < 2
+
+# kT/C alone at a known sigma; the noise reaches the output with unit gain in the band
+def test_sampling_noise_sets_the_scale(folder):
+    sigma = 1e-3
+    characterised = dict(model.ideal_characterisation(), sampling_noise_v2=sigma ** 2)
+    settings = model.settings_from(characterised)
+    figures = model.dynamic_range(folder, settings, (1, 2, 3, 4), name="scale")
+    expected = sigma ** 2 * (model.BAND[1] - model.BAND[0]) / (model.SAMPLE_RATE / 2)
+    assert figures["noise_v2"] == pytest.approx(expected, rel=0.25)
+    assert figures["dr_db"] == pytest.approx(10 * math.log10(0.32 / expected), abs=1.0)
+    assert figures["tone_dbfs"] == pytest.approx(-60, abs=1.0)
+
+
+def test_ideal_run_without_noise_passes_115_db(folder):
+    figures = model.dynamic_range(folder, model.settings_from(model.ideal_characterisation()), (1,), name="quiet")
+    assert figures["dr_db"] > 115
 
 
 def test_output_follows_a_positive_input(folder):
@@ -90,6 +108,45 @@ def test_replay_y2_moves_little_with_a_10_uv_shift(folder):
     assert abs(model.swing(moved["y2"]) - model.swing(base["y2"])) < 0.01 * model.swing(base["y2"])
 
 
+def one_step(folder, changes, state=(0.0, 0.0), value=0.0, code=16, bit=0):
+    """y1 and y2 after one cycle of the ideal model started from state, with the level of code and bit."""
+    settings = model.settings_from(dict(model.ideal_characterisation(), **changes))
+    table = model.run_model(folder, settings, 1, replay=[(value, code, bit, *state)], mode="step", name="step")
+    return table["y1"][0], table["y2"][0]
+
+
+# level 15 feeds back -1 LSB, so y1 steps by a1 LSB from zero; y2 takes a2 times the held y1
+def test_step_of_the_ideal_model(folder):
+    y1, y2 = one_step(folder, {}, state=(0.1, 0.02))
+    assert y1 == pytest.approx(0.1 + 0.5 * model.LSB, rel=1e-6)
+    assert y2 == pytest.approx(0.02 + 0.25 * 0.1, rel=1e-6)
+
+
+def test_references_set_the_step(folder):
+    y1, _ = one_step(folder, {"vrefp_v": 1.1, "vrefn_v": 0.1})
+    assert y1 == pytest.approx(0.5 * 2.0 / 32, rel=1e-6)
+
+
+def test_integ_width_sets_the_settled_share(folder):
+    y1, _ = one_step(folder, {"integ_width_s": 30e-9, "ota1_tau_s": 30e-9})
+    assert y1 == pytest.approx((1 - math.exp(-1)) * 0.5 * model.LSB, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain, offset", [(0.9, 0.0), (1.0, 0.01), (0.8, -0.004)])
+def test_held_y1_feeds_the_second_integrator(folder, gain, offset):
+    _, y2 = one_step(folder, {"hold_y1_gain": gain, "hold_y1_offset_v": offset}, state=(0.1, 0.0))
+    assert y2 == pytest.approx(0.25 * (gain * 0.1 + offset), rel=1e-6)
+
+
+def test_quantiser_weight_sets_the_bit(folder):
+    settings = model.settings_from(dict(model.ideal_characterisation(), weight_y2=1.0))
+    table = model.run_model(folder, settings, 1, replay=[(0.0, 16, 0, 0.03, -0.02)], mode="step", name="weight")
+    assert table["w"][0] == pytest.approx(0.01, rel=1e-9)
+    settings = model.settings_from(model.ideal_characterisation())
+    table = model.run_model(folder, settings, 1, replay=[(0.0, 16, 0, 0.03, -0.02)], mode="step", name="weight")
+    assert table["w"][0] == pytest.approx(-0.01, rel=1e-9)
+
+
 def test_inband_noise_of_known_white_noise():
     generator = np.random.default_rng(3)
     frequency = model.coherent_frequency(10e3, CYCLES)
@@ -97,30 +154,67 @@ def test_inband_noise_of_known_white_noise():
     sigma = 1e-4
     values = 0.1 * np.sin(2 * np.pi * frequency * time) + sigma * generator.standard_normal(CYCLES)
     expected = sigma ** 2 * (model.BAND[1] - model.BAND[0]) / (model.SAMPLE_RATE / 2)
-    assert model.inband_noise(values, frequency) == pytest.approx(expected, rel=0.25)
+    noise, tone = model.inband_powers(values, frequency)
+    assert noise == pytest.approx(expected, rel=0.25)
+    assert tone == pytest.approx(0.1 ** 2 / 2, rel=0.01)
 
 
 def test_white_noise_folds_over_the_closed_loop_bandwidth():
     settings = model.settings_from(typical(), noise=("white",))
-    assert settings["white_sigma"] == pytest.approx(2.5e-8 * math.sqrt(math.pi / 2 * 1e7))
+    assert settings["white_sigma"] == pytest.approx(1.7836e-8 * math.sqrt(math.pi / 2 * 1.61365e7), rel=1e-4)
     assert settings["sampling_sigma"] == 0 and settings["flicker_k"] == 0
 
 
-def test_missing_characterisation_key_fails():
+@pytest.mark.parametrize("key", ["cint1_f", "weight_y2", "integ_width_s", "vrefp_v", "vrefn_v", "vcm_v", "hold_y1_gain",
+                                 "hold_y1_offset_v"])
+def test_missing_characterisation_key_fails(key):
     parameters = typical()
-    del parameters["cint1_f"]
+    del parameters[key]
     with pytest.raises(model.ModelError):
         model.settings_from(parameters)
 
 
-def test_garbled_output_fails():
+@pytest.mark.parametrize("name", ["cint2", "weight_y2", "cs1_p"])
+def test_model_refuses_a_missing_parameter(folder, name):
+    settings = model.settings_from(model.ideal_characterisation())
+    if name == "cs1_p":
+        settings[name] = settings[name][:31]
+    else:
+        del settings[name]
     with pytest.raises(model.ModelError):
-        model.read_output(CASES / "model_output_garbled.txt", 3)
+        model.run_model(folder, settings, 100, name="missing")
+
+
+def output_rows(cycles=3):
+    rows = np.zeros((cycles, len(model.COLUMNS)))
+    rows[:, 0] = np.arange(cycles)
+    rows[:, 2:5] = [15, 17, 1]
+    rows[:, 5] = 0.01 * np.arange(cycles)
+    return rows
+
+
+def test_output_is_read(tmp_path):
+    path = tmp_path / "model.out"
+    output_rows().astype("<f8").tofile(path)
+    table = model.read_output(path, 3)
+    assert table["level"].tolist() == [17, 17, 17]
+    assert table["y1"].tolist() == pytest.approx([0.0, 0.01, 0.02])
+
+
+@pytest.mark.parametrize("row, column, value", [(1, 5, float("nan")), (2, 0, 5.0), (1, 3, 16.5)])
+def test_garbled_output_fails(tmp_path, row, column, value):
+    rows = output_rows()
+    rows[row, column] = value
+    path = tmp_path / "model.out"
+    rows.astype("<f8").tofile(path)
+    with pytest.raises(model.ModelError):
+        model.read_output(path, 3)
 
 
 def test_short_output_fails(tmp_path):
-    path = tmp_path / "short.out"
-    path.write_text((CASES / "model_output_garbled.txt").read_text().splitlines()[0] + "\n")
+    path = tmp_path / "model.out"
+    output_rows().astype("<f8").tofile(path)
+    path.write_bytes(path.read_bytes()[:-8])
     with pytest.raises(model.ModelError):
         model.read_output(path, 3)
 
