@@ -363,3 +363,216 @@ is the NOR of clk16 and the inverted rst_n, which holds the latch open in reset.
 0.5 ns at each latch, and OpenSTA reported a setup slack of 0. Moving the enables to the falling edge
 dropped the first comparator clock after reset (66 failures). The library's gating cell keeps the
 rising-edge enables and is timed as a gating check.
+
+Characterisation
+----------------
+
+The real-number model takes its parameters from ``zoomadc/characterise.py``, which every model bench
+calls with the header and netlist that signoff gives it, so each parameter comes from ngspice runs at
+the bench's own corner and mismatch sample. ``signoff sim benches/extra.toml characterise --corner
+C`` runs it alone. Its decks run one after the other in the run folder, each on one thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Deck
+     - Circuit and stimulus
+     - Parameters
+   * - integrators
+     - ota1 with lumped 2 pF arrays, integrator2 and the quantiser with its clock, with the
+       netlists' wire loads, clocked for 16 cycles from a 3 us reset. The bottom plates step 80 mV
+       apart in the hold of cycle 14. AC and noise follow in INTEG with 1 Gohm holds at the
+       transient's levels.
+     - offsets at the end of INTEG, settling of the y1 and y2 steps, DC gains at 10 Hz, ota1's loop
+       crossover and input noise, Cint1, Cint2, Cs2, and y1 at the end of HOLD against y1 at the end
+       of the INTEG before it
+   * - sampling
+     - the positive zoom array with its bootstrap switch in TRACK, an rppd and an rhigh resistor
+     - sampled noise variance, the poly resistors' noise check
+   * - capacitors
+     - the cap_cmim units of both zoom arrays and of the SAR CDAC as drawn at the sample
+     - 32 unit capacitances a side, the SAR weights a side
+   * - comparator
+     - the production trim search of benches/comparator_trim.py, then the kept code at the corner
+     - offsets before and after trim
+   * - quantizer, quantizer weight
+     - benches/quantizer_offset.sp, and the same quantiser bisected in y2 with y1 at 0.1 V,
+       clocked 252.75 ns after INTEG as in the converter
+     - trip point in w, and the weight of y2 in w
+   * - phases
+     - clock_phases fed through logic_buffer as in the converter
+     - the INTEG width where integ crosses the summing switch's turn-off level (VCMX plus the
+       threshold of an 8 um switch at VCMX)
+
+The offsets are the differential input of each OTA with its output at zero, with the sign of the
+ota1_offset bench. The settling time constant is (t99 - t90) / ln 10 of each step. The noise of
+ota1 is read as the short-circuit output current with its ports on sources, referred to the input,
+and fitted with S = W + K / f from 1 kHz to 3 MHz. The sampled noise is the .noise variance of the top
+plate against the mean of the bottom plates, doubled for the two arrays. These three noise figures
+are .noise estimates of a clocked circuit and are labelled so in the result. The reference levels
+come from spice/references.param, which the decks include and the characterisation reads, and the
+kit's cap_cmim, rppd and rhigh mismatch models supply every capacitor and resistor draw.
+
+Nominal parameters at tt, ``signoff sim benches/extra.toml characterise`` (char_final_tt, and
+char_final_slow and char_final_fast for the three keys of the last rows):
+
+===============================  =============================================
+Parameter                        Value
+===============================  =============================================
+ota1_tau_s, ota2_tau_s           9.59 ns, 4.94 ns
+ota1_unity_hz                    16.19 MHz
+ota1_gain, ota2_gain             5945, 399.8
+ota1 white, flicker at 10 kHz    17.84 nV/rtHz, 74.34 nV/rtHz
+weight_y2 (tt / slow / fast)     2.000783 / 1.999999 / 2.000783
+integ_width_s                    123.46 / 122.46 / 123.93 ns
+hold_y1_gain, hold_y1_offset_v   1.000004, -9.3 uV / 1.000006, -5.7 uV / 0.999989, -14.7 uV
+===============================  =============================================
+
+One characterisation takes about 52 s of ngspice CPU at tt and 66 to 68 s at slow and fast with
+the machine loaded (integrators 29 s, comparator search 14 s, the rest 2 to 3 s each at tt).
+
+**Stand-in loads.** The decks and the ota1 benches loaded y1 and y2 with fixed 0.30 and 0.60 pF to VCM
+in every phase, where the modulator connects its quantiser units and Cs2 only in some, so tau2 read
+12.0 ns where the circuit gives 4.9 ns, unity1 13.95 MHz where it gives 16.2 MHz, and the OTA white
+noise per cycle 16 % low (char_before_tt, char_final_tt). ota2_loop had the same stand-in and startup
+a fixed quantiser load. Every one of them now holds the netlist's quantiser with its clock, and the
+ota1 benches have integrator1's 8 um summing switches and wire loads. ota1's HOLD crossover at slow
+rose from 50.9 to 79.4 MHz, and ota1_phase_margin there fell from 87.0 to 79.1 degrees (ota1_loop_after_slow).
+
+**Quantiser weight 1.983 at slow.** The first weight deck clocked the quantiser 40 ns after INTEG, and
+at slow the y2 units had not settled through their transmission gate near mid-rail (char_after_slow).
+The deck clocks it 252.75 ns after INTEG, as the converter does, and reads 1.999999 (char_final_slow).
+
+**y1 in HOLD not reproduced.** The deck gives y1's change from the end of INTEG to the end of HOLD
+as -15 uV at fast, where the fast converter record of run I showed 0.38 mV between one INTEG and the
+next. Its arrays are lumped and their bottom plates stand still in HOLD, so none of the excursions of
+the converter's floating top plates couple through the open summing switches. That was not tested.
+
+**Reset switches on in the AC runs.** The first gain read 0.7, because an AC operating point takes a
+pwl source at its time-zero value, where the reset was on. The deck alters the reset sources first.
+
+**AC operating points.** With only the 1 Gohm holds, Newton, gmin and source stepping failed for the
+first AC run of each amplifier and ngspice fell back to its transient continuation. The deck accepts
+that fallback after its transient and nowhere else, because the circuit holds no latch.
+
+**Noise with loaded outputs.** 10 kohm loads on ota1's outputs left the noise analysis with no
+operating point. The outputs stay on their port sources and the noise is read as their current, and
+the noise analysis follows a ``save all``.
+
+**Poly resistor noise.** The sampling deck stops the characterisation unless an rppd and an rhigh
+resistor each make 4kTR within 20 % in .noise. Both read 1.000 at tt.
+
+**Reference through a parameter.** ngspice evaluates ``{vcmx_level}`` set to 0.3 as 0.29999999999999993,
+which moved two quantizer_offset samples by one bisection step (4.004 to 4.043 mV worst, qoff_tt).
+That is accepted as numerical noise.
+
+**New mismatch draws.** ngspice draws in instance order, so the added quantiser gave every ota1_offset
+sample new values (3.04 to 2.37 mV worst, offset_after_tt). The characterisation deck places its
+instances in the bench's order.
+
+Model
+-----
+
+rtl/zoom_adc_model.sv is a real-number model of the converter around the unchanged controller RTL.
+At the fall of TRACK the input u is sampled with its noise, at each comparator clock the SAR decides
+on the controller's trial word through both CDAC arrays and the trimmed comparator offset, and at
+the quantiser clock the quantiser decides on w. At the end of INTEG both integrators take that
+cycle's charge with the thermometer word that the controller holds through INTEG:
+
+.. math::
+
+   Q[n] = \sum_i C_{p,i} (V_{CM} + u_e/2 - V_{p,i}) - \sum_i C_{n,i} (V_{CM} - u_e/2 - V_{n,i}),
+   \quad u_e = u[n] + V_{os,1}
+
+   y_1^\infty = \frac{C_{int1} (1 + 1/A_1)\, y_1[n] + Q[n]}{C_{int1} + (C_{s1} + C_{int1})/A_1},
+   \quad y_1[n+1] = y_1[n] + (1 - e^{-t_{int}/\tau_1}) (y_1^\infty - y_1[n])
+
+   y_2^\infty = \frac{C_{int2} (1 + 1/A_2)\, y_2[n] + C_{s2} (g_h y_1[n] + o_h + V_{os,2})}{C_{int2} + (C_{s2} + C_{int2})/A_2},
+   \quad y_2[n+1] = y_2[n] + (1 - e^{-t_{int}/\tau_2}) (y_2^\infty - y_2[n])
+
+The bit is the sign of w[n] = y1[n] + k2 y2[n] - Vos,q. g_h and o_h carry y1 from the end of INTEG
+to the end of HOLD, where Cs2 samples it. An OVR reset clears both integrators at the end of that
+cycle's INTEG. The output word is the level, and spectra are taken of (level - 16) x 52.5 mV.
+
+Every parameter comes from characterise() at the run's corner and mismatch sample, and the model
+stops if one is missing or given twice.
+
+=============================  ===================================================
+Model parameter                characterise() key
+=============================  ===================================================
+Cp,i, Cn,i                     cs1_p_f, cs1_n_f (32 units each)
+Cint1, Cs2, Cint2              cint1_f, cs2_f, cint2_f
+A1, A2, Vos,1, Vos,2           ota1_gain, ota2_gain, ota1_offset_v, ota2_offset_v
+tau1, tau2, t_int              ota1_tau_s, ota2_tau_s, integ_width_s
+g_h, o_h, k2                   hold_y1_gain, hold_y1_offset_v, weight_y2
+VREFP, VREFN, VCM              vrefp_v, vrefn_v, vcm_v
+SAR units and dummy            sar_weights_p, sar_weights_n
+comparator offset, Vos,q       comparator_offset_v (trimmed, at the corner), quantizer_offset_v
+noise                          sampling_noise_v2, ota1_white_v_rthz, ota1_flicker_v_rthz_10k,
+                               ota1_unity_hz
+=============================  ===================================================
+
+Noise is added to u once a cycle from one seeded xorshift generator, drawn in a fixed order, so that a
+run with one source off keeps the others' sequences. Each figure is a .noise estimate, because
+ngspice has no periodic noise analysis and its devices are silent in transient.
+
+==========================  ==================================================================
+Source                      Per-cycle value in the model
+==========================  ==================================================================
+kT/C sampling               Gaussian, variance sampling_noise_v2
+ota1 white                  Gaussian, variance e_w^2 (pi/2) f_cl, folded from the closed-loop
+                            bandwidth f_cl (ota1_unity_hz)
+ota1 flicker                nine first-order sources two a decade from 100 Hz to 1 MHz, each of
+                            variance K ln(sqrt(10)), for a density K/f with K = e_f^2 x 10 kHz
+==========================  ==================================================================
+
+The flicker noise reaches the input with a gain near 1, because the top plates are reset to VCMX
+every cycle. The model is built with Verilator at -O1 and writes binary rows, and a 2^20-cycle record
+takes about 4.5 s of CPU. model_dr averages the noise and tone powers of ten records a sample, whose
+seeds are the crc32 of the corner, the sample and the record, and prints the tone level in dBFS beside
+dr_db.
+
+The converter bench replays its own transistor run in the model three ways. The held replay drives
+the recorded inputs, codes and bits from the recorded start, and its y1 swing is the locked figure
+swing_error_pct. The free replay keeps only the inputs, and free_code_mismatches counts its SAR codes
+that differ. The step replay loads the transistors' y1 and y2 at every sampling instant and lets the
+model take one cycle. step_y1_error_pct and step_y2_error_pct are the rms difference of the model's and
+the transistors' steps over the rms step, and step_sign_mismatches counts cycles whose w, formed by
+the model's quantiser from that loaded state, lies more than 5 mV beyond the trip point on the side
+opposite the recorded bit.
+
+**Tone bins scaled twice.** The first model_dr runs read about 1 dB low, because the excluded tone
+bins were scaled back to the whole band twice. One function, spectrum.inband_powers, now gives the
+noise and the tone power for every model bench.
+
+**Replayed y2 drifts.** With the bits held the loop no longer corrects a constant error e, which y1
+integrates once and y2 twice, a y2 error of a1 a2 e n^2 / 2 after n cycles. At tt the replayed y1 fell
+behind by 40 uV a cycle (79 uV at the input) and y2 was 45 % off. An alignment of ota1's offset to the
+y1 drift brought tt to 1.6 %, but missed at fast (52.8 %) and flipped 9 and 30 signs at slow and fast
+(runs I and J), and every further mend fitted constants to the judged record. The step replay starts
+every cycle from the transistors' state, so no difference accumulates. On the tt record of ms_tt it
+gives 0.47 % for y1, 0.87 % for y2 and no flipped sign, where Cs2 halved gives 50.4 % for y2 and
+w = y1 gives 14 flipped signs (``make model-slips``, runs/model_slips.txt). The open-loop figures are
+still printed and listed as unmet.
+
+**Scale not pinned.** FULL_SCALE_POWER = 0.8 ** 2, 3 dB optimistic, and a kT/C sigma of
+sqrt(2 x sampling_noise_v2) each passed every model test. tests/test_model.py runs the ideal model
+with sampling_noise_v2 = 1e-6 through settings_from over four records and requires the in-band noise
+within 25 % of sigma^2 x 1e-4 and dr_db within 1 dB of 95.05 dB. Each slip, applied to a copy of the
+tree, fails that test (97.89 dB, and 2.0e-10 against 1.0e-10 V^2). The ideal run is also compared
+with the test's reference loop cycle by cycle.
+
+**A sample on a code edge.** The first cycle-by-cycle test started its tone at phase 0, so a sample
+fell at -5e-18 V, where rounding alone chose code 16 in the model and 15 in the reference loop, and
+the loops parted from cycle 198. The tone starts at 0.1 rad.
+
+**Corners compared through the same records.** model_dr ran one record a sample with the same seeds at
+every corner, and one record's in-band noise spreads by about 1.3 dB, with a tail of low records.
+Ten records with seeds from the corner and sample spread by 0.25 dB between groups (``make
+model-dr-spread``, runs/model_dr_spread.txt, 60 records of fast sample 1: singles 108.67 to 114.57
+dB, all 60 at 111.00 dB).
+
+**Tone level below its amplitude.** The -60 dBFS tone reads -60.2 to -61.1 dBFS in model_dr, because
+zero input is a coarse code edge. When the code toggles between 15 and 16 with the input's sign, y1's
+mean moves with the bit density, and that step reaches the output only first-order shaped.
