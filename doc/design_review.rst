@@ -6,7 +6,9 @@ specification, the plan and the locked limits. The table keeps each finding, the
 plan and the test or run that covers it. Findings C1 to C5 come from a second reading of the plan
 against the specification; nothing was simulated for them, so each was checked against the circuit
 as built. Findings D1 to D7 come from a review of the first transistor-level converter, partly
-measured on its runs and partly read from its netlists.
+measured on its runs and partly read from its netlists. Findings E1 to E8 come from a review of the
+converter with ota1 drawn and the model in place, measured on its sign-off runs and read from its
+benches, model and code.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +26,7 @@ measured on its runs and partly read from its netlists.
      - blocks model agreement
      - The model replays the transistor run's sampled inputs, codes and bits, and both swings are
        read at the end of INTEG. The free-running figure is printed beside it.
-     - model_swing at every corner (swing_error_pct, y1 read at the end of INTEG). tests/test_model.py
+     - converter at every corner (swing_error_pct, y1 read at the end of INTEG). tests/test_model.py
        shifts the input by 10 uV and holds the replayed y1 swing within 1 %.
    * - R2
      - AC and noise decks leave nodes that only capacitors and gates touch at whatever level gate
@@ -85,13 +87,13 @@ measured on its runs and partly read from its netlists.
        aim: 42 minutes at slow with the machine shared (D1). With model_swing's three decks, run J
        (.ci/run of commit 1aca86c) took 91 minutes of wall time and 493 CPU minutes on 8 cores.
    * - R9
-     - model_swing would meet signoff's 30-minute run limit first.
+     - A bench that holds characterisation, the whole deck and the model meets signoff's 30-minute
+       run limit first.
      - blocks model agreement on a slow day
-     - Run time-outs of minutes = 45 on converter and 60 on model_swing. The converter decks now
-       have 100, because the Gear deck at reltol = 5e-4 took about an hour a corner with six runs sharing the
-       machine.
-     - signoff/zoom_adc.toml. model_swing has the converter's 100 minutes, because its own deck is
-       the same.
+     - Run time-outs of minutes = 100 on converter, which holds the deck, the characterisation and
+       the replay, and on converter_negative, because the Gear deck at reltol = 5e-4 took about an
+       hour a corner with six runs sharing the machine.
+     - signoff/zoom_adc.toml.
    * - R10
      - The noise rule counted OTA flicker noise with a gain of 3.3 and white noise folded 10.9
        times.
@@ -116,9 +118,8 @@ measured on its runs and partly read from its netlists.
        recorded bit outside a 5 mV dead band. Both are read on a second replay whose ota1 offset
        takes up the fitted y1 drift, because with the bits held a constant input error is integrated
        twice into y2.
-     - Project rows model_y2_agreement and model_sign_agreement at every corner. On the tt records,
-       Cs2 halved, doubled or removed gives 51 to 100 % y2 error and 8 to 14 flipped signs, and
-       w = y1 gives 14 (design notes, Model).
+     - Project rows model_y2_agreement and model_sign_agreement at every corner, listed as unmet
+       (E4), and the step rows that replaced them as the guard (E4).
    * - C2
      - The first OTA's phase margin is judged on the schematic only, so layout capacitance that costs
        a few degrees goes unseen.
@@ -203,3 +204,77 @@ measured on its runs and partly read from its netlists.
      - Every steering gate of sar_cdac is gated by HOLD.
      - converter prints trial_order_ns, held above 0 ns by the project rows trial_order and
        trial_order_negative.
+   * - E1
+     - Nine 100-cycle transistor decks (converter, converter_negative and model_swing at three
+       corners) made .ci/run 493 CPU minutes (run J). A 2-core machine needs over 4 hours against
+       CI's 120 minutes, and model_swing repeated the converter deck that the converter bench had
+       already run.
+     - nothing lands on a small machine
+     - One command bench, converter, runs the deck once a corner, characterises and replays it, and
+       prints the converter's and the replay's figures. The deck was profiled and three cuts were
+       tried: clocks fed without breakpoints, reltol = 1e-3, and maxord and itl4. None was adopted
+       (design notes, Converter deck).
+     - CI_E1
+   * - E2
+     - At reltol = 1e-3 a Newton attempt across the end of the eq pulse diverges through a
+       bootstrap switch's floating boot-capacitor loop to NaN, and ngspice 45 retries from the NaN
+       iterate, so the run stops with a time step too small.
+     - stops the converter; forces reltol = 5e-4
+     - Cause recorded. Every floating node of the bootstrap switches and the clocked arrays has its
+       estimated capacitance to ground. The six converter decks at reltol = 1e-3 did not all reach
+       the end (slow stopped at 16.474 us), so the decks keep 5e-4.
+     - converter and converter_negative at every corner.
+   * - E3
+     - Characterisation and the OTA benches loaded y1 and y2 with 0.30 and 0.60 pF to VCM in every
+       phase, where the modulator connects the quantiser's units and Cs2 only in some. tau2 read
+       12.0 ns against 4.9 ns, unity1 13.95 against 16.2 MHz, the OTA noise per cycle 16 % low.
+     - model and margins at a load the circuit does not have
+     - The netlist's quantiser and second integrator with their clocks in every characterisation
+       deck and in ota1_ac, ota1_loop, ota1_offset, ota2_loop and startup, with the netlists' wire
+       loads.
+     - The OTA, offset and start-up rows at every corner, read again on the new benches.
+   * - E4
+     - The open-loop replay turns a constant input difference e into a y2 error of a1 a2 e n^2 / 2,
+       about 15 % of the swing for e = 10 uV, and peak-to-peak is blind to a shift. The mends fitted
+       constants to the judged record.
+     - the y2 and sign rows cannot be met honestly
+     - A step replay starts every cycle from the transistors' y1 and y2. Project rows hold each
+       integrator's step to 15 % and the signs of w to 2 cycles. The open-loop rows stay printed and
+       listed, and nothing more is fitted to them.
+     - model_step_y1_agreement, model_step_y2_agreement and model_step_sign_agreement at every
+       corner. make model-slips (runs/model_slips.txt): Cs2 halved fails the y2 row and w = y1 the
+       sign row.
+   * - E5
+     - FULL_SCALE_POWER = 0.8 ** 2 (3 dB optimistic) and a kT/C sigma of sqrt(2 x sampling_noise_v2)
+       each passed every model test.
+     - the dynamic range's scale is unpinned
+     - A kT/C-only model run at sigma = 1 mV must give sigma^2 x 1e-4 of in-band noise within 25 %
+       and dr_db within 1 dB, and the ideal run must follow the reference loop cycle by cycle.
+     - tests/test_model.py. Each slip applied to a copy fails it (design notes, Model).
+   * - E6
+     - The quantiser's y2 weight, the INTEG width and the references were typed into the model, and
+       y1's movement between the end of INTEG and Cs2's sample at the end of HOLD was left out.
+     - the model is partly assumed
+     - characterise() measures weight_y2, integ_width_s, the references from spice/references.param,
+       and a gain and offset of y1 in HOLD at the run's corner and sample, and the model uses them
+       with no default.
+     - model_dr and converter at every corner. The HOLD deck does not reproduce the 0.38 mV that
+       the fast converter showed between INTEGs (design notes, Characterisation).
+   * - E7
+     - model_dr read one record a sample with the same noise seeds at every corner, so the worst of
+       three sat about 1 dB under the expected figure through the same records, and it printed no
+       tone level (0.88 to 0.97 of the amplitude where the 15 to 16 transition falls in the tone).
+     - corner comparison confounded, a gain error unseen
+     - Ten records a sample with seeds from the corner, the sample and the record, and the tone
+       level printed in dBFS beside dr_db.
+     - dynamic_range at every corner. make model-dr-spread (runs/model_dr_spread.txt): groups of
+       ten spread by 0.25 dB.
+   * - E8
+     - Two in-band noise computations, a reader that nothing called, four copies of one number
+       parser, two copies of the two-port AC blocks, and the untrimmed comparator offset left blank
+       in the specification table.
+     - maintenance, a reported figure missing
+     - One in-band noise function (spectrum.inband_powers), the reader removed, one number reader
+       (zoomadc/reading.py), one generated AC block per amplifier, and the statistic rows shown
+       with their statistic.
+     - tests/test_spectrum.py, tests/test_characterise.py, tests/test_spec_table.py.
