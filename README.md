@@ -90,26 +90,33 @@ notes).
 
 ## Set-up
 
-On a machine with the kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog, Verilator 5 and `signoff`:
+On a machine with the kit under `$PDK_ROOT`, ngspice 45, Icarus Verilog, Verilator 5, `signoff` and
+Python 3 with its venv module (Debian's python3-venv):
 
-    make converter     # the whole converter at the typical corner
-    make test          # the measurement and trim tests (what .ci/run calls)
-    make controller-flow  # the controller through the stock OpenROAD flow, timed at slow and fast
+    make converter     # the whole converter at the typical corner, with the model's replay of it
+    make test          # the measurement, model and trim tests (what .ci/run calls)
 
-`make converter` builds the controller for d_cosim, draws ota1 (`make layout`, whose extraction
-every bench simulates) and runs the transistor-level converter deck. Longer records are make
-targets outside CI: `make time-converter` (runs/converter_time.txt), `make crossings`
-(runs/crossings.txt), `make converter-trimmed` (runs/converter_trimmed.txt), `make model-modes`
-(runs/model_modes.txt, the real-number model at M = 1, 2 and 3, over range, and against Cs and loop
-order). Two read a run folder named by RUN=FOLDER: `make model-slips` (runs/model_slips.txt, the
-model's step comparison on a converter run's records with Cs2 halved and with w = y1) and
-`make model-dr-spread` (runs/model_dr_spread.txt, the spread of model_dr's dynamic range over
-records on the characterisation of one model_dr run).
+Each of the two makes the virtual environment of `requirements.txt` in build/venv first and puts it
+first on the path of every recipe, so that signoff's command benches run with it too. `make
+converter` also builds the controller for d_cosim and draws ota1 (`make layout`, whose extraction
+every bench simulates). `.ci/run` installs the Debian packages that it uses, builds the controller
+and the ota1 layout, runs `make test`, and runs `signoff run` on every configuration in `signoff/`.
+
+Longer records are make targets outside CI:
+
+| Target | Record | What it runs |
+|---|---|---|
+| `make controller-flow` | build/controller_flow | the controller through the stock OpenROAD flow, timed at slow and fast |
+| `make time-converter` | runs/converter_time.txt | the converter deck at slow, with its rows and CPU time |
+| `make crossings` | runs/crossings.txt | each block's shortest bench at the corner crossings |
+| `make converter-trimmed` | runs/converter_trimmed.txt | the converter at slow with the searched trim code, three samples |
+| `make model-modes` | runs/model_modes.txt | the model at M = 1, 2 and 3, over range, and against Cs and loop order |
+| `make model-slips RUN=FOLDER` | runs/model_slips.txt | the step comparison on a converter run's records with Cs2 halved and with w = y1 |
+| `make model-dr-spread RUN=FOLDER` | runs/model_dr_spread.txt | model_dr's dynamic range over single records and groups of ten |
+
 The datasheet, doc/datasheet.rst, takes its table from `doc/spec_table.py` and its plots from
 `doc/plots.py`, each run on the run folders that the datasheet names. The plots need matplotlib
 (doc/requirements.txt), which CI does not install.
-`.ci/run` installs the Python packages in `requirements.txt` into a virtual environment, builds the
-controller and the ota1 layout, runs `make test`, and runs `signoff run` on every configuration in `signoff/`.
 
 ## Sign-off
 
