@@ -64,4 +64,21 @@ XMpassup pass clk VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 XMoffcasc gate VDDA off VSSA sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMoff off clk_b VSSA VSSA sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
+* parasitics of the boot capacitor loop, which floats at the start and end of track
+* metal5 bottom plate, about 17 um square, 7.1 aF/um2 and 27.5 aF/um to substrate (kit extraction rules)
+Cplate_bottom bottom VSSA 4f
+* n-well of XMcharge, XMtop and XMpassoff, about 15 um2 and 17 um of edge at 0.07 fF/um2 and 0.47 fF/um
+* (the kit's isolation-box well junction at zero bias), and about 10 um of top-plate wiring
+Cwell_top top VSSA 10f
+* about 10 um of metal 1 and 2 at 0.08 fF/um
+Cwire_pass pass VSSA 0.8f
+* short internal nodes, about 4 um of metal 1 each
+Cwire_passlow passlow VSSA 0.3f
+Cwire_passstart passstart VSSA 0.3f
+Cwire_release release VSSA 0.5f
+Cwire_releasehigh releasehigh VSSA 0.3f
+Cwire_sense sense VSSA 0.3f
+Cwire_start start VSSA 0.5f
+Cwire_off off VSSA 0.3f
+
 .ends bootstrap_switch

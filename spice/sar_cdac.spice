@@ -74,6 +74,21 @@ XMeqpp rpp eq_b rnp VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * its channel charge at release is the same on both sides
 XMtp top_p ptop VCMX VSSA sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
+* bottom plates, which float between the sampling and steering switches
+* metal5 plate of each unit about 3.8 um square, 0.52 fF to substrate by the kit's extraction rules,
+* and about 5 um of metal 2 a unit at 0.08 fF/um to join the group
+Cplate_p4 botp4 VSSA 15f
+Cplate_p3 botp3 VSSA 7.5f
+Cplate_p2 botp2 VSSA 3.8f
+Cplate_p1 botp1 VSSA 1.9f
+Cplate_p0 botp0 VSSA 0.9f
+Cplate_pd botpd VSSA 0.9f
+
+* rails, which float between the reference switches and the equaliser
+* about 40 um of metal 2 past the steering inverters at 0.08 fF/um
+Cwire_rpp rpp VSSA 3f
+Cwire_rnp rnp VSSA 3f
+
 * negative side
 * units
 * 10 fF keeps kT/C near 0.16 mV and unit mismatch near 0.4 %, both far below the 0.1 LSB share
@@ -147,6 +162,21 @@ XMeqpn rpn eq_b rnn VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * 2.4 um settles it about 10 ns into track at slow, where 0.6 um left 12 mV at the sampling edge
 * its channel charge at release is the same on both sides
 XMtn top_n ptop VCMX VSSA sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+
+* bottom plates, which float between the sampling and steering switches
+* metal5 plate of each unit about 3.8 um square, 0.52 fF to substrate by the kit's extraction rules,
+* and about 5 um of metal 2 a unit at 0.08 fF/um to join the group
+Cplate_n4 botn4 VSSA 15f
+Cplate_n3 botn3 VSSA 7.5f
+Cplate_n2 botn2 VSSA 3.8f
+Cplate_n1 botn1 VSSA 1.9f
+Cplate_n0 botn0 VSSA 0.9f
+Cplate_nd botnd VSSA 0.9f
+
+* rails, which float between the reference switches and the equaliser
+* about 40 um of metal 2 past the steering inverters at 0.08 fF/um
+Cwire_rpn rpn VSSA 3f
+Cwire_rnn rnn VSSA 3f
 
 * trial gating
 * the steering holds its track state until hold, so no trial bit can move a bottom plate
