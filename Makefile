@@ -42,7 +42,8 @@ time-converter: rtl layout
 	mkdir -p runs
 	{ echo "written by make time-converter"; \
 	  echo "converter deck, slow corner, $$(nproc) cores, load before the run: $$(cut -d' ' -f1-3 /proc/loadavg)"; \
-	  /usr/bin/time -f "wall %e s, user %U s" signoff sim $(CONFIG) converter --corner slow --out build/time-converter 2>&1 | tail -4; \
+	  /usr/bin/time -f "wall %e s, user %U s, system %S s" signoff sim $(CONFIG) converter --corner slow --out build/time-converter 2>&1 \
+	    | grep -E '^(row |Not a sign-off|wall )'; \
 	  echo "load after the run: $$(cut -d' ' -f1-3 /proc/loadavg)"; } | tee runs/converter_time.txt
 
 # block benches at the corner crossings, recorded in runs/crossings.txt
