@@ -67,6 +67,10 @@ xdut inp inn vrefp vrefn vcmx trk trk_b ptop hold hold_b integ integ_b cmp_clk b
 * controller bridge input
 ccmp cmp_out 0 5f
 
+* 1 Tohm from every node to ground, so the rails and plates that float between open switches have
+* an operating point
+.option rshunt=1e12
+
 .control
 save v(cmp_out) v(vdda)
 * sources are altered in place of alterparam and reset, which would read the models again for every decision
