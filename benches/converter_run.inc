@@ -60,7 +60,8 @@ Cload_ovr ovr 0 20f
 
 * Gear, because the kit's MIM capacitor has 55 mohm in series, and the trapezoidal rule leaves every
 * such femtosecond RC ringing from step to step
-* reltol = 5e-4, because at 1e-3 the run stopped at the end of the eq pulse at three corners
+* reltol = 5e-4, because at 1e-3 a Newton attempt across the end of the eq pulse can diverge to NaN,
+* and ngspice 45 retries from that iterate instead of the last accepted point
 * 1 Tohm from every node to ground for the arrays that float between open switches
 .option reltol=5e-4 method=gear rshunt=1e12
 
