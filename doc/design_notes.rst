@@ -31,6 +31,61 @@ branch rang from point to point until the next breakpoint, and the fast deck sto
 **Time step with XSPICE.** ngspice sets trtol to 1 when a code model is present, and a 4 us run took
 8 minutes. The deck sets ``xtrtol=7``, the analog default, and a 5 ns maximum step.
 
+**Stop at the end of the eq pulse.** The deck stopped now and then with a time step too small, 4 to 6
+ns after a TRACK request, where the eq pulse ends (runs A and B at reltol = 1e-3, at tt, fast and slow
+inverted). Its cause was found outside the project, with a wrapper around the kit's PSP103 model that
+logged every Newton iteration. The first attempt of a 440 ps step across the end of the pulse
+diverged through the SAR's positive-side bootstrap switch, whose boot capacitor loop floats with
+384 fF between its plates and about 1 fF from either plate to ground, and its PSP evaluations
+returned NaN. ngspice 45 retries a failed attempt from that attempt's last iterate, not from the
+last accepted point, so every smaller step started from NaN until the step was the minimum, and the
+message named inp, the first equation. The kit's PSP103 has no voltage limiting and no option resets
+the retry. Every floating node of the bootstrap switch, the zoom array and the SAR array now has its
+estimated capacitance to ground, with its basis beside it in the netlist: 4 fF on the boot
+capacitor's Metal5 plate and 10 fF on its top plate's n-wells and wiring, 1.5 fF on each zoom unit's
+bottom plate, 20 fF on each zoom rail, 0.9 to 15 fF on the SAR bottom plates and 3 fF on its rails,
+from the kit's extraction rules (7.1 aF/um2 and 27.5 aF/um from Metal5 to substrate), its isolation-
+box junction (0.07 fF/um2) and 0.08 fF/um of wiring. With them the deck at reltol = 1e-3 passed the
+supply ramp, where it had stopped at 53.2 ns (cap_r1 against r1), but of the six converter decks at
+1e-3 the slow one stopped at 16.474 us (c1_converter_slow), and a copy with ``set ngdebug`` printed
+'node inp is nan' before the stop (stop_slow). The decks keep reltol = 5e-4, at which all six reached
+the end (c2_*). The trapezoidal rule at 1e-3 stopped twice in the same way (converter_negative at tt
+and fast).
+
+**sar_transfer void after the parasitics.** Every one of its 124 operating points failed gmin and
+source stepping on the floating rails and plates, two of the transient fallbacks stopped, and one
+gave edge 12 a wrong decision. The bench has ``rshunt=1e12`` as the converter has, every operating
+point converges directly, and the bench takes 260 s at tt instead of 432 s (sar_transfer_rshunt).
+
+**Deck time.** A 100-cycle deck takes 41 to 44 CPU minutes with six sharing the machine (c2_*) and
+43.2 alone at slow (``make time-converter``, runs/converter_time.txt), against an aim of about 15.
+Copies of the deck run over the first 3.3 us at slow, with ``rusage all``, gave the profile below.
+
+================================================  ========  ========  ==========  =======
+Run and options                                   Accepted  Rejected  Iterations  CPU (s)
+================================================  ========  ========  ==========  =======
+base, the deck before the parasitics              5451      1428      27408       146.5
+cap, the parasitics (the present deck)            5460      1435      27260       133.1
+cap_r1, the parasitics at reltol = 1e-3           4426      1013      22526       111.5
+it300, as cap_r1 with itl4 = 300                  4423      1012      22471       115.4
+mo3, as cap_r1 with maxord = 3                    4426      1013      22526       111.0
+capclk, as cap with sine-fed clock drivers        5038      2077      34388       181.7
+trap, trapezoidal rule at 5e-4                    4182      950       21458       118.4
+trap_r1, trapezoidal rule at 1e-3                 3502      487       17180       95.7
+================================================  ========  ========  ==========  =======
+
+Matrix loading takes 88 % of the CPU at 4.3 to 4.7 ms a Newton iteration, because the OSDI PSP
+devices are evaluated at every iteration, so the cost follows the iterations. Of the accepted points
+14 % lie in the 200 ps ramp of a clk16 edge, whose start and end are breakpoints after which ngspice
+restarts at first order with a tenth of the step, 36 % in the next 0.66 ns (the output bridges'
+ramps and the logic buffers switching in 15 to 30 ps steps), 22 % in the 2 ns after that (arrays,
+SAR switches, comparator) and 28 % in settling. Three cuts were tried. Clocks fed from sine sources
+through a logic_buffer have no breakpoints, but the steps then crossed the driver's edge in 1 to 2 ns
+and were rejected, so the iterations rose by 26 % (capclk). reltol = 1e-3 saves 16 to 19 % of a whole
+deck but stops the slow run (above), and the trapezoidal rule stops as well. itl4 and maxord change
+nothing. No cut was adopted. About 6 % of clk16 edges get no time point inside their ramp, so the
+controller sees them about 360 ps late; that was not changed.
+
 OTAs and bias
 -------------
 
