@@ -2,7 +2,7 @@
 
     python3 doc/plots.py loop RUN_FOLDER...   ota1 loop gain in INTEG from ota1_loop run folders
                                              (ota1_loop_integ.txt), written to doc/ota1_loop_gain.png
-    python3 doc/plots.py swing [FOLDER]      first integrator peak swing per corner from the run.log of
+    python3 doc/plots.py swing [FOLDER]      first integrator peak swing per corner from the logs of
                                              every converter and converter_negative run under FOLDER
                                              (default build/signoff/zoom_adc), written to doc/int1_swing.png
     python3 doc/plots.py model RUN_FOLDER    the model's output spectra and signal-to-noise against level
@@ -47,11 +47,12 @@ def read_peak(run_log):
 def read_swings(folder):
     """{bench: {corner: peak mV}} from the converter run folders under a signoff folder."""
     swings = {}
-    for bench in ("converter", "converter_negative"):
-        for run_log in sorted((Path(folder) / "spec" / bench).glob("*/run.log")):
+    # converter is a command bench, whose printed figures are in command.log
+    for bench, log in (("converter", "command.log"), ("converter_negative", "run.log")):
+        for run_log in sorted((Path(folder) / "spec" / bench).glob(f"*/{log}")):
             swings.setdefault(bench, {})[run_log.parent.name] = read_peak(run_log)
     if not swings:
-        raise PlotError(f"no converter run.log under {folder}/spec")
+        raise PlotError(f"no converter log under {folder}/spec")
     return swings
 
 

@@ -25,8 +25,12 @@ def test_swings_keep_each_corner_its_own_value(tmp_path, tt, slow):
     for corner, value in (("tt", tt), ("slow", slow)):
         folder = tmp_path / "spec" / "converter" / corner
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"int1_peak_mv = {value}\n")
-    assert plots.read_swings(tmp_path) == {"converter": {"slow": slow, "tt": tt}}
+        (folder / "command.log").write_text(f"int1_peak_mv = {value}\n")
+        folder = tmp_path / "spec" / "converter_negative" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"int1_peak_mv = {value + 1}\n")
+    assert plots.read_swings(tmp_path) == {"converter": {"slow": slow, "tt": tt},
+                                           "converter_negative": {"slow": slow + 1, "tt": tt + 1}}
 
 
 def test_no_runs_fails(tmp_path):
