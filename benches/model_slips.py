@@ -1,6 +1,7 @@
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -9,8 +10,8 @@ from zoomadc.characterise import CharacteriseError, characterise  # noqa: E402
 
 START = 1e-6
 CYCLES = 100
-RECORDS = ("converter.dat", "swing.dat")
-STEP_LIMITS = {"step_y1_error_pct": 15.0, "step_y2_error_pct": 15.0, "step_sign_mismatches": 2}
+ROOT = Path(__file__).resolve().parent.parent
+STEP_FIGURES = ("step_y1_error_pct", "step_y2_error_pct", "step_sign_mismatches")
 SHOWN = ("step_y1_error_pct", "step_y2_error_pct", "step_sign_mismatches", "free_code_mismatches", "swing_error_pct",
          "y2_error_pct", "sign_mismatches")
 
@@ -38,8 +39,19 @@ def corner_conditions(header):
     return float(temp[1]), float(vdd[1])
 
 
-def failed_rows(figures):
-    return [name for name, limit in STEP_LIMITS.items() if figures[name] > limit]
+def step_limits(config=ROOT / "signoff" / "zoom_adc.toml"):
+    """The upper limit of each step figure, from the project rows that hold it."""
+    rows = tomllib.loads(Path(config).read_text()).get("spec", [])
+    limits = {row["figure"].split(".", 1)[1]: row["max"] for row in rows
+              if row["figure"].split(".", 1)[1] in STEP_FIGURES and row["figure"].startswith("converter.")}
+    if set(limits) != set(STEP_FIGURES):
+        raise converter.MeasurementError(f"{config} holds no converter row with a max for "
+                                         f"{', '.join(sorted(set(STEP_FIGURES) - set(limits)))}")
+    return limits
+
+
+def failed_rows(figures, limits):
+    return [name for name, limit in limits.items() if figures[name] > limit]
 
 
 def main(arguments):
@@ -48,9 +60,8 @@ def main(arguments):
         return 2
     run, output = Path(arguments[0]).resolve(), Path(arguments[1]).resolve()
     try:
-        data = next((run / name for name in RECORDS if (run / name).is_file()), None)
-        if data is None:
-            raise converter.MeasurementError(f"{run} holds none of {', '.join(RECORDS)}")
+        limits = step_limits()
+        data = run / "converter.dat"
         temp, supply = corner_conditions(run / "header.spice")
         records = swing.cycle_records(converter.read_table(data, swing.COLUMNS), supply, START, CYCLES)
 
@@ -67,7 +78,7 @@ def main(arguments):
     for name, figures in results.items():
         for figure in SHOWN:
             print(f"{name}: {figure} = {figures[figure]:.4g}")
-        failed = failed_rows(figures)
+        failed = failed_rows(figures, limits)
         print(f"{name}: step rows failed: {', '.join(failed) if failed else 'none'}")
     return 0
 

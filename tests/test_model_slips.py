@@ -30,10 +30,19 @@ def test_header_without_a_condition_fails(tmp_path, line):
 
 
 def test_failed_rows_both_ways():
+    limits = model_slips.step_limits()
+    assert limits == {"step_y1_error_pct": 15, "step_y2_error_pct": 15, "step_sign_mismatches": 2}
     passing = {"step_y1_error_pct": 0.5, "step_y2_error_pct": 14.9, "step_sign_mismatches": 2}
-    assert model_slips.failed_rows(passing) == []
+    assert model_slips.failed_rows(passing, limits) == []
     failing = {"step_y1_error_pct": 15.1, "step_y2_error_pct": 0.5, "step_sign_mismatches": 3}
-    assert model_slips.failed_rows(failing) == ["step_y1_error_pct", "step_sign_mismatches"]
+    assert model_slips.failed_rows(failing, limits) == ["step_y1_error_pct", "step_sign_mismatches"]
+
+
+def test_configuration_without_the_step_rows_fails(tmp_path):
+    config = tmp_path / "zoom_adc.toml"
+    config.write_text('[[spec]]\nname = "a"\nfigure = "converter.step_y1_error_pct"\nmax = 15\n')
+    with pytest.raises(MeasurementError):
+        model_slips.step_limits(config)
 
 
 def test_slips_change_only_their_own_key():

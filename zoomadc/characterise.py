@@ -345,7 +345,9 @@ def quantizer(folder, header, netlist_path):
 
 def quantizer_weight(folder, header, netlist_path, offset):
     """Weight of y2 in the quantiser's w = y1 + weight y2, from its trip point against y2 with y1 held apart."""
-    low, high = decks.WEIGHT_WINDOW
+    # the quantiser's offset moves the trip point by half of it, up to 8 mV at fast
+    centre = (offset - decks.WEIGHT_Y1) / 2
+    low, high = centre - decks.WEIGHT_HALF_WIDTH, centre + decks.WEIGHT_HALF_WIDTH
     text = fill(decks.QUANTIZER_WEIGHT, {"HEADER": header, "NETLIST": netlist_path, "ROOT": ROOT,
                                          "Y1": decks.WEIGHT_Y1, "LOW": low, "HIGH": high, "STEPS": decks.WEIGHT_STEPS})
     found = parse_results(ngspice(folder, "quantizer_weight", text), ["y2_trip", "pinned"])

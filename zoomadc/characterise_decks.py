@@ -25,10 +25,11 @@ HOLD_CYCLES = (OFFSET_CYCLE - 1, OFFSET_CYCLE + 1)
 # added a sixth to the deck's time
 QUANTIZER_CLOCK_CYCLE = OFFSET_CYCLE - 3
 
-# the quantiser weight deck holds y1 here and looks for the y2 trip point in this window, 19.5 uV wide at
-# the end, which gives the weight within 0.04 %
+# the quantiser weight deck holds y1 here and looks for the y2 trip point within this half width of
+# where a weight of 2 puts it, given the sample's own trip point in w; the last interval is 19.5 uV
+# wide, which gives the weight within 0.04 %
 WEIGHT_Y1 = 0.1
-WEIGHT_WINDOW = (-0.0525, -0.0475)
+WEIGHT_HALF_WIDTH = 0.0025
 WEIGHT_STEPS = 8
 
 SIDES = ("gp", "gn", "op", "on")
