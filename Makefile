@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl converter test signoff layout layout-png time-converter clean crossings converter-trimmed controller-flow model-modes model-slips model-dr-spread
+.PHONY: all venv rtl converter test signoff layout layout-png time-converter clean crossings converter-trimmed controller-flow model-modes model-curves model-slips model-dr-spread
 
 all: rtl
 
@@ -74,15 +74,24 @@ converter-trimmed: venv rtl layout
 controller-flow: venv
 	$(PYTHON) flow/controller/run.py
 
-# model at M = 1, 2 and 3, an over-range sine, and dynamic range against Cs and loop order, at tt
-MODES := signoff sim benches/extra.toml model_modes --corner tt --out build/model-modes
-model-modes: venv rtl layout
+# a model bench of benches/extra.toml at tt, its command log recorded in runs/
+# $(call model_record,TARGET,BENCH)
+define model_record
 	mkdir -p runs
-	$(MODES) > build/model-modes.log 2>&1; status=$$?; \
-	  { echo "written by make model-modes; every line comes from: $(MODES)"; \
-	    sed 's#^#$(MODES) | #' build/model-modes/spec/model_modes/tt/command.log; \
-	    echo "$(MODES) | exit status $$status"; } > runs/model_modes.txt; \
-	  cat runs/model_modes.txt; exit $$status
+	signoff sim benches/extra.toml $(2) --corner tt --out build/$(1) > build/$(1).log 2>&1; status=$$?; \
+	  { echo "written by make $(1); every line comes from: signoff sim benches/extra.toml $(2) --corner tt --out build/$(1)"; \
+	    sed 's#^#$(2) tt | #' build/$(1)/spec/$(2)/tt/command.log; \
+	    echo "$(2) tt | exit status $$status"; } > runs/$(2).txt; \
+	  cat runs/$(2).txt; exit $$status
+endef
+
+# model at M = 1, 2 and 3, an over-range sine, and dynamic range against Cs and loop order
+model-modes: venv rtl layout
+	$(call model_record,model-modes,model_modes)
+
+# the model's spectra and signal-to-noise against level, for the datasheet's curves
+model-curves: venv rtl layout
+	$(call model_record,model-curves,model_curves)
 
 # the model's step rows with Cs2 halved and with w = y1, on the records of a converter run folder
 SLIPS := $(PYTHON) benches/model_slips.py $(RUN) build/model-slips

@@ -13,9 +13,12 @@ FULL_SCALE = 0.8
 OVER_RANGE = 0.85
 RANGE = 0.84
 
+# ten records a point, as model_dr takes, because one record's in-band noise spreads by about 1.3 dB
+SEEDS = tuple(range(1, 11))
+
 
 def dynamic_range(folder, settings, m=1, name="dr"):
-    return model.dynamic_range(folder, settings, (1,), cycles=CYCLES, amplitude=SMALL, m=m, name=name)["dr_db"]
+    return model.dynamic_range(folder, settings, SEEDS, cycles=CYCLES, amplitude=SMALL, m=m, name=name)["dr_db"]
 
 
 def full_scale_peaks(folder, settings, m, amplitude=FULL_SCALE, name="swing"):
