@@ -199,14 +199,16 @@ Every noise and dynamic range figure of the model rests on kT/C and OTA noise de
 ngspice .noise runs of the blocks. They are estimates, because ngspice has no periodic noise
 analysis and its devices are silent in a transient.
 
-The model's output spectrum at -60 dBFS and at full scale (run K, nominal tt, 2^20 cycles,
+The model's output spectrum at -60 dBFS and at full scale (run Q, nominal tt, 2^20 cycles,
 Blackman-Harris window, densities averaged over log-spaced bins) shows the second-order shaping
-above the band and a flat floor of about -130 dBFS/Hz in it.
+above the band and a flat floor in it.
 
 .. image:: model_spectrum.png
 
-Signal-to-noise in the band against input level (run K) crosses 0 dB near -111 dBFS and reaches
-110.9 dB at full scale, so the noise floor does not rise with the signal.
+Signal-to-noise in the band against input level (run Q) crosses 0 dB near -113 dBFS and reaches
+109.8 dB at full scale, so the noise floor does not rise with the signal. Below about -60 dBFS the
+curve falls short of a unit slope, because zero input is a coarse code edge and the loop's gain for
+a small tone about that edge is below one.
 
 .. image:: model_levels.png
 
@@ -229,9 +231,9 @@ Zoom modes
 
 M sets how far each feedback level lies from the coarse code, and so how much of the residue the
 modulator must absorb. M = 1 is the mode that the specification's rows hold. The model run below
-used the nominal tt parameters from its own characterisation (run M, ``make model-modes``, recorded
-in runs/model_modes.txt), with a -60 dBFS tone for the dynamic range and a full-scale sine for the
-peaks.
+used the nominal tt parameters from its own characterisation (run R, ``make model-modes``, recorded
+in runs/model_modes.txt), with ten records of a -60 dBFS tone for the dynamic range and a full-scale
+sine for the peaks.
 
 .. list-table::
    :header-rows: 1
@@ -242,17 +244,17 @@ peaks.
      - y1 peak at full scale (mV)
      - y2 peak at full scale (mV)
    * - 1
-     - 111.2
-     - 90.1
-     - 30.8
+     - 110.9
+     - 88.8
+     - 25.0
    * - 2
-     - 111.6
-     - 119.3
-     - 46.0
+     - 110.6
+     - 122.2
+     - 44.2
    * - 3
      - 109.7
-     - 160.1
-     - 78.6
+     - 164.9
+     - 73.4
 
 A larger M gives the loop more room against a fast input or a coarse-code error, at the cost of a
 larger swing in both integrators. Pin code 00 acts as M = 1.
@@ -392,7 +394,7 @@ set by its own loop. The ota1 figures are from run D (tt, slow, fast) and run F 
 Loop order
 ~~~~~~~~~~
 
-The model was run with the same blocks as a first-, second- and third-order loop (run M, a -60 dBFS
+The model was run with the same blocks as a first-, second- and third-order loop (run R, a -60 dBFS
 tone for the dynamic range, a full-scale sine for the y1 peak). The third-order loop adds an
 integrator of a3 = 0.25 and quantiser weights of 1.347 and 0.756.
 
@@ -404,26 +406,26 @@ integrator of a3 = 0.25 and quantiser weights of 1.347 and 0.756.
      - Dynamic range (dB)
      - y1 peak at full scale (mV)
    * - 1
-     - 84.8
-     - 51.6
+     - 81.6
+     - 51.7
    * - 2
-     - 111.2
-     - 90.1
+     - 110.9
+     - 88.8
    * - 3
-     - 112.4
-     - 72.1
+     - 112.0
+     - 72.6
 
-A first-order loop leaves the noise 15 dB above the 100 dB that the band needs. With ideal blocks
+A first-order loop leaves the noise 18 dB above the 100 dB that the band needs. With ideal blocks
 the second-order loop reaches 120.5 dB (``python3 -m zoomadc.model`` without a parameter file), so
-its quantisation noise lies 9 dB under the thermal noise of the real blocks, and a third integrator
-gains only 1.2 dB at the cost of another OTA, its area and current, and the stability limits of a
+its quantisation noise lies 10 dB under the thermal noise of the real blocks, and a third integrator
+gains only 1.1 dB at the cost of another OTA, its area and current, and the stability limits of a
 third-order 1-bit loop.
 
 Sampling capacitor
 ~~~~~~~~~~~~~~~~~~
 
 Each side of the first integrator samples on 2 pF, 32 units of 62.5 fF. The model was run with both
-arrays and Cint1 scaled together, so that a1 stays 1/2 and only the kT/C noise changes (run M).
+arrays and Cint1 scaled together, so that a1 stays 1/2 and only the kT/C noise changes (run R).
 
 .. list-table::
    :header-rows: 1
@@ -432,15 +434,15 @@ arrays and Cint1 scaled together, so that a1 stays 1/2 and only the kT/C noise c
    * - Cs a side (pF)
      - Dynamic range (dB)
    * - 0.5
-     - 109.5
+     - 109.7
    * - 1
-     - 110.3
+     - 110.8
    * - 2
-     - 111.2
+     - 110.9
    * - 4
-     - 112.0
+     - 111.3
 
-The dynamic range moves by only 2.5 dB over a factor of eight, because the first OTA's noise, not
+The dynamic range moves by only 1.6 dB over a factor of eight, because the first OTA's noise, not
 kT/C, sets most of the in-band noise. In the tt sample 1 run of model_dr (from the nine model_dr
 runs recorded in the design notes) the in-band noise of 1.93e-12 V^2 splits into 4.6e-13 V^2 of
 kT/C, 8.6e-13 V^2 of OTA white noise and 4.4e-13 V^2 of OTA flicker noise, with 4.8e-13 V^2 left

@@ -606,10 +606,10 @@ integrates once and y2 twice, a y2 error of a1 a2 e n^2 / 2 after n cycles. At t
 behind by 40 uV a cycle (79 uV at the input) and y2 was 45 % off. An alignment of ota1's offset to the
 y1 drift brought tt to 1.6 %, but missed at fast (52.8 %) and flipped 9 and 30 signs at slow and fast
 (runs I and J), and every further mend fitted constants to the judged record. The step replay starts
-every cycle from the transistors' state, so no difference accumulates. On the tt record of ms_tt it
-gives 0.47 % for y1, 0.87 % for y2 and no flipped sign, where Cs2 halved gives 50.4 % for y2 and
-w = y1 gives 14 flipped signs (``make model-slips``, runs/model_slips.txt). The open-loop figures are
-still printed and listed as unmet.
+every cycle from the transistors' state, so no difference accumulates. On the tt converter record
+of run N it gives 0.48 % for y1, 0.87 % for y2 and no flipped sign, where Cs2 halved gives 50.4 %
+for y2 and w = y1 gives 7 flipped signs (``make model-slips``, runs/model_slips.txt). The open-loop
+figures are still printed.
 
 **Scale not pinned.** FULL_SCALE_POWER = 0.8 ** 2, 3 dB optimistic, and a kT/C sigma of
 sqrt(2 x sampling_noise_v2) each passed every model test. tests/test_model.py runs the ideal model
