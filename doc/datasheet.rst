@@ -185,7 +185,7 @@ Specification
 -------------
 
 The table holds every row that signoff judges, with the worst figure at each corner over the
-mismatch samples where a row has them, from run J (``.ci/run`` on a fresh clone). Simulated names
+mismatch samples where a row has them, from run P (``.ci/run`` on a fresh clone). Simulated names
 what the figure comes from: the real-number model, the schematic, or the schematic with ota1
 extracted from its layout. The controller rows come from its RTL in Icarus and from its routed
 layout timed at the slow and fast Liberty corners.
@@ -213,12 +213,12 @@ a small tone about that edge is below one.
 .. image:: model_levels.png
 
 The first integrator's peak swing on transistors, the locked int1_swing rows, at each corner and for
-both polarities of the full-scale sine (run J):
+both polarities of the full-scale sine (run P):
 
 .. image:: int1_swing.png
 
-The first OTA's loop gain in its integrator during INTEG, extracted, at tt, slow and fast (ota1_loop
-runs recorded in the design notes):
+The first OTA's loop gain in its integrator during INTEG, extracted and loaded by the second
+integrator and the quantiser with their clocks, at tt, slow and fast (the ota1_loop runs of run P):
 
 .. image:: ota1_loop_gain.png
 
@@ -281,13 +281,13 @@ kept at every other temperature and supply.
      - Run
    * - offset before trim, sigma of 30 samples at tt
      - 2.29 mV
-     - D
+     - P
    * - offset after trim, worst of 30 samples at tt
      - 1.13 mV
-     - D
+     - P
    * - offset after trim at slow and fast, worst of 10 samples each
      - 2.06 mV
-     - D
+     - P
 
 Reference and input loading
 ---------------------------
@@ -342,12 +342,12 @@ Supply
 
 The converter runs from 1.2 V, the nominal supply of the kit's sg13_lv devices, and works from
 1.08 to 1.32 V. The two ends of the range bound it from both sides. At 1.32 V and 85 C on fast
-devices the worst gate-to-source or gate-to-drain voltage of a bootstrapped switch reaches 1.41 V
-(boot_stress, run D) against the 1.5 V that the devices' thin oxide allows, so a higher supply
+devices the worst gate-to-source or gate-to-drain voltage of a bootstrapped switch reaches 1.33 V
+(boot_stress, run P) against the 1.5 V that the devices' thin oxide allows, so a higher supply
 would need a different bootstrap circuit. At 1.08 V and 85 C on fast devices the first OTA's gain
 with its outputs held 300 mV apart falls to 56.8 dB (ota1_ac at hot_low, run F) against the 50 dB
 that the first integrator needs, so a lower supply would leave no room for the output swing. At
-1.2 V and 27 C the analog supply draws 142 uW (run D).
+1.2 V and 27 C the analog supply draws 142 uW (run P).
 
 First OTA
 ~~~~~~~~~
@@ -389,7 +389,7 @@ devices (benches/inverter_amp.sp, NMOS 4/1 um and PMOS 12/1 um, run G in runs/in
 A single inverter stage stays near 33 dB, 17 dB short of the 50 dB that the first integrator needs,
 and its current and its input level follow the process corner by a factor of four and 110 mV. The
 folded cascode holds 68.8 dB or more with a current set by IBIAS, and its output common mode is
-set by its own loop. The ota1 figures are from run D (tt, slow, fast) and run F (hot_low).
+set by its own loop. The ota1 figures are from run P (tt, slow, fast) and run F (hot_low).
 
 Loop order
 ~~~~~~~~~~
@@ -443,17 +443,17 @@ arrays and Cint1 scaled together, so that a1 stays 1/2 and only the kT/C noise c
      - 111.3
 
 The dynamic range moves by only 1.6 dB over a factor of eight, because the first OTA's noise, not
-kT/C, sets most of the in-band noise. In the tt sample 1 run of model_dr (from the nine model_dr
-runs recorded in the design notes) the in-band noise of 1.93e-12 V^2 splits into 4.6e-13 V^2 of
-kT/C, 8.6e-13 V^2 of OTA white noise and 4.4e-13 V^2 of OTA flicker noise, with 4.8e-13 V^2 left
-with every source off. At 2 pF the kT/C share stays below the OTA's, and each unit keeps the kit's
+kT/C, sets most of the in-band noise. In the tt sample 1 run of model_dr (run P, ten records) the
+in-band noise of 2.26e-12 V^2 splits into 4.1e-13 V^2 of kT/C, 7.8e-13 V^2 of OTA white noise and
+5.6e-13 V^2 of OTA flicker noise, with 2.8e-13 V^2 left with every source off. At 2 pF the kT/C share stays below the OTA's, and each unit keeps the kit's
 matching figure for a 62.5 fF MIM capacitor (0.16 %), which sets the accuracy of the zoom levels.
 
 Runs
 ----
 
-Every figure above names the run that made it. Runs D and J are whole sign-off runs, the others
-single benches or make targets on the same circuit.
+Every figure above names the run that made it. Run P is the whole sign-off run of this circuit.
+Runs F, G and H were made on an earlier circuit, before the parasitic capacitances of the bootstrap
+switches and arrays were added and before the benches held the quantiser, and were not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -462,9 +462,6 @@ single benches or make targets on the same circuit.
    * - Run
      - Command
      - Record
-   * - D
-     - ``.ci/run`` on a fresh clone of commit 1d9f8db
-     - the README's results of that circuit
    * - F
      - ``make crossings`` at commit 80e0d08
      - runs/crossings.txt
@@ -474,12 +471,12 @@ single benches or make targets on the same circuit.
    * - H
      - ``signoff sim benches/extra.toml reference_charge --corner tt``
      - runs/reference_charge.txt
-   * - J
-     - ``.ci/run`` on a fresh clone of commit 1aca86c
-     - spec_table.rst, generated from its values
-   * - K
-     - ``signoff sim benches/extra.toml model_curves --corner tt``
-     - runs/model_curves.txt
-   * - M
-     - ``make model-modes``
+   * - P
+     - ``.ci/run`` on a fresh clone of commit d838fff
+     - spec_table.rst, generated from its values; int1_swing.png and ota1_loop_gain.png
+   * - Q
+     - ``make model-curves`` at commit d838fff
+     - runs/model_curves.txt; model_spectrum.png and model_levels.png
+   * - R
+     - ``make model-modes`` at commit d838fff
      - runs/model_modes.txt

@@ -84,8 +84,8 @@ benches, model and code.
      - Deck time recorded by a make target at the slow corner; start-up without the SAR and arrays'
        logic; one ngspice session a trim sample; faults only on short benches.
      - make time-converter, whose record is runs/converter_time.txt. The Gear deck misses the
-       aim: 42 minutes at slow with the machine shared (D1). With model_swing's three decks, run J
-       (.ci/run of commit 1aca86c) took 91 minutes of wall time and 493 CPU minutes on 8 cores.
+       aim, 43 CPU minutes at slow (D1, E1). Run P (.ci/run of commit d838fff) took 66 minutes of
+       wall time and 369 CPU minutes on 8 cores, listed as ci_time in signoff/pending.
    * - R9
      - A bench that holds characterisation, the whole deck and the model meets signoff's 30-minute
        run limit first.
@@ -156,7 +156,7 @@ benches, model and code.
      - blocks coarse_code and int1_swing at slow and fast
      - Gear integration, one set of options for every corner and both polarities, reltol 1e-3.
      - converter and converter_negative at every corner. On the merged circuit the decks also
-       needed reltol = 5e-4; the cause at the end of the eq pulse is not found (design notes).
+       needed reltol = 5e-4, for the cause at the end of the eq pulse that E2 records.
    * - D2
      - The bootstrap switch released its bottom-plate pull-down 0.3 ns after the gate started to
        rise, so the input device conducted from the signal input to ground every cycle (43 to 106 fC
@@ -214,7 +214,9 @@ benches, model and code.
        prints the converter's and the replay's figures. The deck was profiled and three cuts were
        tried: clocks fed without breakpoints, reltol = 1e-3, and maxord and itl4. None was adopted
        (design notes, Converter deck).
-     - CI_E1
+     - Run P: 66 minutes of wall time and 369 CPU minutes on 8 cores, of which the six converter
+       runs took 269, against an aim of 60 and 200. Not met, and listed as ci_time in
+       signoff/pending.
    * - E2
      - At reltol = 1e-3 a Newton attempt across the end of the eq pulse diverges through a
        bootstrap switch's floating boot-capacitor loop to NaN, and ngspice 45 retries from the NaN
