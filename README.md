@@ -146,7 +146,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 | rtl/ | the zoom controller, its clock gate, its d_cosim wrapper, and the real-number model of the converter |
 | flow/ | the controller's stock-flow configuration, constraints and run script |
 | layout/ | the script that draws ota1 and the one that renders doc/ota1_layout.png |
-| benches/ | ngspice decks and the command benches (trim search, model, controller) |
+| benches/ | ngspice decks and the command benches (converter with its model replay, trim search, model, controller) |
 | zoomadc/ | measurement, trim, characterisation, spectrum and model code used by the benches |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review table, design notes, and the scripts that make the datasheet's table and plots |
