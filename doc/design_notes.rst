@@ -58,7 +58,9 @@ gave edge 12 a wrong decision. The bench has ``rshunt=1e12`` as the converter ha
 point converges directly, and the bench takes 260 s at tt instead of 432 s (sar_transfer_rshunt).
 
 **Deck time.** A 100-cycle deck takes 41 to 44 CPU minutes with six sharing the machine (c2_*) and
-43.2 alone at slow (``make time-converter``, runs/converter_time.txt), against an aim of about 15.
+43.2 alone at slow as a plain deck (the record of commit 8714cb5). The converter bench, deck,
+characterisation and replay together, took 45.7 CPU minutes alone at slow (2745 s user, ``make
+time-converter`` on commit e01d1f3, runs/converter_time.txt), against an aim of about 15.
 Copies of the deck run over the first 3.3 us at slow, with ``rusage all``, gave the profile below.
 
 ================================================  ========  ========  ==========  =======

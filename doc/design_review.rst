@@ -84,8 +84,9 @@ benches, model and code.
      - Deck time recorded by a make target at the slow corner; start-up without the SAR and arrays'
        logic; one ngspice session a trim sample; faults only on short benches.
      - make time-converter, whose record is runs/converter_time.txt. The Gear deck misses the
-       aim, 43 CPU minutes at slow (D1, E1). Run P (.ci/run of commit d838fff) took 66 minutes of
-       wall time and 369 CPU minutes on 8 cores, listed as ci_time in signoff/pending.
+       aim: the converter bench took 45.7 CPU minutes at slow, and the plain deck 43.2 before it
+       (D1, E1). Run P (.ci/run of commit d838fff) took 66 minutes of wall time and 369 CPU
+       minutes on 8 cores, listed as ci_time in signoff/pending.
    * - R9
      - A bench that holds characterisation, the whole deck and the model meets signoff's 30-minute
        run limit first.
