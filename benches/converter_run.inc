@@ -58,6 +58,23 @@ Cload_k0 k0 0 20f
 Cload_valid valid 0 20f
 Cload_ovr ovr 0 20f
 
+* turn-off replicas of the zoom arrays' switches, for array_order
+* each is a 1 um copy of the switch on its own gate net, with its source at the level that the switch
+* sees and 50 mV across it, and counts as off below 100 nA x W/L
+Vprobe_sum_s probe_sum_s 0 {vcmx_level}
+Vprobe_sum_d probe_sum_d 0 {vcmx_level + 0.05}
+Xprobe_sum probe_sum_d xdut.integ probe_sum_s 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Vprobe_rail_n_s probe_rail_n_s 0 {vrefn_level}
+Vprobe_rail_n_pd probe_rail_n_pd 0 {vrefn_level + 0.05}
+Xprobe_rail_n_p probe_rail_n_pd xdut.xmod.xint1.xarray_p.rail_on probe_rail_n_s 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Vprobe_rail_n_nd probe_rail_n_nd 0 {vrefn_level + 0.05}
+Xprobe_rail_n_n probe_rail_n_nd xdut.xmod.xint1.xarray_n.rail_on probe_rail_n_s 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Vprobe_rail_p_s probe_rail_p_s 0 {vrefp_level}
+Vprobe_rail_p_pd probe_rail_p_pd 0 {vrefp_level - 0.05}
+Xprobe_rail_p_p probe_rail_p_pd xdut.xmod.xint1.xarray_p.rail_off probe_rail_p_s vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Vprobe_rail_p_nd probe_rail_p_nd 0 {vrefp_level - 0.05}
+Xprobe_rail_p_n probe_rail_p_nd xdut.xmod.xint1.xarray_n.rail_off probe_rail_p_s vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * Gear, because the kit's MIM capacitor has 55 mohm in series, and the trapezoidal rule leaves every
 * such femtosecond RC ringing from step to step
 * reltol = 5e-4, because at 1e-3 a Newton attempt across the end of the eq pulse can diverge to NaN,
@@ -78,8 +95,7 @@ save v(inp) v(inn) v(vdda) i(vvdda) v(k4) v(k3) v(k2) v(k1) v(k0) v(valid) v(bit
 + v(xdut.xmod.xint1.sample_p) v(xdut.xmod.xint1.sample_n)
 + v(xdut.xmod.xint1.xarray_p.rail_p) v(xdut.xmod.xint1.xarray_p.rail_n)
 + v(xdut.xmod.xint1.xarray_n.rail_p) v(xdut.xmod.xint1.xarray_n.rail_n)
-+ v(xdut.integ) v(xdut.xmod.xint1.xarray_p.rail_on) v(xdut.xmod.xint1.xarray_n.rail_on)
-+ v(xdut.xmod.xint1.xarray_p.rail_off) v(xdut.xmod.xint1.xarray_n.rail_off)
++ v(xdut.integ) i(vprobe_sum_d) i(vprobe_rail_n_pd) i(vprobe_rail_n_nd) i(vprobe_rail_p_pd) i(vprobe_rail_p_nd)
 + v(xdut.xsar.xdac.steer_p4) v(xdut.xsar.xdac.steer_n4)
 tran 0.5n 51.2u 0 5n uic
 
@@ -148,9 +164,15 @@ else
 end
 
 * switching order of the zoom arrays, every cycle
-* from integ opening the top plates to the first of rail_off (VREFP) and rail_on (VREFN) opening the
-* rails of either array; each rail edge is searched from 20 ns before integ falls, so a rail that
-* opens first is seen
+* from the summing switches turning off to the first of the VREFP and VREFN rail switches of either
+* array turning off, each read on its replica; each rail is searched from 20 ns before the summing
+* switches, so a rail that opens first is seen
+let off_current = 100n / 0.13
+let sum_current = -i(vprobe_sum_d)
+let rail_n_current_p = -i(vprobe_rail_n_pd)
+let rail_n_current_n = -i(vprobe_rail_n_nd)
+let rail_p_current_p = i(vprobe_rail_p_pd)
+let rail_p_current_n = i(vprobe_rail_p_nd)
 let margin = 1
 let missing = 0
 let cycle = 1
@@ -160,12 +182,12 @@ while cycle <= 100
   let rail_p_off_n = -1
   let rail_n_off_p = -1
   let rail_n_off_n = -1
-  meas tran top_off when v(xdut.integ)=$&half fall=$&cycle td=0.9u
+  meas tran top_off when sum_current=$&off_current fall=$&cycle td=0.9u
   let search_from = top_off - 20n
-  meas tran rail_p_off_p when v(xdut.xmod.xint1.xarray_p.rail_off)=$&half rise=1 td=$&search_from
-  meas tran rail_p_off_n when v(xdut.xmod.xint1.xarray_n.rail_off)=$&half rise=1 td=$&search_from
-  meas tran rail_n_off_p when v(xdut.xmod.xint1.xarray_p.rail_on)=$&half fall=1 td=$&search_from
-  meas tran rail_n_off_n when v(xdut.xmod.xint1.xarray_n.rail_on)=$&half fall=1 td=$&search_from
+  meas tran rail_p_off_p when rail_p_current_p=$&off_current fall=1 td=$&search_from
+  meas tran rail_p_off_n when rail_p_current_n=$&off_current fall=1 td=$&search_from
+  meas tran rail_n_off_p when rail_n_current_p=$&off_current fall=1 td=$&search_from
+  meas tran rail_n_off_n when rail_n_current_n=$&off_current fall=1 td=$&search_from
   if top_off < 0 | rail_p_off_p < 0 | rail_p_off_n < 0 | rail_n_off_p < 0 | rail_n_off_n < 0
     let missing = missing + 1
   end
@@ -183,7 +205,7 @@ let array_order_ns = margin * 1e9
 if missing = 0
   echo "array_order_ns = $&array_order_ns"
 else
-  echo "array order: $&missing cycles without a top-plate or rail edge"
+  echo "array order: $&missing cycles without a summing-switch or rail turn-off"
 end
 
 * first SAR trial against the top-plate reset, every cycle

@@ -187,13 +187,16 @@ meas ac gain_1khz_db find gain_db at=1k
 let dc_gain_db = gain_10hz_db
 echo "dc_gain_db = $&dc_gain_db"
 
-* the same gain with the outputs held 300 mV apart, either way round, the
-* first integrator's swing limit; the inputs stay balanced, because the
-* input that would hold such an output is well under a millivolt
+* the same gain with the outputs held 300 mV apart, either way round, the first integrator's swing
+* limit, about the output common mode moved either way by the most that the project row
+* int1_cm_cycle allows; the inputs stay balanced, because the input that would hold such an
+* output is well under a millivolt
+set cm_excursion = 0.08
 set swing_gain_db = 1000
+foreach shift 1 -1
 foreach side 0.15 -0.15
-  let out_p = $i_out + ($side)
-  let out_n = $i_out - ($side)
+  let out_p = $i_out + ($shift) * $cm_excursion + ($side)
+  let out_n = $i_out + ($shift) * $cm_excursion - ($side)
   set out_p = "$&out_p"
   set out_n = "$&out_n"
   alter vport_op dc = $out_p
@@ -218,6 +221,7 @@ foreach side 0.15 -0.15
   if $side_gain_db < $swing_gain_db
     set swing_gain_db = $side_gain_db
   end
+end
 end
 echo "dc_gain_swing_db = $swing_gain_db"
 .endc

@@ -10,7 +10,7 @@ rinteg integ_source integ_in 100
 xtrack track_in track_req track_req_b vddd 0 logic_buffer
 xinteg integ_in integ_req integ_req_b vddd 0 logic_buffer
 
-xdut track_req integ_req ptop trk trk_b hold hold_b integ integ_b eq eq_b vdda 0 clock_phases
+xdut track_req integ_req ptop trk trk_b hold hold_b integ integ_b eq eq_b rails_b vdda 0 clock_phases
 
 * gate loads of the arrays, switches and bootstrap circuits
 xcinteg integ 0 cap_cmim w=28.2u l=28.2u

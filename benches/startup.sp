@@ -44,11 +44,11 @@ Cload_ib_q ib_q 0 50f
 
 Xbias ibias vdda 0 vbp vbpc vbnc vbn ib_cmp ib_q bias
 Rload_ib_cmp vdda ib_cmp 100k
-Xphases track_req integ_req ptop trk trk_b hold hold_b integ integ_b eq eq_b vdda 0 clock_phases
+Xphases track_req integ_req ptop trk trk_b hold hold_b integ integ_b eq eq_b rails_b vdda 0 clock_phases
 
 Xint1 inp inn y1p y1n vrefp vrefn vcm vcmx steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high
 + steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_low steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high steer_high
-+ ptop trk trk_b integ integ_b hold hold_b eq eq_b rst rst_b vbp vbpc vbnc vbn vdda 0 integrator1
++ ptop trk trk_b integ integ_b hold hold_b eq eq_b rails_b rst rst_b vbp vbpc vbnc vbn vdda 0 integrator1
 Xint2 y1p y1n y2p y2n vcm vcmx vbp vbpc vbnc vbn hold hold_b integ integ_b rst rst_b vdda 0 integrator2
 
 Xquant y1p y1n y2p y2n q_clk integ integ_b qout qout_b ib_q vcm vdda 0 quantizer
@@ -75,11 +75,13 @@ meas tran cm2_settled find cm2 at=22u
 let cm_error_mv = max(cm1_settled, cm2_settled) * 1e3
 echo "cm_error_mv = $&cm_error_mv"
 
-* largest kick of the following cycle, charge transfer included, for the notes
-meas tran cm1_kick max cm1 from=22u to=22.5u
-meas tran cm2_kick max cm2 from=22u to=22.5u
-let cm_kick_mv = max(cm1_kick, cm2_kick) * 1e3
-echo "cm_kick_mv = $&cm_kick_mv"
+* largest error of each integrator over the whole next cycle, edges and charge transfer included
+meas tran int1_cm_peak max cm1 from=22u to=22.5u
+meas tran int2_cm_peak max cm2 from=22u to=22.5u
+let int1_cm_cycle_mv = int1_cm_peak * 1e3
+let int2_cm_cycle_mv = int2_cm_peak * 1e3
+echo "int1_cm_cycle_mv = $&int1_cm_cycle_mv"
+echo "int2_cm_cycle_mv = $&int2_cm_cycle_mv"
 .endc
 
 .end

@@ -18,7 +18,7 @@ ROWS = [
     dict(well=None, items=[("caps", ["XC1", "XC2"])]),
     dict(well="VDDA", items=[
         "ntap", (["XM3"], 2, "AA"), "ntap", (["XM4", "XM5"], 4, "ABBAABBA"), "ntap",
-        (["XM6", "XM7"], 2, "ABBA"), "ntap", (["XM12", "XM13"], 1, "AB"), "ntap",
+        (["XM6", "XM7"], 2, "ABBA"), "ntap", (["XM12", "XM13"], 1, "AB"), "ntap", (["XM30", "XM31"], 1, "AB"), "ntap",
         (["XM19", "XM21", "XM23", "XM25"], 1, "ABCD"), "ntap"]),
     dict(well="tail", items=["ntap", (["XM1", "XM2"], 4, "dABBAd"), "ntap"]),
     dict(well="tail", items=["ntap", (["XM1", "XM2"], 4, "dBAABd"), "ntap"]),
@@ -27,7 +27,7 @@ ROWS = [
         (["XM18", "XM20", "XM22", "XM24"], 1, "ABCD"), "ptap",
         (["XM26", "XM27", "XM28", "XM29"], 1, "ABCD"), "ptap", ("caps", ["XC3", "XC4", "XC5", "XC6"])]),
     dict(well=None, items=[
-        "ptap", (["XM14", "XM15"], 6, "ABBAABBAABBA"), "ptap", (["XM16", "XM17"], 2, "ABBA"), "ptap"]),
+        "ptap", (["XM14", "XM15"], 6, "ABBAABBAABBA"), "ptap", (["XM16", "XM17"], 2, "ABBA"), "ptap", (["XM32"], 1, "A"), "ptap"]),
 ]
 
 # the two halves of the differential path, net by net in the same order

@@ -1,4 +1,4 @@
-.subckt clock_phases track_req integ_req ptop trk trk_b hold hold_b integ integ_b eq eq_b VDDA VSSA
+.subckt clock_phases track_req integ_req ptop trk trk_b hold hold_b integ integ_b eq eq_b rails_b VDDA VSSA
 
 * trk delay, 3 ns of hold margin at slow
 * the gaps come from long-channel inverters on small mim loads, which draw almost no current
@@ -142,4 +142,30 @@ XM101 trk_drive_c trk_n VSSA VSSA sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=
 XM102 trk_drive_c trk_n VDDA VDDA sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XM103 trk_b trk_drive_c VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM104 trk_b trk_drive_c VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* zoom array rails, low from hold falling until integ has fallen, rails_b = not(integ or integ_req and hold_b)
+* the rails then drive the bottom plates before the summing switches close, so the step of the
+* first rail is not taken onto OTA1's inputs, and they still open only after the top plates
+XM105 rails_b integ VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM106 rails_b integ_req rails_s0 VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM107 rails_s0 hold_b VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM108 rails_b integ rails_s1 VDDA sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM109 rails_s1 integ_req VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM110 rails_s1 hold_b VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* wire loads of the phase nets across the SAR and the modulator, at 0.1 fF/um of metal 2
+* integ and integ_b, 500 um, to the summing, refresh and int2 switches, the quantiser, both zoom arrays and the SAR
+Cwire_integ integ VSSA 50f
+Cwire_integ_b integ_b VSSA 50f
+* hold and hold_b, 450 um, to the refresh and int2 switches, the SAR arrays and both zoom arrays
+Cwire_hold hold VSSA 45f
+Cwire_hold_b hold_b VSSA 45f
+* ptop, trk and trk_b, 350 um, to the SAR and zoom top-plate switches and the four bootstrap switches
+Cwire_ptop ptop VSSA 35f
+Cwire_trk trk VSSA 35f
+Cwire_trk_b trk_b VSSA 35f
+* eq and eq_b, 300 um, to the equalisers of the SAR and zoom arrays, and rails_b, 300 um, to the zoom arrays
+Cwire_eq eq VSSA 30f
+Cwire_eq_b eq_b VSSA 30f
+Cwire_rails_b rails_b VSSA 30f
 .ends

@@ -1,6 +1,6 @@
 .subckt integrator1 inp inn y1p y1n VREFP VREFN VCM VCMX sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20 sp21 sp22 sp23 sp24 sp25 sp26 sp27 sp28 sp29 sp30 sp31
 + sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 sn19 sn20 sn21 sn22 sn23 sn24 sn25 sn26 sn27 sn28 sn29 sn30 sn31
-+ ptop trk trk_b integ integ_b hold hold_b eq eq_b rst rst_b vbp vbpc vbnc vbn VDDA VSSA
++ ptop trk trk_b integ integ_b hold hold_b eq eq_b rails_b rst rst_b vbp vbpc vbnc vbn VDDA VSSA
 
 * sampling switches
 Xboot_p inp sample_p gate_p trk trk_b VDDA VSSA bootstrap_switch
@@ -8,9 +8,9 @@ Xboot_n inn sample_n gate_n trk trk_b VDDA VSSA bootstrap_switch
 
 * sampling arrays
 Xarray_p inp gate_p top_p sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12 sp13 sp14 sp15 sp16 sp17 sp18 sp19 sp20 sp21 sp22 sp23 sp24 sp25 sp26 sp27 sp28 sp29 sp30 sp31
-+ VREFP VREFN integ integ_b eq eq_b VDDA VSSA zoom_dac
++ VREFP VREFN integ rails_b eq eq_b VDDA VSSA zoom_dac
 Xarray_n inn gate_n top_n sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16 sn17 sn18 sn19 sn20 sn21 sn22 sn23 sn24 sn25 sn26 sn27 sn28 sn29 sn30 sn31
-+ VREFP VREFN integ integ_b eq eq_b VDDA VSSA zoom_dac
++ VREFP VREFN integ rails_b eq eq_b VDDA VSSA zoom_dac
 
 * top plates to VCMX in track, about 300 ohm against 2 pF
 XMtop_p top_p ptop VCMX VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -63,6 +63,14 @@ XM25 refresh_output_n integ_b VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p a
 * nmos alone, the control side sits near 0.3 V
 XM26 refresh_control_p hold cmfb VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM27 refresh_control_n hold cmfb VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM28 refresh_control_p integ vbn VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM29 refresh_control_n integ vbn VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM28 refresh_control_p integ cmfb_ref VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM29 refresh_control_n integ cmfb_ref VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* refresh reference, a replica of the vbn branch at half its current
+* the precharge moves this node by the refresh capacitors' charge and not the shared vbn line, whose
+* 15 ns recovery moved the sinks and so the output common mode in track
+XM30 ref_source vbp VDDA VDDA sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM31 cmfb_ref vbpc ref_source VDDA sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* 0.5 ua/um at l = 2u, the vbn diode's density
+XM32 cmfb_ref cmfb_ref VSSA VSSA sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 .ends ota1

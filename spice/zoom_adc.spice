@@ -3,14 +3,14 @@
 
 Xbias IBIAS VDDA VSSA vbp vbpc vbnc vbn ib_cmp ib_q bias
 
-Xphases track_req integ_req ptop trk trk_b hold hold_b integ integ_b eq eq_b VDDA VSSA clock_phases
+Xphases track_req integ_req ptop trk trk_b hold hold_b integ integ_b eq eq_b rails_b VDDA VSSA clock_phases
 
 Xsar INP INN VREFP VREFN VCMX trk trk_b ptop hold hold_b integ integ_b cmp_clk b4 b3 b2 b1 b0
 + b4_b b3_b b2_b b1_b b0_b TRIM3 TRIM2 TRIM1 TRIM0 cmp_out ib_cmp VDDA VSSA sar_adc
 
 Xmod INP INN VREFP VREFN VCM VCMX t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + t0_b t1_b t2_b t3_b t4_b t5_b t6_b t7_b t8_b t9_b t10_b t11_b t12_b t13_b t14_b t15_b t16_b t17_b t18_b t19_b t20_b t21_b t22_b t23_b t24_b t25_b t26_b t27_b t28_b t29_b t30_b t31_b
-+ ptop trk trk_b integ integ_b hold hold_b eq eq_b q_clk rst rst_b vbp vbpc vbnc vbn ib_q qout qout_b
++ ptop trk trk_b integ integ_b hold hold_b eq eq_b rails_b q_clk rst rst_b vbp vbpc vbnc vbn ib_q qout qout_b
 + VDDA VSSA modulator
 
 * controller, with the zoom_logic model of the testbench

@@ -1,18 +1,22 @@
-.subckt zoom_dac in gate top s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 VREFP VREFN integ integ_b eq eq_b VDDA VSSA
+.subckt zoom_dac in gate top s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 VREFP VREFN integ rails_b eq eq_b VDDA VSSA
 
 * rail switches, a few hundred ohms against 2 pF at slow
 XM1 rail_p rail_off VREFP VDDA sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XM2 rail_n rail_on VREFN VSSA sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* rail switch gates, one and two stages after integ_b, so the bottom plates open only after the top plates
-XMrailonn rail_on integ_b VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrailonp rail_on integ_b VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* rail switch gates, one and two stages after rails_b, which falls before integ rises and rises only after it falls
+XMrailonn rail_on rails_b VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrailonp rail_on rails_b VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMrailoffn rail_off rail_on VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMrailoffp rail_off rail_on VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * rail equaliser, wide for mid-rail at slow
 XM3 rail_p eq rail_n VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM4 rail_p eq_b rail_n VDDA sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* rail switch gates, 50 um from the inverters to the switches at the array's end
+Cwire_rail_on rail_on VSSA 5f
+Cwire_rail_off rail_off VSSA 5f
 
 * rails, which float between the rail switches and the equaliser
 * about 260 um of metal 2 along the 32 units at 0.08 fF/um

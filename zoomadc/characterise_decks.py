@@ -398,7 +398,7 @@ rinteg integ_source integ_in 100
 xtrack track_in track_req track_req_b vddd 0 logic_buffer
 xinteg integ_in integ_req integ_req_b vddd 0 logic_buffer
 
-xphases track_req integ_req ptop trk trk_b hold hold_b integ integ_b eq eq_b vdda 0 clock_phases
+xphases track_req integ_req ptop trk trk_b hold hold_b integ integ_b eq eq_b rails_b vdda 0 clock_phases
 
 * gate loads of the arrays, switches and bootstrap circuits, as estimated for the phases_clock bench
 xcinteg integ 0 cap_cmim w=28.2u l=28.2u
