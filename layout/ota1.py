@@ -14,28 +14,31 @@ OUTPUT = ROOT / "build" / "layout" / "ota1.gds"
 # places them in the pattern's order, A, B and so on for the devices in turn
 # and d for a dummy shorted to the first device's bulk; ntap and ptap are taps
 # on the row's well or on the substrate
+# the units and capacitors in a group's right half are drawn mirrored, so a
+# pattern such as CABD or AB is the mirror image of its two halves
 ROWS = [
     dict(well=None, items=[("caps", ["XC1", "XC2"])]),
     dict(well="VDDA", items=[
         "ntap", (["XM3"], 2, "AA"), "ntap", (["XM4", "XM5"], 4, "ABBAABBA"), "ntap",
         (["XM6", "XM7"], 2, "ABBA"), "ntap", (["XM12", "XM13"], 1, "AB"), "ntap",
-        (["XM19", "XM21", "XM23", "XM25"], 1, "ABCD"), "ntap"]),
+        (["XM19", "XM21", "XM23", "XM25"], 1, "CABD"), "ntap"]),
     dict(well="tail", items=["ntap", (["XM1", "XM2"], 4, "dABBAd"), "ntap"]),
     dict(well="tail", items=["ntap", (["XM1", "XM2"], 4, "dBAABd"), "ntap"]),
     dict(well=None, items=[
         "ptap", (["XM8", "XM9"], 2, "ABBA"), "ptap", (["XM10", "XM11"], 1, "AB"), "ptap",
-        (["XM18", "XM20", "XM22", "XM24"], 1, "ABCD"), "ptap",
-        (["XM26", "XM27", "XM28", "XM29"], 1, "ABCD"), "ptap", ("caps", ["XC3", "XC4", "XC5", "XC6"])]),
+        (["XM18", "XM20", "XM22", "XM24"], 1, "CABD"), "ptap",
+        (["XM26", "XM27", "XM28", "XM29"], 1, "CABD"), "ptap", ("caps", ["XC5", "XC3", "XC4", "XC6"])]),
     dict(well=None, items=[
         "ptap", (["XM14", "XM15"], 6, "ABBAABBAABBA"), "ptap", (["XM16", "XM17"], 2, "ABBA"), "ptap"]),
 ]
 
 # the two halves of the differential path, net by net in the same order
-# each channel takes one half's tracks first and the other's last, with the
-# shared nets between them, and draws a pair's two tracks to the same length
+# a channel runs each pair's two tracks side by side and to the same length,
+# with a shield track above and below, and the shared nets after the last shield
 HALVES = (["inn", "fold_p", "boost_p", "source_p", "outp", "refresh_output_p", "refresh_control_p"],
           ["inp", "fold_n", "boost_n", "source_n", "outn", "refresh_output_n", "refresh_control_n"])
 PAIRS = list(zip(*HALVES))
+SHIELD = "VSSA"
 
 # layers
 ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
@@ -142,10 +145,10 @@ class Pin:
 
 class Mos:
     # one unit, gate bar above and the two drain-source bands below
-    def __init__(self, drawing, model, w, l, ng, nets):
+    def __init__(self, drawing, model, w, l, ng, nets, mirrored=False):
         kind = "pmos" if "pmos" in model else "nmos"
         self.cell = drawing.pcell(kind, {"model": model, "w": um(w), "l": um(l), "ng": str(ng)})
-        self.drawing, self.kind, self.nets = drawing, kind, nets
+        self.drawing, self.kind, self.nets, self.mirrored = drawing, kind, nets, mirrored
         active = max(drawing.shapes(self.cell, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
         self.active = active
         height = active[3] - active[1]
@@ -160,6 +163,7 @@ class Mos:
 
     def draw(self, x0, base):
         d = self.drawing
+        terminals = self.terminals[::-1] if self.mirrored else self.terminals
         ox = grid(x0 + (self.width - (self.active[2] - self.active[0])) / 2 - self.active[0])
         oy = base + self.below - self.active[1]
         d.place(self.cell, ox, oy)
@@ -189,8 +193,8 @@ class Mos:
 
         levels["g"] = top + 0.36
         pins = []
-        spacing = self.width / len(self.terminals)
-        for index, terminal in enumerate(self.terminals):
+        spacing = self.width / len(terminals)
+        for index, terminal in enumerate(terminals):
             x = grid(x0 + spacing * (index + 0.5))
             d.square(VIA2, x, levels[terminal], VIA)
             pins.append(Pin(self.nets[terminal], x, levels[terminal], METAL3))
@@ -216,9 +220,9 @@ class Tap:
 
 
 class Cap:
-    def __init__(self, drawing, w, l, top_net, bottom_net):
+    def __init__(self, drawing, w, l, top_net, bottom_net, mirrored=False):
         self.cell = drawing.pcell("cmim", {"w": um(w), "l": um(l)})
-        self.drawing, self.w, self.l = drawing, w, l
+        self.drawing, self.w, self.l, self.mirrored = drawing, w, l, mirrored
         self.top_net, self.bottom_net = top_net, bottom_net
         self.width = w + 1.2
         self.below = 3.0
@@ -237,17 +241,13 @@ class Cap:
         pins = [Pin(self.top_net, centre, base + 0.7, METAL5)]
 
         # bottom plate lead from the plate's lower edge
-        x = x0 + 1.0
+        x = x0 + self.width - 1.0 if self.mirrored else x0 + 1.0
         pins.append(Pin(self.bottom_net, x, my - 0.6, METAL5))
         return pins
 
 
-def track_order(net):
-    if net in HALVES[0]:
-        return (0, HALVES[0].index(net), net)
-    if net in HALVES[1]:
-        return (2, -HALVES[1].index(net), net)
-    return (1, 0, net)
+def mirrored_half(index, count):
+    return index >= (count + 1) // 2
 
 
 def build_items(drawing, row, devices, used):
@@ -258,14 +258,15 @@ def build_items(drawing, row, devices, used):
             items.append(Tap(drawing, entry + "1", net))
             continue
         if entry[0] == "caps":
-            for name in entry[1]:
+            for index, name in enumerate(entry[1]):
                 device = devices[name]
                 used[name] = used.get(name, 0) + 1
                 top, bottom = device["nodes"][:2]
-                items.append(Cap(drawing, value(device["params"]["w"]) * 1e6, value(device["params"]["l"]) * 1e6, top, bottom))
+                items.append(Cap(drawing, value(device["params"]["w"]) * 1e6, value(device["params"]["l"]) * 1e6, top, bottom,
+                                 mirrored_half(index, len(entry[1]))))
             continue
         names, units, pattern = entry
-        for letter in pattern:
+        for index, letter in enumerate(pattern):
             device = devices[names[0] if letter == "d" else names[ord(letter) - ord("A")]]
             drain, gate, source, bulk = device["nodes"]
             params = device["params"]
@@ -284,8 +285,72 @@ def build_items(drawing, row, devices, used):
             else:
                 nets = dict(g=gate, a=source, b=drain)
                 used[device["name"]] = used.get(device["name"], 0) + 1.0 / units
-            items.append(Mos(drawing, device["model"], w_unit, l, ng_unit, nets))
+            items.append(Mos(drawing, device["model"], w_unit, l, ng_unit, nets, mirrored_half(index, len(pattern))))
     return items
+
+
+def channel_tracks(nets):
+    halves = set(HALVES[0]) | set(HALVES[1])
+    order = [SHIELD]
+    for pair in PAIRS:
+        present = [net in nets for net in pair]
+        if any(present) and not all(present):
+            raise SystemExit(f"a channel holds {pair[present.index(True)]} without its mirror {pair[present.index(False)]}")
+        if all(present):
+            order += [*pair, SHIELD]
+    return order + sorted(nets - halves - {SHIELD})
+
+
+def column_order(channels):
+    # shield columns frame each pair's two columns as the tracks are framed
+    reaching = {net for net, members in channels.items() if len(members) > 1}
+    halves = set(HALVES[0]) | set(HALVES[1])
+    order = [SHIELD]
+    for pair in PAIRS:
+        present = [net in reaching for net in pair]
+        if any(present) and not all(present):
+            raise SystemExit(f"{pair[present.index(True)]} reaches more channels than its mirror {pair[present.index(False)]}")
+        if all(present):
+            order += [*pair, SHIELD]
+    order += sorted(reaching - halves - {SHIELD})
+    columns = {}
+    for index, net in enumerate(order):
+        columns.setdefault(net, []).append(-1.0 - COLUMN_PITCH * index)
+    return columns
+
+
+def track_spans(row, columns):
+    spans = {}
+    for net, level in row["tracks"]:
+        if net == SHIELD or net in spans:
+            continue
+        spans[net] = [pin.x for pin in row["pins"] if pin.net == net] + columns.get(net, [])
+    for pair in PAIRS:
+        if all(net in spans for net in pair):
+            joined = spans[pair[0]] + spans[pair[1]]
+            spans.update((net, joined) for net in pair)
+    shield = [x for xs in spans.values() for x in xs] + columns[SHIELD]
+    shield += [pin.x for pin in row["pins"] if pin.net == SHIELD]
+    spans[SHIELD] = shield
+    return {net: (min(xs), max(xs)) for net, xs in spans.items()}
+
+
+def route(drawing, rows, columns):
+    for row in rows:
+        spans = track_spans(row, columns)
+        for net, level in row["tracks"]:
+            left, right = spans[net]
+            drawing.box(METAL4, left - WIRE / 2, level - WIRE / 2, right + WIRE / 2, level + WIRE / 2)
+            for x in columns.get(net, []):
+                drawing.square(VIA4, x, level, VIA)
+        for pin in row["pins"]:
+            level = row["level"][pin.net]
+            drawing.box(pin.layer, pin.x - WIRE / 2, level - WIRE / 2, pin.x + WIRE / 2, pin.y + WIRE / 2)
+            drawing.square(VIA3 if pin.layer == METAL3 else VIA4, pin.x, level, VIA)
+    for net, xs in columns.items():
+        levels = [level for row in rows for track, level in row["tracks"] if track == net]
+        for x in xs:
+            drawing.box(METAL5, x - COLUMN_WIDTH / 2, min(levels) - WIRE / 2, x + COLUMN_WIDTH / 2, max(levels) + WIRE / 2)
 
 
 def main():
@@ -293,7 +358,7 @@ def main():
     drawing = Drawing()
     used = {}
 
-    # rows and their pins
+    # rows and their channels
     rows, y = [], 0.0
     for row in ROWS:
         items = build_items(drawing, row, devices, used)
@@ -302,11 +367,13 @@ def main():
         for item in items:
             pins += item.draw(x, base)
             x += item.width + SLOT_GAP
-        rows.append(dict(row=row, base=base, top=y, right=x, pins=pins))
-        nets = sorted({pin.net for pin in pins}, key=track_order)
         channel_top = base - CHANNEL_MARGIN
-        tracks = {net: channel_top - TRACK_PITCH * (index + 0.5) for index, net in enumerate(nets)}
-        rows[-1]["tracks"] = tracks
+        nets = channel_tracks({pin.net for pin in pins})
+        tracks = [(net, channel_top - TRACK_PITCH * (index + 0.5)) for index, net in enumerate(nets)]
+        level = {}
+        for net, height in tracks:
+            level.setdefault(net, height)
+        rows.append(dict(row=row, base=base, top=y, right=x, pins=pins, tracks=tracks, level=level))
         y = channel_top - TRACK_PITCH * len(nets) - ROW_GAP
 
     missing = [name for name in devices if abs(used.get(name, 0) - 1) > 1e-6]
@@ -325,49 +392,22 @@ def main():
         drawing.box(NWELL, -WELL_MARGIN, members[-1]["base"] - WELL_MARGIN,
                     max(m["right"] for m in members) - SLOT_GAP + WELL_MARGIN, members[0]["top"] + WELL_MARGIN)
 
-    # columns for nets that reach several channels
+    # stubs, tracks and columns
     channels = {}
     for row in rows:
-        for net in row["tracks"]:
+        for net in row["level"]:
             channels.setdefault(net, []).append(row)
-    columns = {}
-    for net in sorted(channels):
-        if len(channels[net]) > 1:
-            columns[net] = -1.0 - COLUMN_PITCH * len(columns)
-
-    # stubs, tracks and columns
-    for row in rows:
-        spans = {}
-        for net, level in row["tracks"].items():
-            xs = [pin.x for pin in row["pins"] if pin.net == net]
-            if net in columns:
-                xs.append(columns[net])
-                drawing.square(VIA4, columns[net], level, VIA)
-            spans[net] = (min(xs), max(xs))
-        for pair in PAIRS:
-            if all(net in spans for net in pair):
-                left, right = min(spans[net][0] for net in pair), max(spans[net][1] for net in pair)
-                spans.update((net, (left, right)) for net in pair)
-        for net, level in row["tracks"].items():
-            left, right = spans[net]
-            drawing.box(METAL4, left - WIRE / 2, level - WIRE / 2, right + WIRE / 2, level + WIRE / 2)
-        for pin in row["pins"]:
-            level = row["tracks"][pin.net]
-            drawing.box(pin.layer, pin.x - WIRE / 2, level - WIRE / 2, pin.x + WIRE / 2, pin.y + WIRE / 2)
-            drawing.square(VIA3 if pin.layer == METAL3 else VIA4, pin.x, level, VIA)
-    for net, x in columns.items():
-        levels = [row["tracks"][net] for row in channels[net]]
-        drawing.box(METAL5, x - COLUMN_WIDTH / 2, min(levels) - WIRE / 2, x + COLUMN_WIDTH / 2, max(levels) + WIRE / 2)
+    route(drawing, rows, column_order(channels))
 
     # labels on every net's first track, and a labelled stub for ports that no device touches
     labelled = set()
     for row in rows:
-        for net, level in row["tracks"].items():
-            if net not in labelled:
-                xs = [pin.x for pin in row["pins"] if pin.net == net]
+        for net, level in row["level"].items():
+            xs = [pin.x for pin in row["pins"] if pin.net == net]
+            if net not in labelled and xs:
                 drawing.label(METAL4, net, min(xs), level)
                 labelled.add(net)
-    spare = min(rows[-1]["tracks"].values()) - 2.0
+    spare = min(level for net, level in rows[-1]["tracks"]) - 2.0
     for port in ports:
         if port not in labelled:
             drawing.box(METAL4, 0.0, spare - WIRE / 2, 2.0, spare + WIRE / 2)
