@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl converter test signoff layout layout-png time-converter clean crossings converter-trimmed controller-flow model-modes model-curves model-slips model-dr-spread
+.PHONY: all venv rtl converter test signoff layout layout-png ota1-coupling time-converter clean crossings converter-trimmed controller-flow model-modes model-curves model-slips model-dr-spread
 
 all: rtl
 
@@ -46,6 +46,17 @@ build/layout/ota1.gds: layout/ota1.py spice/ota1.spice
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot_ota1.py
+
+# coupling of ota1's mirrored nets in the netlist that signoff extracts, recorded in runs/ota1_coupling.txt
+COUPLING := $(BASE_PYTHON) layout/ota1_coupling.py build/extracted/ota1.spice
+ota1-coupling: layout
+	signoff extract signoff/ota1.toml ota1
+	mkdir -p runs
+	$(COUPLING) > build/ota1_coupling.txt
+	{ echo "written by make ota1-coupling: signoff extract signoff/ota1.toml ota1, then $(COUPLING)"; \
+	  echo "layout of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- layout spice || echo ', with changes')"; \
+	  echo; cat build/ota1_coupling.txt; } > runs/ota1_coupling.txt
+	cat runs/ota1_coupling.txt
 
 clean:
 	rm -rf build

@@ -1,0 +1,11 @@
+* ota1, extracted by Magic
+.subckt ota1 a_p a_n b_p b_n s VSSA
+X0 a_p s VSSA VSSA sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=1u
+X1 a_n s VSSA VSSA sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=1u
+Cw0 a_p s 2e-15
+Cw1 a_n s 1e-15
+Cw2 a_p b_p 3e-15
+Cw3 a_n b_n 5e-15
+Cw4 a_p b_n 2e-16
+Cw5 b_n a_p 3e-16
+C
