@@ -102,12 +102,40 @@ wider booster (15 to 40 um) pushed the sinks out of saturation at fast. ota1_ac 
 the outputs held 300 mV apart either way round (dc_gain_swing_db), held at 50 dB by the project row
 ota1_swing_gain.
 
-**Start-up figure at fast.** startup read 43.2 mV at fast against 50 mV, and the figure is OTA1's
-output common mode drifting in TRACK, not a settled error. When integ falls, the 8 um summing
-switches inject their channel charge into the floating virtual grounds, Cint carries the step to
-the outputs, and cmfb, which floats in TRACK, follows only a quarter to a half of it. In HOLD the
-refresh capacitors bring the common mode back to 13 mV, before y1 is sampled (startup_trace_fast).
-The circuit was not changed for it.
+**OTA1's output common mode moved by up to 136 mV in a cycle.** startup read its row at the end of
+TRACK, 43 mV at fast, but over a whole cycle the common mode ran from +51 mV in TRACK to -87 mV in
+the first nanosecond of INTEG (cm/fast1, a copy of the bench with more probes, ota1 extracted). Two
+causes were found, and the summing switches' charge was not the larger one.
+
+- The refresh capacitors were precharged from vbn, the gate line of every fixed sink of both OTAs.
+  Each precharge and each turn-off of its switches moved vbn by +7 and -7 mV, and vbn recovers with
+  a time constant of about 15 ns, so the sinks and with them the output common mode followed
+  (cm/vc). Each OTA now precharges its refresh capacitors from its own replica of the vbn branch
+  (XM30 to XM32 in ota1, XM26 to XM28 in ota2, 2.5 uA each), and vbn moves by less than 1 mV.
+- When integ rose, the VREFN rail reached the bottom plates one inverter before the VREFP rail,
+  through summing switches that were already closed. The top plates had been taken 0.16 V down at
+  the end of TRACK by the charge of the 32 input switches of each array, whose bottom-plate network
+  then floats on about 150 fF. The rails now follow their own enable, rails_b from clock_phases,
+  which falls when hold falls and rises only after integ has fallen, so the bottom plates are
+  driven before the summing switches close, and still open after them.
+
+Half-width dummies on the summing nodes were tried (cm/vb, cm/e2). They took the step when integ
+falls from -32 to -6 mV, but raised the peak at the start of INTEG from 87 to 100 mV, and were not
+kept. startup prints the largest common-mode error of each integrator over the whole cycle from
+22.0 to 22.5 us (int1_cm_cycle_mv, int2_cm_cycle_mv). Runs cm/f_tt, cm/f_slow and cm/f_fast (signoff
+sim of startup at each corner, ota1 extracted) read 36.6, 39.0 and 52.7 mV for the first integrator
+and 28.0, 30.7 and 41.5 mV for the second, where the first integrator's figure was 87 mV at fast
+before. The largest remaining excursion is a 0.3 ns step of about 30 mV when the summing switches
+close, on top of a settled level of 17 to 31 mV at fast.
+
+**Limit of the common-mode row.** ota1_ac was swept at slow with the outputs held 300 mV apart about
+their settled level moved by up to 120 mV either way (cm/g_slow). The gain stays above 70 dB when
+the common mode moves down and falls with it moving up, to 63.2 dB at +60 mV, 58.2 dB at +80 mV and
+50.0 dB at +120 mV, where the PMOS cascodes reach the top of their range. At fast it stays above
+70 dB over the whole sweep (cm/g_fast). The project row int1_cm_cycle holds the largest excursion to
+80 mV, two thirds of the range at slow, which leaves 8 dB of the gain for mismatch and for the
+converter's own edges. ota1_swing_gain reads the gain with the common mode moved 80 mV either way,
+so the two rows describe the same case.
 
 **Operating point with every phase low.** The CMFB refresh capacitors and Cs2 floated between open
 switches. The OTA benches start in HOLD, where every plate is tied.
