@@ -38,7 +38,7 @@ rtrack_req track_source track_in 100
 xbuf_integ integ_in integ_req integ_req_b vddd 0 logic_buffer
 xbuf_track track_in track_req track_req_b vddd 0 logic_buffer
 
-xphases track_req integ_req ptop trk trk_b hold hold_b integ integ_b eq eq_b vdda 0 clock_phases
+xphases track_req integ_req ptop trk trk_b hold hold_b integ integ_b eq eq_b rails_b vdda 0 clock_phases
 
 * phase loads of the whole converter, the sar's own gates among them
 xcinteg integ 0 cap_cmim w=28.2u l=28.2u
@@ -363,6 +363,8 @@ end
 * edges where the top-plate difference meets the threshold, interpolated inside each bracket
 let worst = 0
 let worst_code = 0
+let bound = 0
+let bound_code = 0
 let widest = 0
 let outside = 0
 let k = 0
@@ -371,6 +373,7 @@ while k < codes
   if (below_x[k] = -1) | (above_x[k] = 1)
     let error = 99
     let width = 99
+    let reach = 99
   else
     let width = (above_x[k] - below_x[k]) / lsb
     let fraction = (threshold - below_d[k]) / (above_d[k] - below_d[k])
@@ -378,29 +381,42 @@ while k < codes
       let outside = outside + 1
     end
     let error = (below_x[k] + fraction * (above_x[k] - below_x[k]) - ideal[k]) / lsb
+    let reach = max(abs(below_x[k] - ideal[k]), abs(above_x[k] - ideal[k])) / lsb
   end
   echo "edge $&code error $&error LSB bracket $&width LSB"
   if abs(error) > worst
     let worst = abs(error)
     let worst_code = code
   end
+  if reach > bound
+    let bound = reach
+    let bound_code = code
+  end
   let widest = max(widest, width)
   let k = k + 1
 end
 
-* a threshold outside a bracket, an inverted threshold bracket or a misplaced input voids the figure
+* a threshold outside a bracket or an inverted threshold bracket means the threshold moves with the
+* code, and the figure falls back to the farther end of each code's own bracket, which needs no model
 * the pwl values pass through six-digit text, so the inputs are taken as sampled and held to 10 uV
 let resolution = 0.5 * (threshold_high - threshold_low) / slope / lsb
 let input_error_uv = input_error * 1e6
 echo "threshold low $&threshold_low high $&threshold_high V, gain $&slope, input error $&input_error_uv uV"
-if (outside = 0) & (threshold_low < threshold_high) & (input_error < 1e-5)
-  echo "edge_error_lsb = $&worst"
+if input_error > 1e-5
+  echo "edge figure void: a sampled input is $&input_error_uv uV from its trial"
 else
-  echo "edge figure void: $&outside thresholds outside their brackets"
+  if (outside = 0) & (threshold_low < threshold_high)
+    echo "edge figure interpolated against one threshold"
+    echo "edge_error_lsb = $&worst"
+    echo "worst_edge = $&worst_code"
+    echo "edge_resolution_lsb = $&resolution"
+  else
+    echo "edge figure from the brackets: $&outside thresholds outside their brackets"
+    echo "edge_error_lsb = $&bound"
+    echo "worst_edge = $&bound_code"
+  end
 end
-echo "worst_edge = $&worst_code"
 echo "edge_interval_lsb = $&widest"
-echo "edge_resolution_lsb = $&resolution"
 echo "search_runs = $&runs_used"
 .endc
 .end

@@ -264,11 +264,30 @@ the next clock and its set-reset latch drew 140 uA. The converter meets the case
 
 **Zoom array rails opened before the top plates.** integ_b reached each array's VREFP switch one
 inverter earlier than integ reached the top-plate switches, so 17 to 22 fC of the rail switch's
-channel charge could land on rail_p while the top plates still led to the virtual grounds. integ_b
-is driven from integ, and each array drives its rail gates from integ_b, rail_on (VREFN) one stage
-and rail_off (VREFP) two stages later. The converter prints array_order_ns, the worst time over 100
-cycles from integ falling to the first rail gate moving, held positive by the project rows
-array_order and array_order_negative.
+channel charge could land on rail_p while the top plates still led to the virtual grounds. Each
+array drives its rail gates from rails_b, rail_on (VREFN) one stage and rail_off (VREFP) two stages
+later, and rails_b, the AOI gate not(integ or integ_req and hold_b) in clock_phases, rises only
+after integ has fallen. The converter prints array_order_ns, the worst time over 100 cycles from the
+summing switches turning off to the first rail switch of either array turning off, held positive by
+the project rows array_order and array_order_negative.
+
+**Edges read at the wrong level.** array_order first read every edge at half the supply, but at
+fast the summing switch turns off at 0.698 V of integ, the VREFN switch at 0.598 V of rail_on and
+the VREFP switch at 0.496 V of rail_off (100 nA x W/L with 50 mV across it). The deck now carries a
+1 um replica of each switch on its own gate net, with its source at the level that the switch sees,
+and reads the instant its current falls below 100 nA x W/L. Runs conv_tt, conv_slow and conv_fast
+(``signoff sim signoff/zoom_adc.toml converter``, commit 30696b8) read 0.19, 0.29 and 0.138 ns, against
+0.100, 0.154 and 0.075 ns at half the supply before rails_b and the wire loads.
+
+**Phase nets without wire loads.** The phase nets run across the SAR and the modulator and had no
+wire load. clock_phases now loads each at its output with 0.1 fF/um of metal 2 over an estimated
+length: integ and integ_b 500 um (50 fF), hold and hold_b 450 um (45 fF), ptop, trk and trk_b
+350 um (35 fF), eq, eq_b and rails_b 300 um (30 fF), and rail_on and rail_off 50 um (5 fF) inside
+each array. The load sits at the driver, so the RC along a net is not simulated. At about 0.1
+ohm/sq a 500 um, 0.3 um wide line is 170 ohm, and with 50 fF along it and the summing switches'
+gates at its end integ reaches the far end about 8 ps late, while rails_b only adds delay to the
+rails. The rail inverters' mismatch moves their delay by about 1 ps a sigma. Against a margin of
+138 ps at fast no deliberate delay was added.
 
 **First SAR trial before the top plates opened.** The first trial reached the steering gates three or
 four gate delays before ptop fell, so near the negative peak the 16-unit group shared about 2 fC with
@@ -309,22 +328,39 @@ Row    Well       Contents, with the order of the units
 =====  =========  ==================================================================================
 1      substrate  Cint1 (XC1, XC2), two 51.59 um squares side by side
 2      VDDA       tail source XM3 (2 units), sources XM4 and XM5 (ABBAABBA), cascodes XM6 and XM7
-                  (ABBA), booster loads XM12 and XM13, the PMOS halves of the CMFB switches
+                  (ABBA), booster loads XM12 and XM13, the refresh reference's source and cascode
+                  XM30 and XM31, the PMOS halves of the CMFB switches (CABD)
 3, 4   tail       input pair XM1 and XM2, a 2 x 4 common centroid of 16 um units in two fingers
                   (dABBAd over dBAABd), the dummies d shorted to tail
-5      substrate  cascodes XM8 and XM9 (ABBA), boosters XM10 and XM11, the NMOS CMFB switches, the
-                  CMFB capacitors XC3 to XC6
-6      substrate  sinks XM14 and XM15 (ABBAABBAABBA), CMFB sinks XM16 and XM17 (ABBA)
+5      substrate  cascodes XM8 and XM9 (ABBA), boosters XM10 and XM11, the NMOS CMFB switches (CABD),
+                  the CMFB capacitors in the order XC5, XC3, XC4, XC6
+6      substrate  sinks XM14 and XM15 (ABBAABBAABBA), CMFB sinks XM16 and XM17 (ABBA), the refresh
+                  reference's diode XM32
 =====  =========  ==================================================================================
 
 Each unit has a poly gate bar above its active area and two Metal2 bands below it. Each terminal
 goes down on a Metal3 stub to its net's Metal4 track in the channel under the row, and a net with
 tracks in several channels is joined by a Metal5 column at the left edge. A MIM top plate is led out
-on TopMetal1 and its bottom plate on Metal5. In each channel the tracks of the inn half (inn, fold_p,
-boost_p, source_p, outp and the p-side refresh nets) come first and those of the inp half last, with
-the shared nets between them, and the two tracks of a pair have the same length. Every net is
-labelled on its first Metal4 track. DRC finds no error and LVS matches 35 devices and 15 ports. The
-cell is 119.7 um by 156.1 um and its wiring adds 799 fF, most on outp and outn (138 and 145 fF).
+on TopMetal1 and its bottom plate on Metal5. In each channel the two tracks of a pair (HALVES in the
+script) run side by side and to the same length between two VSSA shield tracks, and the shared nets
+follow the last shield, so both nets of a pair see the same neighbours. The columns are ordered the
+same way. The units and capacitors in the right half of a group are drawn with mirrored pins, so each
+group is the mirror image of its halves. Every net is labelled on its first Metal4 track. DRC finds
+no error and LVS matches 38 devices and 15 ports (``signoff run signoff/ota1.toml`` on commit
+1411416). The cell is 122.7 um by 169.9 um.
+
+**Mirrored nets coupled unequally.** The first channel router laid one half's tracks first and the
+other's last, with the shared nets between them, so each net of a pair had other neighbours. VCM
+coupled 18.2 fF to refresh_output_p against 2.5 fF to refresh_output_n, VSSA 28.2 fF to fold_p
+against 18.6 fF, and vbn 11.3 fF to fold_n against 3.0 fF (extraction of commit 2fa6848). No figure
+moved, but the difference was a path from the differential signal into the common mode and cmfb. With
+the pairs side by side between shields the largest difference of a pair's coupling to any net is
+0.42 fF (runs/ota1_coupling.txt, ``make ota1-coupling``, which tables every pair of HALVES). A
+pair's own coupling tripled (fold_p to fold_n 11.3 to 35.1 fF, outp to outn 28.7 to 70.3 fF) and the
+wiring rose from 799 to 1228 fF. ota1_dc_gain read 75.48, 74.54 and 71.58 dB and ota1_phase_margin
+88.1, 81.7 and 82.8 degrees at tt, slow and fast, against 75.49, 74.55, 71.55 dB and 87.5, 79.1,
+81.6 degrees before (``signoff run signoff/ota1.toml``). A shield between the two tracks of a pair
+would remove their own coupling for more load to VSSA, and was not tried.
 
 **Capacitor PCell that never returned.** Sizes already in um were scaled again, so Cint1 was asked
 for as a 51,590,000 um square. Sizes go to the PCells as strings in um, such as ``'51.59u'``.

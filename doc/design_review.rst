@@ -8,7 +8,8 @@ against the specification; nothing was simulated for them, so each was checked a
 as built. Findings D1 to D7 come from a review of the first transistor-level converter, partly
 measured on its runs and partly read from its netlists. Findings E1 to E8 come from a review of the
 converter with ota1 drawn and the model in place, measured on its sign-off runs and read from its
-benches, model and code.
+benches, model and code. Findings F1 to F4 come from a reading of that converter with the sign-off
+fitted to two cores, partly measured on copies of its benches with more probes.
 
 .. list-table::
    :header-rows: 1
@@ -281,3 +282,40 @@ benches, model and code.
        (zoomadc/reading.py), one generated AC block per amplifier, and the statistic rows shown
        with their statistic.
      - tests/test_spectrum.py, tests/test_characterise.py, tests/test_spec_table.py.
+   * - F1
+     - OTA1's output common mode moved by 136 mV every cycle, from +51 mV in TRACK to -87 mV at the
+       start of INTEG at fast, and the startup row read it only at the end of TRACK.
+       ota1_swing_gain held its 300 mV about the settled level alone.
+     - range lost, unseen by any row
+     - Each OTA precharges its refresh capacitors from its own replica of the vbn branch, not the
+       shared vbn line, and the zoom rails follow rails_b, which drives the bottom plates before
+       the summing switches close. startup prints the largest error of each integrator over a
+       whole cycle, and ota1_swing_gain reads the gain with the common mode moved 80 mV either way.
+     - project row int1_cm_cycle (80 mV, derived in the design notes, OTAs and bias) and
+       ota1_swing_gain, at every corner.
+   * - F2
+     - The phase nets had no wire load, and array_order read every edge at half the supply, about
+       5 ps from where the switches turn off at fast, of the order of an unmodelled RC delay.
+     - charge error if the order reverses
+     - Wire loads on every phase net from its estimated length, rails_b from an AOI gate that rises
+       only after integ falls, and the order read on replicas of the switches at 100 nA x W/L.
+     - array_order and array_order_negative at every corner. The margin at fast and the estimate
+       of unmodelled wiring are in the design notes (Clocks, arrays and quantiser).
+   * - F3
+     - sar_transfer drove its phases from ideal sources with 0.1 ns edges, printed the midpoint of
+       a 1/32 LSB bisection interval, which floored the figure at 0.015625 LSB, and ran no
+       mismatch sample.
+     - row blind below its resolution, mismatch unchecked
+     - The phases come from clock_phases and the bits from logic_buffer copies through 100 ohm and
+       200 ps edges. All 31 codes run as conversions in one transient, each edge is interpolated
+       in its own bracket against one comparator threshold, and the bracket and resolution are
+       printed beside the figure.
+     - sar_edge_error at every corner and project row sar_edge_error_mismatch, three samples at tt.
+   * - F4
+     - OTA1's channel router laid one half's tracks first and the other's last, so the mirrored
+       nets coupled unequally, up to 15.7 fF apart, a path from the differential signal into the
+       common mode and cmfb.
+     - systematic common-mode path
+     - Each channel runs a pair's two tracks side by side between shield tracks, and the right half
+       of each group is drawn mirrored. The largest difference is 0.42 fF.
+     - runs/ota1_coupling.txt (make ota1-coupling), and signoff/ota1.toml at every corner.
