@@ -203,6 +203,36 @@ top_p when ptop fell (diag). The reset switches are 2.4 um, the plates then agre
 topw_fast). sar_adc_codes prints the top plates' difference before ptop falls (track_residue_mv):
 13.0 mV before and 4.4e-5 mV after at slow (codes_old_slow, codes_slow).
 
+**sar_transfer floored by its own bisection.** The bench drove its phases from ideal sources with
+0.1 ns edges and printed the midpoint of a 1/32 LSB bisection bracket, so 0.015625 LSB, the figure at
+every corner, was the least it could print (124 transients, 193 to 219 s a corner). The phases now
+come from clock_phases and the bits and clock from logic_buffer copies, all through 100 ohm and
+200 ps edges, with the converter's phase loads. All 31 codes run as conversions in one transient,
+and two or three such transients bracket each edge. Each decision also reads the top-plate
+difference just before the comparator clock, so every decision bounds one comparator threshold, and
+each edge is interpolated in its own bracket where the difference meets it. Where the threshold
+moves with the code, so that it falls outside a bracket, the figure is the farther end of each
+code's bracket instead. The widest bracket (edge_interval_lsb) and, for the interpolated figure,
+its resolution are printed beside it. The operating point failed with the phase logic at slow and
+on one tt sample, so the supplies and bias ramp from zero and the transient starts with uic, as in
+the converter. A run takes 460 to 510 s of CPU, about 2.3 times the old bench.
+
+==============  ===============  =================  ==========================================
+Run             edge_error_lsb   edge_interval_lsb  folder
+==============  ===============  =================  ==========================================
+tt              0.0047           0.024              st_tt3/tt, interpolated
+tt, sample 1    0.031            0.039              st_tt3/tt_sample_1, interpolated
+tt, sample 2    0.016            0.167              st_tt3/tt_sample_2, interpolated
+tt, sample 3    0.051            0.090              st_tt3/tt_sample_3, interpolated
+slow            0.0025           0.083              fix_slow, interpolated
+fast            0.150            0.140              st2_fast, from the brackets
+==============  ===============  =================  ==========================================
+
+The runs are ``signoff sim signoff/zoom_adc.toml sar_transfer`` at each corner, the tt ones with
+``--samples 3``. st2_fast is commit 6797306. The tt runs and fix_slow ran the bench before the
+fallback to the brackets, which leaves an interpolated figure as it was. At fast the threshold
+moved by 0.4 mV with the code, 22 edges fell outside one threshold, and the figure is the bound.
+
 Bootstrap switch
 ----------------
 

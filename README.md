@@ -95,8 +95,8 @@ shortest bench at the corner crossings, and every block worked there. Both were 
 parasitic capacitances of the bootstrap switches and arrays were added and before the benches held
 the quantiser, and were not repeated. The datasheet names its other runs.
 
-The start-up figure at fast is OTA1's common-mode drift in TRACK, not a settled error (design
-notes).
+startup's int1_cm_cycle row reads the first integrator's common mode over a whole cycle, every phase
+and edge included, against a limit derived from OTA1's range at slow (design notes, OTAs and bias).
 
 ## Set-up
 
