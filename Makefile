@@ -39,13 +39,17 @@ signoff: venv rtl
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout: build/layout/ota1.gds
+layout: build/layout/ota1.gds build/layout/sar_comparator.gds
 
-build/layout/ota1.gds: layout/ota1.py spice/ota1.spice
+build/layout/ota1.gds: layout/ota1.py layout/draw.py spice/ota1.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/ota1.py
 
+build/layout/sar_comparator.gds: layout/sar_comparator.py layout/draw.py spice/sar_comparator.spice
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/sar_comparator.py
+
 layout-png: layout
-	$(KLAYOUT_PYTHON) layout/plot_ota1.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py ota1 700 1000
+	$(KLAYOUT_PYTHON) layout/plot_layout.py sar_comparator 300 760
 
 # coupling of ota1's mirrored nets in the netlist that signoff extracts, recorded in runs/ota1_coupling.txt
 COUPLING := $(BASE_PYTHON) layout/ota1_coupling.py build/extracted/ota1.spice

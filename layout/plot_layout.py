@@ -1,20 +1,23 @@
-"""Generates doc/ota1_layout.png from build/layout/ota1.gds (make layout-png)."""
+"""Generates doc/CELL_layout.png from build/layout/CELL.gds (make layout-png)."""
 
 import os
+import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "layout" / "ota1.gds"
-PNG = ROOT / "doc" / "ota1_layout.png"
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # text, heat-transfer marks and labels only clutter a picture this small
-HIDDEN = {(63, 0), (51, 0)} | {(layer, 25) for layer in (8, 10, 30, 50, 67, 126)}
+HIDDEN = {(63, 0), (51, 0), (52, 0)} | {(layer, 25) for layer in (8, 10, 30, 50, 67, 126)}
+
+cell, width, height = sys.argv[1], int(sys.argv[2]), int(sys.argv[3])
+gds = ROOT / "build" / "layout" / f"{cell}.gds"
+png = ROOT / "doc" / f"{cell}_layout.png"
 
 view = lay.LayoutView()
-view.load_layout(str(GDS), True)
+view.load_layout(str(gds), True)
 view.load_layer_props(str(LAYERS))
 view.max_hier()
 for layer in view.each_layer():
@@ -24,5 +27,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(str(PNG), 700, 1000)
-print(f"written {PNG} ({PNG.stat().st_size // 1024} kB)")
+view.save_image(str(png), width, height)
+print(f"written {png} ({png.stat().st_size // 1024} kB)")
