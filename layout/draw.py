@@ -100,7 +100,7 @@ class Pin:
 
 class Mos:
     # one unit, gate bar above and the two drain-source bands below
-    def __init__(self, drawing, model, w, l, ng, nets, mirrored=False):
+    def __init__(self, drawing, model, w, l, ng, nets, mirrored=False, terminals=("g", "a", "b")):
         kind = "pmos" if "pmos" in model else "nmos"
         self.cell = drawing.pcell(kind, {"model": model, "w": um(w), "l": um(l), "ng": str(ng)})
         self.drawing, self.kind, self.nets, self.mirrored = drawing, kind, nets, mirrored
@@ -111,7 +111,7 @@ class Mos:
         self.fingers = sorted(drawing.shapes(self.cell, GATPOLY))
         if len(self.strips) != ng + 1 or len(self.fingers) != ng:
             raise SystemExit(f"{kind} w={w} l={l} ng={ng}: {len(self.strips)} strips and {len(self.fingers)} fingers")
-        self.terminals = ["g", "a", "b"]
+        self.terminals = list(terminals)
         self.width = grid(max(active[2] - active[0] + 0.4, len(self.terminals) * STUB_PITCH), 0.01)
         self.below = 1.5
         self.height = self.below + height + 0.6

@@ -34,13 +34,15 @@ ROWS = [
                                         "XMsteer0b", "XMsteer1b", "XMsteer2b", "XMsteer3b"], "ABCDEFGHI"), "ntap"]),
     dict(well="VDDA", items=["ntap", (["XMcrossa", "XMlatcha", "XMlatchtail", "XMlatchb", "XMcrossb"], "dABCDEd"), "ntap"]),
     dict(well="VDDA", items=[
-        "ntap", (["XMoutbp", "XMnorqp1", "XMnorqp2", "XMclkp", "XMnorbp2", "XMnorbp1", "XMoutp"], "ABCDEFG"), "ntap",
-        (["XMinv3p", "XMinv2p", "XMinv1p", "XMinv0p"], "ABCD"), "ntap"]),
+        "ntap", (["XMinv3p", "XMinv2p"], "AB"), "ntap",
+        (["XMoutbp", "XMnorqp1", "XMnorqp2", "XMclkp", "XMnorbp2", "XMnorbp1", "XMoutp"], "ABCDEFG"), "ntap",
+        (["XMinv1p", "XMinv0p"], "AB"), "ntap"]),
     dict(well=None, items=[
         "ptap", (["XMreseta", "XMresetset", "XMpullset", "XMpullclear", "XMresetclear", "XMresetb"], "ABCDEF"), "ptap"]),
     dict(well=None, items=[
-        "ptap", (["XMoutbn", "XMnorqn1", "XMnorqn2", "XMclkn", "XMnorbn2", "XMnorbn1", "XMoutn"], "ABCDEFG"), "ptap",
-        (["XMinv3n", "XMinv2n", "XMinv1n", "XMinv0n"], "ABCD"), "ptap"]),
+        "ptap", (["XMinv3n", "XMinv2n"], "AB"), "ptap",
+        (["XMoutbn", "XMnorqn1", "XMnorqn2", "XMclkn", "XMnorbn2", "XMnorbn1", "XMoutn"], "ABCDEFG"), "ptap",
+        (["XMinv1n", "XMinv0n"], "AB"), "ptap"]),
 ]
 
 # the two halves, net by net in the same order
@@ -51,6 +53,8 @@ HALVES = (["inp", "pre_a", "la", "set", "q", "qs", "out"],
 PAIRS = list(zip(*HALVES))
 # shield tracks and columns, on the substrate net
 SHIELD, SHIELD_NET = "(shield)", "VSSA"
+# clock columns on the axis, clk_b in the middle and clk on both sides of it
+CLOCKS = ["clk", "clk_b", "clk"]
 
 # wiring, in um
 TRACK_PITCH = 0.6
@@ -109,7 +113,10 @@ class Resistors:
         pins, spans = [], {}
         for letter, (device, count) in self.segments.items():
             places = [index for index, other in enumerate(self.pattern) if other == letter]
-            for step, (left, right) in enumerate(zip(places, places[1:])):
+            if letter != "A":
+                places.reverse()
+            for step, ends in enumerate(zip(places, places[1:])):
+                left, right = sorted(ends)
                 level = top if step % 2 == 0 else bottom
                 layer = METAL1 if right - left == 1 else METAL2
                 if layer == METAL2:
@@ -207,11 +214,25 @@ def build_items(drawing, row, devices, units, used):
     return items
 
 
-def column_order(net):
-    for index, pair in enumerate(PAIRS):
-        if net in pair:
-            return (0, index, pair.index(net))
-    return (1, 0, net)
+def orient(item, x, axis):
+    # units right of the axis take the mirror image of their pins, and a unit on the axis has its gate there
+    if isinstance(item, Mos):
+        centre = x + item.width / 2
+        item.mirrored = centre > axis + 0.01
+        if abs(centre - axis) <= 0.01:
+            item.terminals = ["a", "g", "b"]
+
+
+def column_order(shared):
+    # each half's columns between shield columns, mirrored about the clock columns on the axis
+    right = []
+    for pair in PAIRS:
+        if all(net in shared for net in pair):
+            right += [SHIELD, pair[1]]
+    left = [SHIELD if net == SHIELD else dict(zip(HALVES[1], HALVES[0]))[net] for net in reversed(right)]
+    clocks = [net for net in CLOCKS if net in shared]
+    others = [net for net in shared if net not in HALVES[0] + HALVES[1] + CLOCKS]
+    return others[:len(others) // 2] + left + [SHIELD] + clocks + [SHIELD] + right + [SHIELD] + others[len(others) // 2:]
 
 
 def main():
@@ -229,6 +250,7 @@ def main():
         x, pins = round(axis - width / 2, 2), []
         left = x
         for item in items:
+            orient(item, x, axis)
             pins += item.draw(x, base)
             x += item.width + SLOT_GAP
         rows.append(dict(row=row, base=base, top=y, left=left, right=x - SLOT_GAP, pins=pins))
@@ -265,20 +287,18 @@ def main():
     shared = sorted(net for net in channels if len(channels[net]) > 1)
     if len(channels.get(SHIELD_NET, [])) < 2:
         raise SystemExit(f"the shield net {SHIELD_NET} reaches fewer than two channels")
-    paired = interleave([net for pair in PAIRS for net in pair if all(other in shared for other in pair)])
-    others = [net for net in shared if net not in paired]
-    order = others[:len(others) // 2] + paired + others[len(others) // 2:]
+    order = column_order(shared)
     columns, shield_columns = {}, []
     for index, net in enumerate(order):
         x = round(axis + COLUMN_PITCH * (index - (len(order) - 1) / 2), 3)
         if net == SHIELD:
             shield_columns.append(x)
         else:
-            columns[net] = x
-    block = (min(columns.values()), max(columns.values()))
+            columns.setdefault(net, []).append(x)
+    block = (min(min(xs) for xs in columns.values()), max(max(xs) for xs in columns.values()))
     top_level = max(level for row in rows for level in [*row["tracks"].values(), *row["shields"]])
     bottom_level = min(level for row in rows for level in [*row["tracks"].values(), *row["shields"]])
-    for x in [columns[SHIELD_NET], *shield_columns]:
+    for x in [*columns[SHIELD_NET], *shield_columns]:
         drawing.box(METAL5, x - COLUMN_WIDTH / 2, bottom_level - WIRE / 2, x + COLUMN_WIDTH / 2, top_level + WIRE / 2)
 
     # stubs, tracks and columns
@@ -286,9 +306,9 @@ def main():
         spans = {}
         for net, level in row["tracks"].items():
             xs = [pin.x for pin in row["pins"] if pin.net == net]
-            if net in columns:
-                xs.append(columns[net])
-                drawing.square(VIA4, columns[net], level, VIA)
+            for x in columns.get(net, []):
+                xs.append(x)
+                drawing.square(VIA4, x, level, VIA)
             spans[net] = (min(xs), max(xs))
         for pair in PAIRS:
             if all(net in spans for net in pair):
@@ -302,15 +322,16 @@ def main():
         right = max(block[1], *(end for _, end in spans.values()))
         for level in row["shields"]:
             drawing.box(METAL4, left - WIRE / 2, level - WIRE / 2, right + WIRE / 2, level + WIRE / 2)
-            for x in [columns[SHIELD_NET], *shield_columns]:
+            for x in [*columns[SHIELD_NET], *shield_columns]:
                 drawing.square(VIA4, x, level, VIA)
         for pin in row["pins"]:
             level = row["tracks"][pin.net]
             drawing.box(pin.layer, pin.x - WIRE / 2, level - WIRE / 2, pin.x + WIRE / 2, pin.y + WIRE / 2)
             drawing.square(VIA3 if pin.layer == METAL3 else VIA4, pin.x, level, VIA)
-    for net, x in columns.items():
+    for net, xs in columns.items():
         levels = [row["tracks"][net] for row in channels[net]]
-        drawing.box(METAL5, x - COLUMN_WIDTH / 2, min(levels) - WIRE / 2, x + COLUMN_WIDTH / 2, max(levels) + WIRE / 2)
+        for x in xs:
+            drawing.box(METAL5, x - COLUMN_WIDTH / 2, min(levels) - WIRE / 2, x + COLUMN_WIDTH / 2, max(levels) + WIRE / 2)
 
     # labels on every net's first track
     labelled = set()
