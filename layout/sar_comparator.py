@@ -33,12 +33,12 @@ ROWS = [
     dict(well="VDDA", items=["ntap", (["XMsteer3a", "XMsteer2a", "XMsteer1a", "XMsteer0a", "XMsteerfix",
                                         "XMsteer0b", "XMsteer1b", "XMsteer2b", "XMsteer3b"], "ABCDEFGHI"), "ntap"]),
     dict(well="VDDA", items=["ntap", (["XMcrossa", "XMlatcha", "XMlatchtail", "XMlatchb", "XMcrossb"], "dABCDEd"), "ntap"]),
+    dict(well=None, items=[
+        "ptap", (["XMreseta", "XMresetset", "XMpullset", "XMpullclear", "XMresetclear", "XMresetb"], "ABCDEF"), "ptap"]),
     dict(well="VDDA", items=[
         "ntap", (["XMinv3p", "XMinv2p"], "AB"), "ntap",
         (["XMoutbp", "XMnorqp1", "XMnorqp2", "XMclkp", "XMnorbp2", "XMnorbp1", "XMoutp"], "ABCDEFG"), "ntap",
         (["XMinv1p", "XMinv0p"], "AB"), "ntap"]),
-    dict(well=None, items=[
-        "ptap", (["XMreseta", "XMresetset", "XMpullset", "XMpullclear", "XMresetclear", "XMresetb"], "ABCDEF"), "ptap"]),
     dict(well=None, items=[
         "ptap", (["XMinv3n", "XMinv2n"], "AB"), "ptap",
         (["XMoutbn", "XMnorqn1", "XMnorqn2", "XMclkn", "XMnorbn2", "XMnorbn1", "XMoutn"], "ABCDEFG"), "ptap",
