@@ -412,6 +412,35 @@ on cmfb, so the five-row floorplan was kept.
 The planted fault ``tests/faults/ota1_dummy_gate.patch`` ties the input pair's dummy gates to inp, a
 slip in the script's dummy entry. LVS reports the extra PMOS on inp.
 
+SAR comparator layout
+---------------------
+
+``layout/sar_comparator.py`` draws the comparator with the primitives that it shares with
+``layout/ota1.py`` in ``layout/draw.py``, and ``make layout`` writes
+``build/layout/sar_comparator.gds``. The input pair is a common centroid of 2 um units over two rows
+(dABBAd over dBAABd), each load resistor is four rppd segments interleaved dABBAABBAd with shorted
+dummy segments, the trim sources and steering stand beside the pair, and the StrongARM latch, its
+reset and the output latch are mirrored about the clock columns on the cell's axis. DRC finds no
+error and LVS matches 54 devices and 12 ports. The cell is 75.5 um by 202.4 um
+(doc/sar_comparator_layout.png). signoff/sar_comparator.toml holds the trimmed offset on the
+extraction, ten samples at every corner.
+
+**Drawn latch too slow for the trim read.** The trim bench reads each decision 4 ns after the clock,
+and the output latch holds the previous decision until set or clear rises. In the first drawing the
+trim search at slow found the code-8 trip near +11 mV and all ten slow samples lost their trip
+point. Mirroring the right half and moving the clock columns onto the axis made the clock couplings
+equal within 0.06 fF, but the trip rose to +10 to +20 mV (trim1_slow). At ss, 27 C and 1.2 V with
+10 mV in, set rises 3.05 ns after the clock in the extraction against 1.00 ns in the schematic, and
+out 4.62 against 1.30 ns: set and clear carry 46 fF of wiring, 30 fF of it to the shields and
+substrate, and q and q_b 31 to 35 fF. Both netlists decide correctly given 31 ns, and their DC
+preamplifier outputs agree within 0.3 mV. The third drawing, with the reset row beside the latch,
+meets 4 mV at tt (1.19 mV worst of 10, trim3_tt) and fast (1.97 mV, trim3_fast), but 9 of 10 slow
+samples still lose their trip point (trim3_slow; ``signoff sim signoff/sar_comparator.toml
+comparator_trim --corner X``). Doubling the track pitch cut set and clear only to 41 fF, and shields
+around the input and preamplifier pairs alone cut them to 34 and 37 fF but left the two totals 3 fF
+apart, and neither was kept. The latch needs its set, clear, q and q_b wiring near the schematic's, so
+zoom_adc keeps simulating the comparator's schematic, and both are on the pending list.
+
 Mismatch and crossings
 ----------------------
 
