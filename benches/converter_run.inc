@@ -1,5 +1,7 @@
 * supplies and references ramp up from zero charge, because the clocked arrays have no operating point
-.param ramp = 100n
+* over 200 ns, because with the redrawn ota1 a 100 ns ramp stopped the slow deck 52 ns in with a
+* time step too small; reset is released at 300 ns either way
+.param ramp = 200n
 Vvdda vdda 0 pwl(0 0 {ramp} {vdd})
 Vvddd vddd 0 pwl(0 0 {ramp} {vddd})
 
