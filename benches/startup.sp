@@ -60,7 +60,8 @@ Cwire_y2p y2p 0 10f
 Cwire_y2n y2n 0 10f
 Cwire_q_clk q_clk 0 10f
 
-.option klu reltol=1e-3
+* reltol = 5e-4, because at 1e-3 the slow run with the redrawn ota1 stopped at 18.2 us with a time step too small
+.option klu reltol=5e-4
 
 .control
 save v(y1p) v(y1n) v(y2p) v(y2n) v(vcm)

@@ -52,6 +52,16 @@ supply ramp, where it had stopped at 53.2 ns (cap_r1 against r1), but of the six
 the end (c2_*). The trapezoidal rule at 1e-3 stopped twice in the same way (converter_negative at tt
 and fast).
 
+**Stop in the supply ramp with the redrawn ota1.** With OTA1's matched routing (commit 1411416) the
+slow converter stopped 52 ns into its 100 ns supply ramp with a time step too small (conv2_slow), and
+a 0.4 us copy of converter_negative stopped at the same instant (xA). The same copy with the previous
+ota1 layout (xC) or with a 200 ns ramp (xB) ran through. The decks ramp over 200 ns, still ending
+before reset is released at 300 ns.
+In run U (``.ci/run`` on commit d8bc110) startup stopped at slow at 18.2 us with a time step too small
+on vrefn. At reltol = 5e-4 it runs through at every corner, reading 27.5, 28.4 and 44.8 mV for the
+first integrator's cycle figure at tt, slow and fast (S1_tt, S1_slow, S1_fast, ``signoff sim
+signoff/zoom_adc.toml startup``), within the 80 mV of int1_cm_cycle.
+
 **sar_transfer void after the parasitics.** Every one of its 124 operating points failed gmin and
 source stepping on the floating rails and plates, two of the transient fallbacks stopped, and one
 gave edge 12 a wrong decision. The bench has ``rshunt=1e12`` as the converter has, every operating
@@ -385,9 +395,21 @@ coupled 18.2 fF to refresh_output_p against 2.5 fF to refresh_output_n, VSSA 28.
 against 18.6 fF, and vbn 11.3 fF to fold_n against 3.0 fF (extraction of commit 2fa6848). No figure
 moved, but the difference was a path from the differential signal into the common mode and cmfb. With
 the pairs side by side between shields the largest difference of a pair's coupling to any net is
-0.42 fF (runs/ota1_coupling.txt, ``make ota1-coupling``, which tables every pair of HALVES). A
-pair's own coupling tripled (fold_p to fold_n 11.3 to 35.1 fF, outp to outn 28.7 to 70.3 fF) and the
-wiring rose from 799 to 1228 fF. ota1_dc_gain read 75.48, 74.54 and 71.58 dB and ota1_phase_margin
+0.43 fF (runs/ota1_coupling.txt, ``make ota1-coupling``, which tables every pair of HALVES). The
+pairs that the first router left furthest apart read, p side against n side in fF:
+
+==========================================  ==================  ==================
+Coupling                                    commit 2fa6848      commit d8bc110
+==========================================  ==================  ==================
+VCM to refresh_output_p / _n                18.2 / 2.5          3.38 / 3.65
+VSSA to fold_p / fold_n                     28.2 / 18.6         49.34 / 49.27
+inn to outp against inp to outn             14.8 / 23.3         4.51 / 4.46
+vbn to fold_p / fold_n                      3.0 / 11.3          2.65 / 2.69
+cmfb to fold_p / fold_n                     0.9 / 5.2           0.77 / 0.67
+==========================================  ==================  ==================
+
+A pair's own coupling tripled (fold_p to fold_n 11.3 to 35.1 fF, outp to outn 28.7 to 70.3 fF) and
+the wiring rose from 799 to 1228 fF. ota1_dc_gain read 75.48, 74.54 and 71.58 dB and ota1_phase_margin
 88.1, 81.7 and 82.8 degrees at tt, slow and fast, against 75.49, 74.55, 71.55 dB and 87.5, 79.1,
 81.6 degrees before (``signoff run signoff/ota1.toml``). A shield between the two tracks of a pair
 would remove their own coupling for more load to VSSA, and was not tried.

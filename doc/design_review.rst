@@ -317,5 +317,5 @@ fitted to two cores, partly measured on copies of its benches with more probes.
        common mode and cmfb.
      - systematic common-mode path
      - Each channel runs a pair's two tracks side by side between shield tracks, and the right half
-       of each group is drawn mirrored. The largest difference is 0.42 fF.
+       of each group is drawn mirrored. The largest difference is 0.43 fF.
      - runs/ota1_coupling.txt (make ota1-coupling), and signoff/ota1.toml at every corner.
