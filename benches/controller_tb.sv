@@ -4,6 +4,7 @@ module controller_tb;
 
   localparam real HALF_SLOT = 31.25;
   localparam real SAMPLE = 15.0;
+  localparam real CYCLE = 16 * HALF_SLOT;
   localparam int OUTPUT_BITS = 56;
 
   logic        clk16 = 1'b0;
@@ -99,12 +100,18 @@ module controller_tb;
   endtask
 
   // comparator and quantiser models, deciding 3 ns after their clocks
+  // the comparator sees the input that the arrays held at the end of the last track, and a stale
+  // code 24 before any track
   int cycle = -1;
   int slot = 7;
+  real pin_input = 24.5;
+  real held_input = 24.5;
+
+  always @(negedge track_req)
+    held_input = pin_input;
 
   always @(posedge cmp_clk)
-    if (cycle >= 0)
-      cmp <= #3 input_code[cycle] >= real'(trial);
+    cmp <= #3 held_input >= real'(trial);
 
   always @(posedge q_clk)
     if (cycle >= 0)
@@ -156,6 +163,64 @@ module controller_tb;
     check(int_rst === held_reset, $sformatf("%s int_rst %b, expected %b", where, int_rst, held_reset));
   endtask
 
+  // first tracked sample and first word after each release of rst_n
+  realtime release_time = -1.0;
+  realtime first_clk2_rise = -1.0;
+  realtime first_track_end = -1.0;
+  realtime first_strobe = -1.0;
+  real     first_sample;
+  int      first_k;
+  int      untracked_events = 0;
+
+  always @(posedge rst_n) begin
+    release_time = $realtime;
+    first_clk2_rise = -1.0;
+    first_track_end = -1.0;
+    first_strobe = -1.0;
+  end
+
+  always @(posedge clk2)
+    if (rst_n && first_clk2_rise < 0)
+      first_clk2_rise = $realtime;
+
+  always @(negedge track_req)
+    if (rst_n && first_track_end < 0) begin
+      first_track_end = $realtime;
+      first_sample = pin_input;
+    end
+
+  always @(posedge valid)
+    if (first_track_end < 0) begin
+      untracked_events++;
+      $display("untracked: VALID %0.2f ns after the release at %0.2f ns, before any tracked sample",
+               $realtime - release_time, release_time);
+    end else if (first_strobe < 0) begin
+      first_strobe = $realtime;
+      #1 first_k = k;
+    end
+
+  // int_rst falls on the edge that ends the first track, so it is read 1 ns later
+  always @(negedge int_rst)
+    if (rst_n) begin
+      #1;
+      if (first_track_end < 0) begin
+        untracked_events++;
+        $display("untracked: int_rst low %0.2f ns after the release at %0.2f ns, before any tracked sample",
+                 $realtime - 1.0 - release_time, release_time);
+      end
+    end
+
+  task automatic check_first_word(input string after);
+    check(first_clk2_rise > 0 && first_track_end > 0 && first_track_end - first_clk2_rise <= 2 * CYCLE,
+          $sformatf("%s: first track ended %0.2f ns after the first clk2 edge", after,
+                    first_track_end - first_clk2_rise));
+    check(first_strobe > first_track_end && first_strobe - first_track_end < CYCLE,
+          $sformatf("%s: first VALID %0.2f ns after the first track", after, first_strobe - first_track_end));
+    check(first_k == reference_code(first_sample),
+          $sformatf("%s: first word k %0d, first tracked sample in code %0d", after, first_k,
+                    reference_code(first_sample)));
+  endtask
+
   // edges per cycle and level changes
   int cmp_edges = 0, q_edges = 0, track_edges = 0, integ_edges = 0;
   realtime update_edge = -1.0;
@@ -180,12 +245,37 @@ module controller_tb;
   always @(posedge int_rst)
     reset_rise = $realtime;
 
+  // over-range pulses only, not the reset held from the last release
   always @(negedge int_rst)
-    if (cycle >= 0 && rst_n) begin
+    if (cycle >= 0 && rst_n && reset_rise > release_time) begin
       reset_pulses++;
       check($realtime - reset_rise == 16 * HALF_SLOT,
             $sformatf("int_rst pulse of %0.2f ns", $realtime - reset_rise));
     end
+
+  task automatic clock_edge(input int half_slot);
+    clk16 = !half_slot[0];
+    if (half_slot == 0) clk2 = 1'b1;
+    if (half_slot == 8) clk2 = 1'b0;
+  endtask
+
+  // one cycle of clocks with the input moving every cycle, unchecked; rst_n falls or rises 2 ns
+  // after the edge of the half slot given
+  real free_input = 2.5;
+
+  task automatic free_cycle(input int reset_half, input int release_half);
+    for (int half_slot = 0; half_slot < 16; half_slot++) begin
+      if (half_slot == 0) begin
+        free_input = free_input >= 27.0 ? free_input - 25.0 : free_input + 5.0;
+        pin_input = free_input;
+      end
+      clock_edge(half_slot);
+      #2;
+      if (half_slot == reset_half) rst_n = 1'b0;
+      if (half_slot == release_half) rst_n = 1'b1;
+      #(HALF_SLOT - 2);
+    end
+  endtask
 
   // one modulator cycle of clocks, checked in every half slot
   task automatic run_cycle();
@@ -196,13 +286,12 @@ module controller_tb;
         q_edges = 0;
         track_edges = 0;
         integ_edges = 0;
+        pin_input = input_code[cycle];
       end
       slot = half_slot / 2;
       if (half_slot == 10)
         update_edge = $realtime;
-      clk16 = !half_slot[0];
-      if (half_slot == 0) clk2 = 1'b1;
-      if (half_slot == 8) clk2 = 1'b0;
+      clock_edge(half_slot);
       #SAMPLE;
       check_half(half_slot % 2);
 
@@ -233,6 +322,16 @@ module controller_tb;
     rst_n = 1'b1;
     #100;
     read_reset("after release, before the first clock");
+    repeat (3) free_cycle(-1, -1);
+    check_first_word("release with the clocks stopped");
+
+    // reset in s3 of a running cycle, released 2 ns after each half-slot edge of the next
+    for (int phase = 0; phase < 16; phase++) begin
+      free_cycle(7, -1);
+      free_cycle(-1, phase);
+      repeat (3) free_cycle(-1, -1);
+      check_first_word($sformatf("release in half slot %0d", phase));
+    end
 
     // every code with both bits at every zoom pin, 00 acting as M = 1
     for (int pin = 0; pin < 4; pin++)
@@ -273,9 +372,8 @@ module controller_tb;
       expected_rises += ref_ovr[index] && (index == 0 || !ref_ovr[index - 1]);
     end
 
-    // reset again with the clocks running, then the whole sequence
+    // reset again with the clocks running, then the whole sequence from the first tracked sample
     m = zoom_pin[0];
-    repeat (3) run_cycle();
     rst_n = 1'b0;
     #20;
     read_reset("with rst_n low after clocks ran");
@@ -289,8 +387,12 @@ module controller_tb;
     rst_n = 1'b1;
     #50;
     read_reset("after release");
+    do
+      free_cycle(-1, -1);
+    while (!track_req);
     while (cycle + 1 < input_code.size())
       run_cycle();
+    check_first_word("release before the whole sequence");
 
     // coverage and event counts
     for (int code = 0; code < 32; code++)
@@ -305,6 +407,7 @@ module controller_tb;
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
+    $display("untracked_events = %0d", untracked_events);
     $display("bench done");
     $finish;
   end

@@ -9,7 +9,6 @@ from zoomadc import converter, model, swing  # noqa: E402
 from zoomadc.characterise import CharacteriseError, characterise, ngspice, parse_results  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-START = 1e-6
 CYCLES = 100
 
 # figures that the deck's control block prints
@@ -35,16 +34,15 @@ def main():
     try:
         figures = run_deck(folder, header, netlist)
         table = converter.read_table(folder / "converter.dat")
-        coarse = converter.coarse_report(table, supply, START, CYCLES)
-        records = swing.cycle_records(table, supply, START, CYCLES)
+        coarse = converter.coarse_report(table, supply, converter.FIRST_SAMPLE, CYCLES)
+        release = converter.release_report(table, supply)
+        records = swing.cycle_records(table, supply, converter.FIRST_SAMPLE, CYCLES)
     except (CharacteriseError, converter.MeasurementError) as error:
         print(f"converter: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    print(f"coarse_error_lsb = {coarse['coarse_error_lsb']:.4f}")
-    print(f"coarse_samples = {coarse['samples']}")
-    print(f"coarse_worst_sample = {coarse['worst_sample']}")
+    converter.print_reports(coarse, release)
 
     # the model replays this run with the blocks characterised at the same corner and sample
     try:

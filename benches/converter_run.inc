@@ -1,11 +1,11 @@
 * supplies and references ramp up from zero charge, because the clocked arrays have no operating point
 * over 200 ns, because with the redrawn ota1 a 100 ns ramp stopped the slow deck 52 ns in with a
-* time step too small; reset is released at 300 ns either way
+* time step too small
 .param ramp = 200n
 Vvdda vdda 0 pwl(0 0 {ramp} {vdd})
 Vvddd vddd 0 pwl(0 0 {ramp} {vddd})
 
-* full-scale input from its zero crossing at the sampling instant of cycle 2
+* full-scale input from its zero crossing at the clock edge at 1 us, where reset is released
 Vinp sine_p input_cm sin(0 {0.4*polarity} 10k 1u)
 Vinn sine_n input_cm sin(0 {-0.4*polarity} 10k 1u)
 Vinput_cm input_cm 0 pwl(0 0 {ramp} 0.6)
@@ -31,7 +31,8 @@ Vclk16 clk16_source 0 pulse(0 {vddd} 0 200p 200p 31.05n 62.5n)
 Rclk16 clk16_source clk16 50
 Vclk2 clk2_source 0 pulse(0 {vddd} 0 200p 200p 249.8n 500n)
 Rclk2 clk2_source clk2 50
-Vrst rst_source 0 pwl(0 0 300n 0 300.2n {vddd})
+* reset released 2 ns after that edge; the controller takes its first sample at 2 us
+Vrst rst_source 0 pwl(0 0 1.002u 0 1.0022u {vddd})
 Rrst rst_source rst_n 50
 Vm1 m1 0 0
 Vm0 m0 0 {vddd}
@@ -89,7 +90,7 @@ Xprobe_rail_p_n probe_rail_p_nd xdut.xmod.xint1.xarray_n.rail_off probe_rail_p_s
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(vdda) i(vvdda) v(k4) v(k3) v(k2) v(k1) v(k0) v(valid) v(bit)
+save v(inp) v(inn) v(vdda) i(vvdda) v(rst_n) v(k4) v(k3) v(k2) v(k1) v(k0) v(valid) v(bit)
 + v(xdut.ptop) v(xdut.hold) v(xdut.xmod.y1p) v(xdut.xmod.y1n) v(xdut.xmod.y2p) v(xdut.xmod.y2n)
 + v(xdut.xsar.gate_p) v(xdut.xsar.gate_n) v(xdut.xsar.sample_p) v(xdut.xsar.sample_n)
 + v(xdut.xsar.xdac.rpp) v(xdut.xsar.xdac.rnp) v(xdut.xsar.xdac.rpn) v(xdut.xsar.xdac.rnn)
@@ -99,20 +100,20 @@ save v(inp) v(inn) v(vdda) i(vvdda) v(k4) v(k3) v(k2) v(k1) v(k0) v(valid) v(bit
 + v(xdut.xmod.xint1.xarray_n.rail_p) v(xdut.xmod.xint1.xarray_n.rail_n)
 + v(xdut.integ) i(vprobe_sum_d) i(vprobe_rail_n_pd) i(vprobe_rail_n_nd) i(vprobe_rail_p_pd) i(vprobe_rail_p_nd)
 + v(xdut.xsar.xdac.steer_p4) v(xdut.xsar.xdac.steer_n4)
-tran 0.5n 51.2u 0 5n uic
+tran 0.5n 52.2u 0 5n uic
 
 let half = mean(v(vdda)) / 2
 
-* analog power, logic excluded
+* analog power, logic excluded, over the 100 cycles from the first sample
 let analog_power = -i(vvdda) * v(vdda)
-meas tran power_mean avg analog_power from=1u to=51u
+meas tran power_mean avg analog_power from=2u to=52u
 let analog_power_uw = power_mean * 1e6
 echo "analog_power_uw = $&analog_power_uw"
 
-* first integrator swing
+* first integrator swing, from the release
 let y1 = v(xdut.xmod.y1p) - v(xdut.xmod.y1n)
 let y1_abs = abs(y1)
-meas tran y1_peak max y1_abs from=1u to=51u
+meas tran y1_peak max y1_abs from=1u to=52u
 let int1_peak_mv = y1_peak * 1e3
 echo "int1_peak_mv = $&int1_peak_mv"
 
@@ -250,6 +251,7 @@ let valid = v(valid)
 let bitval = v(bit)
 let y2 = v(xdut.xmod.y2p) - v(xdut.xmod.y2n)
 let integ = v(xdut.integ)
-linearize vin ptop kval valid bitval y1 y2 integ
-wrdata converter.dat vin ptop kval valid bitval y1 y2 integ
+let rst = v(rst_n)
+linearize vin ptop kval valid bitval y1 y2 integ rst
+wrdata converter.dat vin ptop kval valid bitval y1 y2 integ rst
 .endc

@@ -8,7 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from zoomadc import converter, model, swing  # noqa: E402
 from zoomadc.characterise import CharacteriseError, characterise  # noqa: E402
 
-START = 1e-6
 CYCLES = 100
 ROOT = Path(__file__).resolve().parent.parent
 STEP_FIGURES = ("step_y1_error_pct", "step_y2_error_pct", "step_sign_mismatches")
@@ -63,7 +62,7 @@ def main(arguments):
         limits = step_limits()
         data = run / "converter.dat"
         temp, supply = corner_conditions(run / "header.spice")
-        records = swing.cycle_records(converter.read_table(data, swing.COLUMNS), supply, START, CYCLES)
+        records = swing.cycle_records(converter.read_table(data, swing.COLUMNS), supply, converter.FIRST_SAMPLE, CYCLES)
 
         # characterised again from the run's own header and netlist, so the keys are those of this tree
         os.environ.update(SIGNOFF_TEMP=str(temp), SIGNOFF_VDD=str(supply))
@@ -74,7 +73,7 @@ def main(arguments):
         print(f"model_slips: {error}", file=sys.stderr)
         return 1
 
-    print(f"records: {data}, {CYCLES} cycles from {START * 1e6:g} us, {temp:g} C, {supply:g} V")
+    print(f"records: {data}, {CYCLES} cycles from {converter.FIRST_SAMPLE * 1e6:g} us, {temp:g} C, {supply:g} V")
     for name, figures in results.items():
         for figure in SHOWN:
             print(f"{name}: {figure} = {figures[figure]:.4g}")

@@ -24,11 +24,13 @@ def load_wrapper():
 
 # bench log
 def test_passing_log():
-    assert controller.parse_bench_log(read("controller_tb_pass.log")) == {"failures": 0, "reset_unknowns": 0}
+    assert controller.parse_bench_log(read("controller_tb_pass.log")) == {"failures": 0, "reset_unknowns": 0,
+                                                                          "untracked_events": 0}
 
 
-def test_failure_and_unknown_counts_are_kept_apart():
-    assert controller.parse_bench_log(read("controller_tb_failures.log")) == {"failures": 3, "reset_unknowns": 2}
+def test_failure_unknown_and_untracked_counts_are_kept_apart():
+    assert controller.parse_bench_log(read("controller_tb_failures.log")) == {"failures": 3, "reset_unknowns": 2,
+                                                                              "untracked_events": 1}
 
 
 def test_log_of_a_stopped_run_fails():
@@ -44,6 +46,11 @@ def test_garbled_count_fails():
 def test_missing_figure_fails():
     with pytest.raises(controller.ReportError, match="missing reset_unknowns"):
         controller.parse_bench_log(read("controller_tb_no_reset.log"))
+
+
+def test_missing_untracked_count_fails():
+    with pytest.raises(controller.ReportError, match="missing untracked_events"):
+        controller.parse_bench_log(read("controller_tb_no_untracked.log"))
 
 
 def test_empty_log_fails():
@@ -111,10 +118,11 @@ def test_wrapper_fails_on_a_compile_error(tmp_path, monkeypatch):
     assert stop.value.code not in (0, None)
 
 
-def test_wrapper_prints_both_figures(tmp_path, monkeypatch, capsys):
+def test_wrapper_prints_every_figure(tmp_path, monkeypatch, capsys):
     wrapper = load_wrapper()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     wrapper.main()
     printed = capsys.readouterr().out
     assert "failures = 0" in printed
     assert "reset_unknowns = 0" in printed
+    assert "untracked_events = 0" in printed

@@ -115,13 +115,91 @@ def test_garbled_file_fails():
 
 def test_file_round_trip(tmp_path):
     path = tmp_path / "run.dat"
-    path.write_text("time vin ptop kval valid bitval y1 y2 integ\n0 0.1 1.2 3 0 0 0.01 0.02 0\n"
-                    "1e-9 0.2 0 3 1.2 1.2 0.011 0.021 1.2\n")
+    path.write_text("time vin ptop kval valid bitval y1 y2 integ rst\n0 0.1 1.2 3 0 0 0.01 0.02 0 0\n"
+                    "1e-9 0.2 0 3 1.2 1.2 0.011 0.021 1.2 1.2\n")
     table = converter.read_table(path)
     assert table["vin"] == pytest.approx([0.1, 0.2])
     assert table["kval"][1] == 3
+    assert table["rst"] == pytest.approx([0.0, 1.2])
 
 
 def test_main_fails_without_data(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert converter.main([]) == 1
+
+
+def released_run(codes, vin_of_time, cycles, release=1e-9, untracked=()):
+    """synthetic_run cut to its cycles, with RST_N released 1 ns before the first sampling instant by
+    default; the cycles listed have no fall of ptop."""
+    table = synthetic_run(codes, vin_of_time, cycles)
+    kept = table["time"] < cycles * PERIOD
+    table = {name: values[kept] for name, values in table.items()}
+    table["rst"] = np.where(table["time"] >= release, SUPPLY, 0.0)
+    for cycle in untracked:
+        table["ptop"][(table["time"] >= cycle * PERIOD - 40e-9) & (table["time"] < cycle * PERIOD + 10e-9)] = 0.0
+    return table
+
+
+def test_release_report_reads_every_word_after_the_release():
+    cycles = 6
+    level = 3.2 * LSB
+    table = released_run([ideal_code(level)] * cycles, lambda t: np.full_like(t, level), cycles)
+    report = converter.release_report(table, SUPPLY)
+    assert report["release_words"] == cycles
+    assert report["release_untracked_words"] == 0
+    assert report["release_coarse_error_lsb"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_release_report_ignores_words_before_the_release():
+    cycles = 6
+    codes = [24, 24, 16, 16, 16, 16]
+    table = released_run(codes, lambda t: np.full_like(t, 0.2 * LSB), cycles, release=2 * PERIOD + 1e-9)
+    report = converter.release_report(table, SUPPLY)
+    assert report["release_words"] == 4
+    assert report["release_coarse_error_lsb"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_untracked_word_is_counted_and_read_at_its_cycle_start():
+    cycles = 6
+    # a stale code 24 with no track before it, the input 0 V at that cycle's start: 8.5 LSB
+    codes = [16] * cycles
+    codes[2] = 24
+    ramp = lambda t: np.where(t < 2 * PERIOD + 100e-9, 0.0, 0.2 * LSB)
+    table = released_run(codes, ramp, cycles, untracked=(2,))
+    report = converter.release_report(table, SUPPLY)
+    assert report["release_untracked_words"] == 1
+    assert report["release_coarse_error_lsb"] == pytest.approx(8.5, abs=1e-6)
+    assert report["release_worst_word"] == 2
+
+
+def test_release_worst_word_in_either_order():
+    cycles = 4
+    for first, second in ((17, 19), (19, 17)):
+        codes = [16, first, second, 16]
+        table = released_run(codes, lambda t: np.full_like(t, 0.5 * LSB), cycles)
+        report = converter.release_report(table, SUPPLY)
+        assert report["release_coarse_error_lsb"] == pytest.approx(3.0, abs=1e-6)
+        assert report["release_worst_word"] == (2 if second == 19 else 1)
+
+
+def test_reset_never_released_fails():
+    cycles = 4
+    table = released_run([16] * cycles, lambda t: np.zeros_like(t), cycles)
+    table["rst"][:] = 0.0
+    with pytest.raises(MeasurementError, match="never rises"):
+        converter.release_report(table, SUPPLY)
+
+
+def test_reset_low_at_the_end_fails():
+    cycles = 4
+    table = released_run([16] * cycles, lambda t: np.zeros_like(t), cycles)
+    table["rst"][table["time"] > 3 * PERIOD] = 0.0
+    with pytest.raises(MeasurementError, match="low at the end"):
+        converter.release_report(table, SUPPLY)
+
+
+def test_no_strobe_after_the_release_fails():
+    cycles = 4
+    table = released_run([16] * cycles, lambda t: np.zeros_like(t), cycles, release=(cycles - 1) * PERIOD + 400e-9)
+    with pytest.raises(MeasurementError, match="no code strobe"):
+        converter.release_report(table, SUPPLY)

@@ -7,7 +7,7 @@ class ReportError(Exception):
     pass
 
 
-BENCH_FIGURES = ("failures", "reset_unknowns")
+BENCH_FIGURES = ("failures", "reset_unknowns", "untracked_events")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 VIOLATION = re.compile(r"^\s*violation type\s*:", re.M)
 UNCONSTRAINED = 1e6

@@ -1,7 +1,7 @@
 import numpy as np
 
 from zoomadc import model
-from zoomadc.converter import COLUMNS, MeasurementError, crossings, sample_at
+from zoomadc.converter import COLUMNS, MeasurementError, code_at, crossings, sample_at
 
 PERIOD = 500e-9
 DEAD_BAND = 5e-3
@@ -29,16 +29,14 @@ def cycle_records(table, supply, start, cycles, period=PERIOD):
         if len(later) == 0 or later[0] > instant + period:
             raise MeasurementError(f"sample at {instant:.4e} s has no strobe within the cycle")
         strobe = later[0]
-        code = float(np.interp(strobe + 5e-9, time, table["kval"]))
+        code = code_at(table, strobe)
         bit = float(np.interp(strobe + 5e-9, time, table["bitval"])) / supply
-        if abs(code - round(code)) > 0.25 or not 0 <= round(code) <= 31:
-            raise MeasurementError(f"code {code:.3f} at {strobe:.4e} s is not a whole code")
         if 0.25 < bit < 0.75:
             raise MeasurementError(f"bit {bit:.3f} of the supply at {strobe:.4e} s is not a logic level")
         following = ends[ends > strobe]
         if len(following) == 0 or following[0] > instant + period:
             raise MeasurementError(f"sample at {instant:.4e} s has no end of INTEG within the cycle")
-        codes.append(round(code))
+        codes.append(code)
         bits.append(int(bit > 0.5))
         integ_ends.append(following[0])
 
