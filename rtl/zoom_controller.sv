@@ -24,6 +24,8 @@ module zoom_controller (
   localparam int OVR_RUN = 16;
 
   logic [2:0] slot;
+  logic       aligned;
+  logic       tracked;
   logic       clk2_mid;
   logic       clk2_mid_last;
   logic       cmp_enable;
@@ -35,21 +37,26 @@ module zoom_controller (
   logic       ovr_reset;
 
   // slot counter, aligned to the rising clk2 seen at mid-slot
+  // clk2 counts as high until it has been seen low, because a release late in its high half would
+  // otherwise align the counter a slot or more late
   always_ff @(negedge clk16 or negedge rst_n)
     if (!rst_n) begin
-      clk2_mid      <= 1'b0;
-      clk2_mid_last <= 1'b0;
+      clk2_mid      <= 1'b1;
+      clk2_mid_last <= 1'b1;
     end else begin
       clk2_mid      <= clk2;
       clk2_mid_last <= clk2_mid;
     end
 
+  // the counter rests in s7 until it is aligned, so that no phase is requested before
   always_ff @(posedge clk16 or negedge rst_n)
-    if (!rst_n)
-      slot <= 3'd7;
-    else if (clk2_mid && !clk2_mid_last)
-      slot <= 3'd1;
-    else
+    if (!rst_n) begin
+      slot    <= 3'd7;
+      aligned <= 1'b0;
+    end else if (clk2_mid && !clk2_mid_last) begin
+      slot    <= 3'd1;
+      aligned <= 1'b1;
+    end else if (aligned)
       slot <= slot + 3'd1;
 
   // half-slot requests
@@ -75,6 +82,13 @@ module zoom_controller (
 
   // track ends exactly on the rising edge that starts s0
   assign track_req = track_mid & last_slot;
+
+  // first sample after reset, taken at the end of the first track
+  always_ff @(posedge clk16 or negedge rst_n)
+    if (!rst_n)
+      tracked <= 1'b0;
+    else if (track_req)
+      tracked <= 1'b1;
 
   // comparator and quantiser clocks, gated in the low half of the slot
   zoom_clock_gate cmp_gate (.clk16, .rst_n, .enable(cmp_enable), .gated(cmp_clk));
@@ -113,7 +127,7 @@ module zoom_controller (
   assign next_level = qbit ? (clip_up ? 6'd32 : level_up[5:0])
                            : (clip_down ? 6'd0 : level_down[5:0]);
 
-  // outputs and over-range at s5
+  // outputs and over-range at s5, from the first tracked sample on
   always_ff @(posedge clk16 or negedge rst_n)
     if (!rst_n) begin
       k         <= 5'd0;
@@ -123,7 +137,7 @@ module zoom_controller (
       ovr       <= 1'b0;
       ovr_reset <= 1'b0;
       valid     <= 1'b0;
-    end else if (slot == 3'd4) begin
+    end else if (slot == 3'd4 && tracked) begin
       k         <= final_code[4:0];
       level     <= next_level;
       bitstream <= qbit;
@@ -147,6 +161,7 @@ module zoom_controller (
 
   assign therm = level[5] ? 32'hffff_ffff : (32'd1 << level[4:0]) - 32'd1;
 
-  assign int_rst = ~rst_n | ovr_reset;
+  // integrators held in reset until the first tracked sample; reset clears tracked at once
+  assign int_rst = ~tracked | ovr_reset;
 
 endmodule
