@@ -83,7 +83,9 @@ Xprobe_rail_p_n probe_rail_p_nd xdut.xmod.xint1.xarray_n.rail_off probe_rail_p_s
 * reltol = 5e-4, because at 1e-3 a Newton attempt across the end of the eq pulse can diverge to NaN,
 * and ngspice 45 retries from that iterate instead of the last accepted point
 * 1 Tohm from every node to ground for the arrays that float between open switches
-.option reltol=5e-4 method=gear rshunt=1e12
+* KLU, because with the sparse solver the inverted deck at fast diverged to NaN in the same way at a
+* clock edge, and KLU's pivoting took the deck past it; it also runs about 12 % faster
+.option reltol=5e-4 method=gear rshunt=1e12 klu
 
 .control
 * the XSPICE default of trtol = 1 makes the run seven times longer for no accuracy the figures need

@@ -18,14 +18,14 @@ save i(vrefp) i(vrefn) i(vvcm) i(vvcmx) i(vinp) i(vinn)
 
 .include $ROOT/benches/converter_run.inc
 
-* charge in each 500 ns window between clk2 rising edges, cycles 3 to 100
+* charge in each 500 ns window between clk2 rising edges, the 98 after the first sample at 2 us
 .control
 setplot tran1
 foreach pin vrefp vrefn vvcm vvcmx vinp vinn
   let total = 0
   let largest = 0
-  let window = 3
-  while window <= 100
+  let window = 5
+  while window <= 102
     let from = window * 500n
     let to = from + 500n
     meas tran charge integ i($pin) from=$&from to=$&to
