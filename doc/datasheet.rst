@@ -181,6 +181,12 @@ input in coarse LSB. An input beyond the range drives the loop to the clipped le
 clipped outward decisions in a row OVR is raised and both integrators are reset, and OVR falls at
 the first cycle that is not clipped outward.
 
+After RST_N rises, the controller waits for a rising edge of CLK2 before which it has seen CLK2
+low, tracks in s7 of the cycle that this edge starts, and takes the first sample at the end of that
+cycle. The first sample therefore falls at most two cycles after the first CLK2 edge that follows
+the release. Both integrators stay reset and VALID stays low until that sample is taken, so the
+first VALID word after a release carries the first sample tracked after it.
+
 Specification
 -------------
 
@@ -294,9 +300,10 @@ Reference and input loading
 
 The references, the common-mode levels and the input are sampled onto capacitors, so their drivers
 see charge packets at the cycle rate. The table gives the charge that each pin's source delivers in
-one 500 ns cycle, over cycles 3 to 100 of the full-scale 10 kHz sine at M = 1, tt, 1.2 V and 27 C
-(benches/reference_charge.sp, run H in runs/reference_charge.txt). A negative mean is charge that
-flows into the source. The drivers were 50 ohm sources on the references and 500 ohm on the inputs.
+one 500 ns cycle, over the 98 cycles that follow the first sample of the full-scale 10 kHz sine at
+M = 1, tt, 1.2 V and 27 C (benches/reference_charge.sp, run H in runs/reference_charge.txt). A
+negative mean is charge that flows into the source. The drivers were 50 ohm sources on the
+references and 500 ohm on the inputs.
 
 .. list-table::
    :header-rows: 1

@@ -20,8 +20,7 @@ which Verilog counts as two rising edges. Every input bridge has one threshold a
 
 **No operating point for the whole converter.** With every clocked array floating between open
 switches, Newton, gmin and source stepping and the transient operating point failed at tt. The
-deck ramps supplies, references and bias from zero in 100 ns and starts with ``uic``, as a
-power-up does. Reset is released at 300 ns and the input starts at 1 us.
+deck ramps supplies, references and bias from zero and starts with ``uic``, as a power-up does.
 
 **Trapezoidal ringing.** The kit's cap_cmim has 55 mohm in series, so every MIM capacitor is an RC
 branch of a few femtoseconds. The trapezoidal rule is not L-stable, and after each corner such a
@@ -55,12 +54,24 @@ and fast).
 **Stop in the supply ramp with the redrawn ota1.** With OTA1's matched routing (commit 1411416) the
 slow converter stopped 52 ns into its 100 ns supply ramp with a time step too small (conv2_slow), and
 a 0.4 us copy of converter_negative stopped at the same instant (xA). The same copy with the previous
-ota1 layout (xC) or with a 200 ns ramp (xB) ran through. The decks ramp over 200 ns, still ending
-before reset is released at 300 ns.
+ota1 layout (xC) or with a 200 ns ramp (xB) ran through. The decks ramp over 200 ns.
 In run U (``.ci/run`` on commit d8bc110) startup stopped at slow at 18.2 us with a time step too small
 on vrefn. At reltol = 5e-4 it runs through at every corner, reading 27.5, 28.4 and 44.8 mV for the
 first integrator's cycle figure at tt, slow and fast (S1_tt, S1_slow, S1_fast, ``signoff sim
 signoff/zoom_adc.toml startup``), within the 80 mV of int1_cm_cycle.
+
+**Stop at fast after the reset moved.** With reset released at 1 us (run V, below) converter_negative
+stopped at fast at 34.219 us, 0.5 ns after the falling clk16 edge in s3 where the comparator and
+quantiser clocks switch, with a time step of the minimum divided by 8. A copy with ``set ngdebug``
+printed 'node inp is nan' before the stop (dbg_negfast), the failure of the eq-pulse entry above at
+another edge. The same deck ran through at reltol = 2.5e-4 (var_a) and with the KLU solver at 5e-4
+(var_b, coarse error 0.4965 LSB and y1 peak 120.9 mV). The decks use KLU. Rerun with it, the five
+other decks of run V gave the same figures to four digits, and the inverted deck took 2929 s at tt
+and 2948 s at slow against 3270 s and 3380 s with the sparse solver (klu_*). KLU changes the
+numerical path, not the retry from NaN, so such a stop can still occur.
+
+Run V is ``signoff sim signoff/zoom_adc.toml`` of converter and converter_negative at tt, slow and
+fast on commit b2f55f9, six sharing the machine, and ``make controller-flow`` on the same commit.
 
 **sar_transfer void after the parasitics.** Every one of its 124 operating points failed gmin and
 source stepping on the floating rails and plates, two of the transient fallbacks stopped, and one
@@ -507,9 +518,10 @@ module is replaced by sg13g2_lgcp_1 clocked by a sg13g2_nor2b_1 of clk16 and rst
 (flow/controller/clock_gate_cells.v), which the timer holds to a clock-gating check.
 
 benches/controller_tb.sv drives the controller with phase-locked clocks, a comparator model that
-decides 3 ns after each cmp_clk edge whether a known input lies at or above the trial, and a
-quantiser model that returns a listed bit. A cycle-level reference gives every expected output, and
-every output is compared in each half slot of 406 cycles (80,550 checks).
+decides 3 ns after each cmp_clk edge whether the input held at the end of the last track lies at or
+above the trial, and a quantiser model that returns a listed bit. A cycle-level reference gives
+every expected output, and every output is compared in each half slot of 406 cycles (80,013
+checks).
 
 ==========================  ==================================================================
 Check                       What is compared
@@ -528,7 +540,13 @@ Over-range                  15 clipped outward decisions give no OVR, the 16th r
                             falls at the first decision that is not clipped
 Zoom pin while running      m moved in s6, 12 times, and level never changes away from s5
 Reset                       all 56 output bits read for X or Z with rst_n low and the clocks
-                            stopped, after release, and after a reset three cycles in
+                            stopped, after release, and after a reset with the clocks running
+Release                     rst_n falls in s3 of a running cycle and rises 2 ns after each of
+                            the 16 half-slot edges of the next, and rises twice with the clocks
+                            stopped; every VALID rise and int_rst fall before the end of the
+                            first track after a release is counted (untracked_events), the
+                            first track must end within two cycles of the first clk2 edge, and
+                            the first word must carry the code of the input held by that track
 ==========================  ==================================================================
 
 Seven edits of the RTL (both clip comparisons off by one, OVR after 15 and after 17, pin code 00 as
@@ -555,11 +573,37 @@ Seed and threads            OR_SEED = 7, NUM_CORES from the environment (2 by de
 The SDC sets clk16 at 62.5 ns and clk2 at 500 ns with a 5 % derate early and late. cmp and qbit
 arrive 1 to 15 ns after the falling clk16 edge, m and rst_n 0.5 to 5 ns after the rising edge, and
 every other output must settle within 20 ns. cmp_clk and q_clk are clocks to the comparators and are
-timed only up to the gating check. The routed controller has 348 cells on a 139 um square die.
+timed only up to the gating check. The routed controller has 338 cells on a 140 um square die
+(run V).
 
 **Unknown gated clocks after reset.** The library's gating latch alone, clocked by the inverted
 clk16, never opened before the first edge, and the reset test found 4 unknown bits. The gate's clock
 is the NOR of clk16 and the inverted rst_n, which holds the latch open in reset.
+
+**Words before the first sample after reset.** After a release the slot counter rested in s7 with
+last_slot low, so the first cycle had no TRACK. Its SAR still converted whatever charge the array
+held, K and LEVEL were registered with VALID at s5, and both integrators integrated that cycle,
+because int_rst fell with rst_n. The converter decks released reset at 300 ns and read their rows
+from 1 us, after that word, and the controller bench compared the first cycle's word with a
+comparator model that read its input directly. With the release rows in place (commit 3f04316) the
+controller of commit 13a5ee2 gave 40 untracked events over the bench's 18 releases and 31 failed
+checks, and a 3.6 us copy of the converter deck read one untracked word at tt, slow and fast
+(short_old_*). Its stale code 16 lay 0.50 LSB from the input there, so the coarse row alone would
+not have shown it. Three mends were tried in the bench.
+
+- A flag set by the end of the first track, gating the s5 registers and holding int_rst, left a
+  release in half slot 2 with a first word of code 24 against 22. The edge detector, reset low,
+  took clk2 already high at the first mid-slot as a rising edge and aligned the slots one slot late.
+- The same flag with the detector reset high, so that clk2 counts as high until it has been seen
+  low, left a release in half slot 0 with a first word of code 16 against 2. The free-running
+  counter reached s7 before the real clk2 edge, tracked there, and the alignment then skipped s0.
+- Both, with the counter resting in s7 until it is aligned, gave no untracked event and no failure.
+  This is the mend. The first sample is taken at most two cycles after the first clk2 edge that
+  follows the release, so the converter decks now release reset 2 ns after the clock edge at 1 us
+  and take their first sample at 2 us. The 3.6 us copy read no untracked word at any corner
+  (short_new_*), and the rows of the 100-cycle runs are those of run V. The model, which
+  instantiates the controller and releases its reset at 300 ns, wrote the same records bit for bit
+  over 2000 free-running cycles of tests/cases/model_parameters_typical.json with either controller.
 
 **Latch borrowing hid the slack.** A gate built of a resettable latch open in the high phase borrowed
 0.5 ns at each latch, and OpenSTA reported a setup slack of 0. Moving the enables to the falling edge

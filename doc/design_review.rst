@@ -9,7 +9,8 @@ as built. Findings D1 to D7 come from a review of the first transistor-level con
 measured on its runs and partly read from its netlists. Findings E1 to E8 come from a review of the
 converter with ota1 drawn and the model in place, measured on its sign-off runs and read from its
 benches, model and code. Findings F1 to F4 come from a reading of that converter with the sign-off
-fitted to two cores, partly measured on copies of its benches with more probes.
+fitted to two cores, partly measured on copies of its benches with more probes. Finding G1 comes
+from a whole-converter run with reset released at a clock edge.
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +320,9 @@ fitted to two cores, partly measured on copies of its benches with more probes.
      - Each channel runs a pair's two tracks side by side between shield tracks, and the right half
        of each group is drawn mirrored. The largest difference is 0.43 fF.
      - runs/ota1_coupling.txt (make ota1-coupling), and signoff/ota1.toml at every corner.
+   * - G1
+     - After a reset release the first, untracked cycle was strobed and integrated (40 events in
+       the controller bench).
+     - wrong first word
+     - VALID and int_rst wait for the first track, alignment for a real clk2 edge.
+     - controller_release; coarse_code_release and release_untracked_words, every corner.
