@@ -191,7 +191,7 @@ Specification
 -------------
 
 The table holds every row that signoff judges, with the worst figure at each corner over the
-mismatch samples where a row has them, from run P (``.ci/run`` on a fresh clone). Simulated names
+mismatch samples where a row has them, from run W (``.ci/run`` on a fresh clone). Simulated names
 what the figure comes from: the real-number model, the schematic, or the schematic with ota1
 extracted from its layout. The controller rows come from its RTL in Icarus and from its routed
 layout timed at the slow and fast Liberty corners.
@@ -219,7 +219,7 @@ a small tone about that edge is below one.
 .. image:: model_levels.png
 
 The first integrator's peak swing on transistors, the locked int1_swing rows, at each corner and for
-both polarities of the full-scale sine (run P):
+both polarities of the full-scale sine (run W):
 
 .. image:: int1_swing.png
 
@@ -349,12 +349,12 @@ Supply
 
 The converter runs from 1.2 V, the nominal supply of the kit's sg13_lv devices, and works from
 1.08 to 1.32 V. The two ends of the range bound it from both sides. At 1.32 V and 85 C on fast
-devices the worst gate-to-source or gate-to-drain voltage of a bootstrapped switch reaches 1.33 V
-(boot_stress, run P) against the 1.5 V that the devices' thin oxide allows, so a higher supply
+devices the worst gate-to-source or gate-to-drain voltage of a bootstrapped switch reaches 1.34 V
+(boot_stress, run W) against the 1.5 V that the devices' thin oxide allows, so a higher supply
 would need a different bootstrap circuit. At 1.08 V and 85 C on fast devices the first OTA's gain
 with its outputs held 300 mV apart falls to 56.8 dB (ota1_ac at hot_low, run F) against the 50 dB
 that the first integrator needs, so a lower supply would leave no room for the output swing. At
-1.2 V and 27 C the analog supply draws 142 uW (run P).
+1.2 V and 27 C the analog supply draws 150 uW (run W).
 
 First OTA
 ~~~~~~~~~
@@ -390,13 +390,13 @@ devices (benches/inverter_amp.sp, NMOS 4/1 um and PMOS 12/1 um, run G in runs/in
    * - ota1 DC gain, extracted (dB)
      - 75.5
      - 74.6
-     - 71.6
+     - 71.5
      - 68.8
 
 A single inverter stage stays near 33 dB, 17 dB short of the 50 dB that the first integrator needs,
 and its current and its input level follow the process corner by a factor of four and 110 mV. The
 folded cascode holds 68.8 dB or more with a current set by IBIAS, and its output common mode is
-set by its own loop. The ota1 figures are from run P (tt, slow, fast) and run F (hot_low).
+set by its own loop. The ota1 figures are from run W (tt, slow, fast) and run F (hot_low).
 
 Loop order
 ~~~~~~~~~~
@@ -458,9 +458,11 @@ matching figure for a 62.5 fF MIM capacitor (0.16 %), which sets the accuracy of
 Runs
 ----
 
-Every figure above names the run that made it. Run P is the whole sign-off run of this circuit.
-Runs F, G and H were made on an earlier circuit, before the parasitic capacitances of the bootstrap
-switches and arrays were added and before the benches held the quantiser, and were not repeated.
+Every figure above names the run that made it. Run W is the whole sign-off run of this circuit.
+Runs P, Q and R were made at commit d838fff, before the fixes of the design review's findings F1 to
+F4 and G1. Runs F, G and H were made on an earlier circuit still, before the parasitic capacitances
+of the bootstrap switches and arrays were added and before the benches held the quantiser. None of
+them was repeated.
 
 .. list-table::
    :header-rows: 1
@@ -480,10 +482,13 @@ switches and arrays were added and before the benches held the quantiser, and we
      - runs/reference_charge.txt
    * - P
      - ``.ci/run`` on a fresh clone of commit d838fff
-     - spec_table.rst, generated from its values; int1_swing.png and ota1_loop_gain.png
+     - ota1_loop_gain.png
    * - Q
      - ``make model-curves`` at commit d838fff
      - runs/model_curves.txt; model_spectrum.png and model_levels.png
    * - R
      - ``make model-modes`` at commit d838fff
      - runs/model_modes.txt
+   * - W
+     - ``.ci/run`` on a fresh clone of commit 5438588
+     - spec_table.rst, generated from its values; int1_swing.png
