@@ -84,7 +84,7 @@ Xprobe_rail_p_n probe_rail_p_nd xdut.xmod.xint1.xarray_n.rail_off probe_rail_p_s
 * and ngspice 45 retries from that iterate instead of the last accepted point
 * 1 Tohm from every node to ground for the arrays that float between open switches
 * KLU, because with the sparse solver the inverted deck at fast diverged to NaN in the same way at a
-* clock edge, and KLU's pivoting took the deck past it; it also runs about 12 % faster
+* clock edge, and with KLU the same deck ran through; it also runs about 12 % faster
 .option reltol=5e-4 method=gear rshunt=1e12 klu
 
 .control

@@ -63,8 +63,8 @@ signoff/zoom_adc.toml startup``), within the 80 mV of int1_cm_cycle.
 **Stop at fast after the reset moved.** With reset released at 1 us (run V, below) converter_negative
 stopped at fast at 34.219 us, 0.5 ns after the falling clk16 edge in s3 where the comparator and
 quantiser clocks switch, with a time step of the minimum divided by 8. A copy with ``set ngdebug``
-printed 'node inp is nan' before the stop (dbg_negfast), the failure of the eq-pulse entry above at
-another edge. The same deck ran through at reltol = 2.5e-4 (var_a) and with the KLU solver at 5e-4
+printed 'node inp is nan' before the stop (dbg_negfast), the symptom of the eq-pulse entry above at
+another edge; the diverging device was not found. The same deck ran through at reltol = 2.5e-4 (var_a) and with the KLU solver at 5e-4
 (var_b, coarse error 0.4965 LSB and y1 peak 120.9 mV). The decks use KLU. Rerun with it, the five
 other decks of run V gave the same figures to four digits, and the inverted deck took 2929 s at tt
 and 2948 s at slow against 3270 s and 3380 s with the sparse solver (klu_*). KLU changes the
