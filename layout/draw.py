@@ -1,10 +1,11 @@
+import math
 import re
 
 import klayout.db as db
 
 # layers
 ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
-NWELL = (31, 0)
+NWELL, PSD = (31, 0), (14, 0)
 VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 PIN, TEXT = 2, 25
@@ -14,6 +15,10 @@ WIRE = 0.3
 VIA = 0.19
 STUB_PITCH = 0.6
 TAP_MARGIN = 1.0
+
+# latch-up: every part of N+Activ outside NWell within 20 um of a substrate tie (LU.b), and every
+# part of P+Activ inside an NWell within 20 um of a tie in that well (LU.a)
+LATCHUP_SPACE = 20.0
 
 
 def value(text):
@@ -199,3 +204,51 @@ class Cap:
         x = x0 + self.width - 1.0 if self.mirrored else x0 + 1.0
         pins.append(Pin(self.bottom_net, x, my - 0.6, METAL5))
         return pins
+
+
+def latchup_misses(layout, cell, space=LATCHUP_SPACE):
+    # parts of active farther than space from a tie of their own well, as (rule, x, y, distance)
+    # the reach of a tie is its Minkowski sum with a 64-gon inscribed in the circle of radius space,
+    # so the reach is short of the circle by at most space * (1 - cos(pi / 64)), 0.024 um at 20 um
+    def region(layer):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+    active, psd, nwell = region(ACTIV), region(PSD), region(NWELL)
+    pactive, nactive = active & psd, active - psd
+    radius = round(space / layout.dbu)
+    circle = db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / 64)), round(radius * math.sin(2 * math.pi * k / 64)))
+                         for k in range(64)])
+    checks = [("LU.b", nactive - nwell, pactive - nwell, None)]
+    checks += [("LU.a", pactive & db.Region(well), nactive & db.Region(well), db.Region(well)) for well in nwell.each()]
+    misses = []
+    for rule, guarded, ties, well in checks:
+        reach = ties.minkowski_sum(circle) if not ties.is_empty() else db.Region()
+        if well is not None:
+            reach &= well
+        for part in (guarded - reach).each():
+            far = max(min(_distance(point, tie) for tie in ties.each()) if not ties.is_empty() else math.inf
+                      for point in part.each_point_hull())
+            centre = part.bbox().center()
+            misses.append((rule, centre.x * layout.dbu, centre.y * layout.dbu, far * layout.dbu))
+    return misses
+
+
+def _distance(point, polygon):
+    # from a point to a polygon's hull, zero inside it
+    if polygon.inside(point):
+        return 0.0
+    return min(_edge_distance(point, edge) for edge in polygon.each_edge())
+
+
+def _edge_distance(point, edge):
+    dx, dy = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
+    length = dx * dx + dy * dy
+    t = 0.0 if length == 0 else max(0.0, min(1.0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length))
+    return math.hypot(point.x - edge.p1.x - t * dx, point.y - edge.p1.y - t * dy)
+
+
+def check_latchup(drawing):
+    misses = latchup_misses(drawing.layout, drawing.top)
+    if misses:
+        raise SystemExit("\n".join(f"{drawing.top.name}: {rule} active at ({x:.2f}, {y:.2f}) is {far:.2f} um from a tie, "
+                                    f"over {LATCHUP_SPACE:g} um" for rule, x, y, far in misses))

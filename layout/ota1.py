@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import METAL3, METAL4, METAL5, NWELL, VIA, VIA3, VIA4, WIRE, Cap, Drawing, Mos, Tap, read_schematic, value  # noqa: E402
+from draw import METAL3, METAL4, METAL5, NWELL, VIA, VIA3, VIA4, WIRE, Cap, Drawing, Mos, Tap, check_latchup, read_schematic, value  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice" / "ota1.spice"
@@ -12,8 +12,8 @@ OUTPUT = ROOT / "build" / "layout" / "ota1.gds"
 # floorplan, top row first
 # a group (devices, units, pattern) splits each device into equal units and
 # places them in the pattern's order, A, B and so on for the devices in turn
-# and d for a dummy shorted to the first device's bulk; ntap and ptap are taps
-# on the row's well or on the substrate
+# and d for a dummy shorted to the first device's bulk, or t for a tap of the row
+# amid the units; ntap and ptap are taps on the row's well or on the substrate
 # the units and capacitors in a group's right half are drawn mirrored, so a
 # pattern such as CABD or AB is the mirror image of its two halves
 ROWS = [
@@ -29,7 +29,7 @@ ROWS = [
         (["XM18", "XM20", "XM22", "XM24"], 1, "CABD"), "ptap",
         (["XM26", "XM27", "XM28", "XM29"], 1, "CABD"), "ptap", ("caps", ["XC5", "XC3", "XC4", "XC6"])]),
     dict(well=None, items=[
-        "ptap", (["XM14", "XM15"], 6, "ABBAABBAABBA"), "ptap", (["XM16", "XM17"], 2, "ABBA"), "ptap", (["XM32"], 1, "A"), "ptap"]),
+        "ptap", (["XM14", "XM15"], 6, "ABBAABtBAABBA"), "ptap", (["XM16", "XM17"], 2, "ABBA"), "ptap", (["XM32"], 1, "A"), "ptap"]),
 ]
 
 # the two halves of the differential path, net by net in the same order
@@ -71,6 +71,9 @@ def build_items(drawing, row, devices, used):
             continue
         names, units, pattern = entry
         for index, letter in enumerate(pattern):
+            if letter == "t":
+                items.append(Tap(drawing, "ntap1" if row["well"] else "ptap1", row["well"] or "VSSA"))
+                continue
             device = devices[names[0] if letter == "d" else names[ord(letter) - ord("A")]]
             drain, gate, source, bulk = device["nodes"]
             params = device["params"]
@@ -218,6 +221,7 @@ def main():
             drawing.label(METAL4, port, 1.0, spare)
             spare -= 1.0
 
+    check_latchup(drawing)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(OUTPUT))
     box = drawing.top.dbbox()

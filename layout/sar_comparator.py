@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from draw import (METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, VIA, VIA1, VIA2, VIA3, VIA4, WIRE, Drawing, Mos,  # noqa: E402
-                  Pin, Tap, read_schematic, um, value)
+                  Pin, Tap, check_latchup, read_schematic, um, value)
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice" / "sar_comparator.spice"
@@ -345,6 +345,7 @@ def main():
     if unlabelled:
         raise SystemExit(f"ports that no device touches: {' '.join(unlabelled)}")
 
+    check_latchup(drawing)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(OUTPUT))
     box = drawing.top.dbbox()
