@@ -371,8 +371,9 @@ OTA1 layout
 ``layout/ota1.py`` draws ota1 from the kit's PCells (library SG13_dev), reading every size from
 ``spice/ota1.spice``, and ``make layout`` writes ``build/layout/ota1.gds``. The script stops when a
 schematic device is not placed exactly once, when a device does not split into its row's units,
-when a finger is under 0.3 um or off the 10 nm grid, and when a bulk is not its row's well or
-substrate. ``make layout-png`` renders ``doc/ota1_layout.png``.
+when a finger is under 0.3 um or off the 10 nm grid, when a bulk is not its row's well or
+substrate, and when any part of an active area lies more than 20 um from a tie (see Latch-up
+spacing below). ``make layout-png`` renders ``doc/ota1_layout.png``.
 
 =====  =========  ==================================================================================
 Row    Well       Contents, with the order of the units
@@ -385,8 +386,8 @@ Row    Well       Contents, with the order of the units
                   (dABBAd over dBAABd), the dummies d shorted to tail
 5      substrate  cascodes XM8 and XM9 (ABBA), boosters XM10 and XM11, the NMOS CMFB switches (CABD),
                   the CMFB capacitors in the order XC5, XC3, XC4, XC6
-6      substrate  sinks XM14 and XM15 (ABBAABBAABBA), CMFB sinks XM16 and XM17 (ABBA), the refresh
-                  reference's diode XM32
+6      substrate  sinks XM14 and XM15 (ABBAAB, a substrate tie, BAABBA), CMFB sinks XM16 and XM17
+                  (ABBA), the refresh reference's diode XM32
 =====  =========  ==================================================================================
 
 Each unit has a poly gate bar above its active area and two Metal2 bands below it. Each terminal
@@ -398,7 +399,7 @@ follow the last shield, so both nets of a pair see the same neighbours. The colu
 same way. The units and capacitors in the right half of a group are drawn with mirrored pins, so each
 group is the mirror image of its halves. Every net is labelled on its first Metal4 track. DRC finds
 no error and LVS matches 38 devices and 15 ports (``signoff run signoff/ota1.toml`` on commit
-1411416). The cell is 122.7 um by 169.9 um.
+42fd4c1). The cell is 122.7 um by 169.9 um.
 
 **Mirrored nets coupled unequally.** The first channel router laid one half's tracks first and the
 other's last, with the shared nets between them, so each net of a pair had other neighbours. VCM
@@ -438,9 +439,15 @@ three switches went unplaced. The script's own check stopped it. Dummies are mar
 35.7 fF between them (``signoff run signoff/ota1.toml --only drc,lvs,pex``). With the tracks ordered
 by half, 14.6 fF is left.
 
-**Latch-up spacing.** A denser four-row floorplan failed LU.b where twelve sink units stood more than
-20 um from a substrate tie. A middle tap cleared it, but that floorplan added 9 % of wiring and 37 fF
-on cmfb, so the five-row floorplan was kept.
+**Latch-up spacing.** LU.b asks that every part of N+Activ in the substrate lie within 20 um of a
+substrate tie, and LU.a the same of P+Activ in an NWell and a tie in that well. The kit's deck flags
+an active area only when no part of it is within 20 um of a tie, so it does not see the middle of a
+long group with ties only at its ends. ``layout/draw.py`` measures every part of every active area
+against the ties of its substrate or well, both layout scripts stop on a miss, and
+``tests/test_latchup.py`` checks the measure on made-up layouts. Twelve sink units in a row reach
+22.88 um, so the sink group has a tie between its halves. On the layout of commit 42fd4c1 no part of
+N+Activ in ota1 is more than 13.27 um from a tie. A floorplan with one row fewer also needed a middle
+tie, and added 9 % of wiring and 37 fF on cmfb.
 
 The planted fault ``tests/faults/ota1_dummy_gate.patch`` ties the input pair's dummy gates to inp, a
 slip in the script's dummy entry. LVS reports the extra PMOS on inp.

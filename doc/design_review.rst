@@ -10,7 +10,8 @@ measured on its runs and partly read from its netlists. Findings E1 to E8 come f
 converter with ota1 drawn and the model in place, measured on its sign-off runs and read from its
 benches, model and code. Findings F1 to F4 come from a reading of that converter with the sign-off
 fitted to two cores, partly measured on copies of its benches with more probes. Finding G1 comes
-from a whole-converter run with reset released at a clock edge.
+from a whole-converter run with reset released at a clock edge, and G2 from a latch-up check of the
+ota1 layout outside the sign-off command.
 
 .. list-table::
    :header-rows: 1
@@ -326,3 +327,10 @@ from a whole-converter run with reset released at a clock edge.
      - wrong first word
      - VALID and int_rst wait for the first track, alignment for a real clk2 edge.
      - controller_release; coarse_code_release and release_untracked_words, every corner.
+   * - G2
+     - The middle sink units of ota1 lay up to 22.88 um from a substrate tie, over the 20 um of LU.b.
+       The kit's deck flags an active area only when no part of it is in reach, and passed them.
+     - latch-up
+     - A substrate tie between the halves of the sink group; the layout scripts measure every part
+       of every active area against its ties.
+     - make layout stops on a miss (LU.a and LU.b); tests/test_latchup.py.

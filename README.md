@@ -151,7 +151,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 | spice/ | one SPICE subcircuit a block; leaf cells and the levels integrator1, integrator2, sar_adc, modulator, zoom_adc |
 | rtl/ | the zoom controller, its clock gate, its d_cosim wrapper, and the real-number model of the converter |
 | flow/ | the controller's stock-flow configuration, constraints and run script |
-| layout/ | the script that draws ota1 and the one that renders doc/ota1_layout.png |
+| layout/ | the scripts that draw ota1 and the SAR comparator, their shared primitives with the latch-up measure, and the one that renders the layout pictures |
 | benches/ | ngspice decks and the command benches (converter with its model replay, trim search, model, controller) |
 | zoomadc/ | measurement, trim, characterisation, spectrum and model code used by the benches |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
