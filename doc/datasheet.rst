@@ -191,7 +191,7 @@ Specification
 -------------
 
 The table holds every row that signoff judges, with the worst figure at each corner over the
-mismatch samples where a row has them, from run W (``.ci/run`` on a fresh clone). Simulated names
+mismatch samples where a row has them, from run X (``.ci/run`` on a fresh clone). Simulated names
 what the figure comes from: the real-number model, the schematic, or the schematic with ota1
 extracted from its layout. The controller rows come from its RTL in Icarus and from its routed
 layout timed at the slow and fast Liberty corners.
@@ -219,7 +219,7 @@ a small tone about that edge is below one.
 .. image:: model_levels.png
 
 The first integrator's peak swing on transistors, the locked int1_swing rows, at each corner and for
-both polarities of the full-scale sine (run W):
+both polarities of the full-scale sine (run X):
 
 .. image:: int1_swing.png
 
@@ -350,11 +350,11 @@ Supply
 The converter runs from 1.2 V, the nominal supply of the kit's sg13_lv devices, and works from
 1.08 to 1.32 V. The two ends of the range bound it from both sides. At 1.32 V and 85 C on fast
 devices the worst gate-to-source or gate-to-drain voltage of a bootstrapped switch reaches 1.34 V
-(boot_stress, run W) against the 1.5 V that the devices' thin oxide allows, so a higher supply
+(boot_stress, run X) against the 1.5 V that the devices' thin oxide allows, so a higher supply
 would need a different bootstrap circuit. At 1.08 V and 85 C on fast devices the first OTA's gain
 with its outputs held 300 mV apart falls to 56.8 dB (ota1_ac at hot_low, run F) against the 50 dB
 that the first integrator needs, so a lower supply would leave no room for the output swing. At
-1.2 V and 27 C the analog supply draws 150 uW (run W).
+1.2 V and 27 C the analog supply draws 150 uW (run X).
 
 First OTA
 ~~~~~~~~~
@@ -396,7 +396,7 @@ devices (benches/inverter_amp.sp, NMOS 4/1 um and PMOS 12/1 um, run G in runs/in
 A single inverter stage stays near 33 dB, 17 dB short of the 50 dB that the first integrator needs,
 and its current and its input level follow the process corner by a factor of four and 110 mV. The
 folded cascode holds 68.8 dB or more with a current set by IBIAS, and its output common mode is
-set by its own loop. The ota1 figures are from run W (tt, slow, fast) and run F (hot_low).
+set by its own loop. The ota1 figures are from run X (tt, slow, fast) and run F (hot_low).
 
 Loop order
 ~~~~~~~~~~
@@ -458,9 +458,9 @@ matching figure for a 62.5 fF MIM capacitor (0.16 %), which sets the accuracy of
 Runs
 ----
 
-Every figure above names the run that made it. Run W is the whole sign-off run of this circuit.
+Every figure above names the run that made it. Run X is the whole sign-off run of this circuit.
 Runs P, Q and R were made at commit d838fff, before the fixes of the design review's findings F1 to
-F4 and G1. Runs F, G and H were made on an earlier circuit still, before the parasitic capacitances
+F4, G1 and G2. Runs F, G and H were made on an earlier circuit still, before the parasitic capacitances
 of the bootstrap switches and arrays were added and before the benches held the quantiser. None of
 them was repeated.
 
@@ -489,6 +489,6 @@ them was repeated.
    * - R
      - ``make model-modes`` at commit d838fff
      - runs/model_modes.txt
-   * - W
-     - ``.ci/run`` on a fresh clone of commit 5438588
+   * - X
+     - ``.ci/run`` on a fresh clone of commit 0dd5bce
      - spec_table.rst, generated from its values; int1_swing.png
