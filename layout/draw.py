@@ -219,7 +219,8 @@ def latchup_misses(layout, cell, space=LATCHUP_SPACE):
     circle = db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / 64)), round(radius * math.sin(2 * math.pi * k / 64)))
                          for k in range(64)])
     checks = [("LU.b", nactive - nwell, pactive - nwell, None)]
-    checks += [("LU.a", pactive & db.Region(well), nactive & db.Region(well), db.Region(well)) for well in nwell.each()]
+    for well in map(db.Region, nwell.each()):
+        checks.append(("LU.a", pactive & well, nactive & well, well))
     misses = []
     for rule, guarded, ties, well in checks:
         reach = ties.minkowski_sum(circle) if not ties.is_empty() else db.Region()
@@ -234,17 +235,10 @@ def latchup_misses(layout, cell, space=LATCHUP_SPACE):
 
 
 def _distance(point, polygon):
-    # from a point to a polygon's hull, zero inside it
+    # from a point to a polygon's hull, zero inside it, in database units (KLayout rounds each edge's distance)
     if polygon.inside(point):
         return 0.0
-    return min(_edge_distance(point, edge) for edge in polygon.each_edge())
-
-
-def _edge_distance(point, edge):
-    dx, dy = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
-    length = dx * dx + dy * dy
-    t = 0.0 if length == 0 else max(0.0, min(1.0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length))
-    return math.hypot(point.x - edge.p1.x - t * dx, point.y - edge.p1.y - t * dy)
+    return min(edge.euclidian_distance(point) for edge in polygon.each_edge())
 
 
 def check_latchup(drawing):

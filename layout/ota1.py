@@ -54,12 +54,16 @@ def mirrored_half(index, count):
     return index >= (count + 1) // 2
 
 
+def row_tap(drawing, row, kind):
+    # ntap on the row's well, ptap on the substrate
+    return Tap(drawing, kind + "1", row["well"] if kind == "ntap" else "VSSA")
+
+
 def build_items(drawing, row, devices, used):
     items = []
     for entry in row["items"]:
         if entry in ("ntap", "ptap"):
-            net = row["well"] if entry == "ntap" else "VSSA"
-            items.append(Tap(drawing, entry + "1", net))
+            items.append(row_tap(drawing, row, entry))
             continue
         if entry[0] == "caps":
             for index, name in enumerate(entry[1]):
@@ -72,7 +76,7 @@ def build_items(drawing, row, devices, used):
         names, units, pattern = entry
         for index, letter in enumerate(pattern):
             if letter == "t":
-                items.append(Tap(drawing, "ntap1" if row["well"] else "ptap1", row["well"] or "VSSA"))
+                items.append(row_tap(drawing, row, "ntap" if row["well"] else "ptap"))
                 continue
             device = devices[names[0] if letter == "d" else names[ord(letter) - ord("A")]]
             drain, gate, source, bulk = device["nodes"]
